@@ -1,0 +1,16 @@
+* ADC sampling load for the benches
+
+.subckt adc_load VDD VSS IN TRACK TRACKB RESET RESETB REF HOLD
+* Sampling switch
+* the array's gate size, about 2.7 kOhm worst case at tt
+xsn IN TRACK HOLD VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsp IN TRACKB HOLD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Sampling capacitor, 1 pF
+xcap HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* Reset to the ADC's own common mode
+xrn HOLD RESET REF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp HOLD RESETB REF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_hold HOLD VSS 10f
+.ends adc_load

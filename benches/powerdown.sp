@@ -1,0 +1,25 @@
+HAYROT power-down bench
+* PD high from power-on with the clock running, supply current from a transient
+
+* Default trim code
+.param code=8
+
+.include $ROOT/spice/hayrot.spice
+.include $ROOT/benches/adc.spice
+.include $ROOT/benches/harness.spice
+
+vsupply vdd 0 pwl(0 0 0.1u {vdd})
+vpd pd_source 0 {vdd}
+vinp sigp 0 {vdd/2}
+vinn sign 0 {vdd/2}
+
+.tran 1n 2u 0 2n
+.control
+save vsupply#branch
+run
+rusage time
+meas tran supply_current avg i(vsupply) from=1u to=2u
+let idd_ua = -supply_current*1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,29 @@
+HAYROT long power-down wake-up
+* Negative full scale, 50 us of power-down, release at half full scale
+
+* Default trim code
+.param code=8
+
+.include $ROOT/spice/hayrot.spice
+.include $ROOT/benches/adc.spice
+.include $ROOT/benches/harness.spice
+
+vsupply vdd 0 pwl(0 0 0.1u {vdd})
+
+* Power-down from 4 us to 54 us
+vpd pd_source 0 pwl(0 0 4u 0 4.001u {vdd} 54u {vdd} 54.001u 0)
+
+* -100 mV until 5 us, then +50 mV
+vinp sigp 0 pwl(0 {vdd/2 - 0.05} 5u {vdd/2 - 0.05} 5.001u {vdd/2 + 0.025})
+vinn sign 0 pwl(0 {vdd/2 + 0.05} 5u {vdd/2 + 0.05} 5.001u {vdd/2 - 0.025})
+
+.tran 1n 60u 0 2n
+.control
+save v(holdp) v(holdn) v(sigp) v(sign) v(outp) v(outn) v(xdut.rst) v(vdd)
+run
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_long.dat v(holdp) v(holdn) v(sigp) v(sign) v(outp) v(outn) v(xdut.rst) v(vdd)
+.endc
+.end

@@ -1,0 +1,145 @@
+HAYROT design review
+====================
+
+The plan was reviewed before design began, by reading it against the
+specification and working concrete cases by hand and with the plan's charge
+equations. A second review added cases S1 to S4. Each finding below names its
+failing case, how severe it is, what was done about it, and the test or run that
+covers it. Runs are on the schematic unless they say otherwise.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - A feedback transconductor built as one inverter with a tail on each
+       source and the trim resistor between them delivers I_tailP - I_tailN
+       and no transconductance. TRIM does nothing, DC gain is 15.6 dB and the
+       bandwidth 0.55 MHz.
+     - Blocks gain_dc, bandwidth, function
+     - Complementary degenerated differential pairs spanning the two sides,
+       a tail per source, the trim resistor between the sources, drains to
+       CH1 of the same side (spice/gm_fb.spice).
+     - function and response rows at tt; the untrimmed bench at codes 0, 8
+       and 15 (recorded below)
+   * - R2
+     - 5 uA tails cannot carry the 4.2 to 7.1 uA feedback current at full
+       scale, so IM3 reaches -44 dBc at tt.
+     - Blocks im3
+     - Tails of 20 uA, more than 4 times the peak feedback current at code
+       15 and full scale.
+     - im3 row (model, not built yet, pending); GFB DC sweep at code 15 at
+       ss and ff (pending)
+   * - R3
+     - Level shifters referenced to VCM pass input common-mode error at the
+       full DC gain and can latch the array to a rail.
+     - Risks every transistor row
+     - The input transconductor's level shifters refresh their input plates
+       from the midpoint of INP and INN, so it rejects input common mode.
+     - function bench at input common mode 0.7 V and 1.1 V (recorded below
+       at tt; ss and ff pending)
+   * - R4
+     - With VCM off in power-down, 37 pF must slew 0.9 V at wake-up, which
+       takes 2.4 to 3.5 us.
+     - Risks wakeup
+     - Every phase is on in power-down, so all capacitors join the reset
+       node, which a keeper holds at VDD/2.
+     - wakeup row; a run that enters power-down from negative full scale and
+       stays there 50 us (recorded below)
+   * - R5
+     - Power-down left bias charge on the transconductor gates, so about 25
+       uA kept flowing at ff.
+     - Minor (stretch row)
+     - Gates clamped to the rails in power-down, released when the first
+       refreshed level-shifter capacitor goes into use.
+     - pd_current row at ff
+   * - R6
+     - A tester file with the two gains swapped trims a slow part to code 0
+       without an error.
+     - Minor in CI, a silent mis-trim in production
+     - Gains read by frequency label; out-of-window ratios and codes stop
+       the procedure.
+     - Trim procedure and its tests (not built yet, pending)
+   * - R7
+     - The noise budget left out the level shifters' kT/C and the feedback
+       tails, which make 23 to 26 nV/rtHz.
+     - Risks noise
+     - 4 pF level-shifter capacitors and long, low-gm/I feedback tails.
+     - noise row (model, not built yet, pending)
+   * - R8
+     - The first bench plan simulated 358 us per CI run, about 2 hours on 2
+       cores.
+     - Risks every row through the CI time limit
+     - Tone windows of 5 us; start-up inside function, wake-up inside
+       response.
+     - CPU time of each bench measured in CI, tabled in the README
+   * - R9
+     - With the capacitors 12 % high and 50 fF on the sampling node, 4 kOhm
+       gives only 6.3 time constants at ss.
+     - Minor (IM3 margin)
+     - Switch R_on at most 3.6 kOhm from 0.35 to 1.25 V at ss, -20 C, 1.62 V.
+     - Conductance sweep in doc/blocks/caparray.md. **Not met at ss**: plain
+       nfet_01v8/pfet_01v8 gates have a dead zone near VDD/2 there (97.7
+       kOhm at 0.89 V). Pending.
+   * - R10
+     - The ADC load puts CH1 at 1.9 times CH4 near 0.8 MHz, a swing of
+       plus or minus 0.42 V at full scale.
+     - Risks im3 and gain at ss
+     - CH1 budgeted at plus or minus 0.42 V, switch sweep widened to 0.35 to
+       1.25 V.
+     - Full-scale 0.8 MHz tone with node extremes and distortion (recorded
+       below at tt; ss pending)
+   * - R11
+     - At ff, code 15 leaves a pole radius of 0.967, so a step judged 2 us
+       later reads up to 2.7 % for a stable part.
+     - Risks stability
+     - One differential step, judged 4 to 5 us after it.
+     - stability row at every corner
+   * - R12
+     - DC gain from one DC level carries the output offset, up to 0.4 dB in
+       a mismatch sample.
+     - Minor (reported rows)
+     - DC input of plus and minus 50 mV in two windows.
+     - response and untrimmed benches
+   * - S1
+     - Trimming each corner at its own temperature and supply hides the
+       drift that a part trimmed once at the tester carries into the field.
+     - Risks peaking after trim
+     - The trim run is to be made at 27 C and 1.8 V for each process corner,
+       and the code held at the corner's own temperature and supply, with a
+       drift line in the trim budget.
+     - Trim procedure (not built yet, pending)
+   * - S2
+     - A high-impedance VCM divider cannot hold the array's common mode
+       against the resets, so 1 uA of imbalance moves the array by 61 mV.
+     - Risks headroom at ss
+     - The reset node RST is driven by its own buffer of VCM (1.3 kOhm at
+       1 MHz at tt), separate from the VCM pin.
+     - untrimmed bench prints the array common mode in each mismatch sample
+   * - S3
+     - If the level-shifter capacitors lose their bias in power-down, the
+       100 kOhm midpoint needs 3.2 us to recharge them after wake-up.
+     - Risks wakeup
+     - The level-shifter switches are all open in power-down, so each
+       capacitor keeps its charge and only the gates are clamped.
+     - wakeup row and the 50 us power-down run (recorded below)
+   * - S4
+     - Tones 100 kHz apart cannot be separated in a 6 us window, so the fit
+       is ill-conditioned.
+     - Risks peaking and bandwidth
+     - Tones on a 200 kHz grid up to 1.4 MHz plus 10 MHz, fitted over exactly
+       5 us; the fit refuses a condition number above 1e6; peak and -3 dB
+       point interpolated by a spline.
+     - tests/test_measure.py
+
+Recorded runs
+-------------
+

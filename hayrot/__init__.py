@@ -1,0 +1,1 @@
+"""HAYROT measurement and simulation helpers."""

@@ -1,0 +1,44 @@
+"""Table the CPU time of every bench run under a sign-off build folder.
+
+    python3 -m hayrot.cputime build/signoff
+"""
+
+import pathlib
+import re
+import sys
+
+ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+STOP = re.compile(r"^\.tran\s+\S+\s+([0-9.]+)u", re.MULTILINE | re.IGNORECASE)
+
+
+def runs(root):
+    for log in sorted(pathlib.Path(root).glob("**/run.log")):
+        deck = log.with_name("run.sp")
+        analysis = ANALYSIS.findall(log.read_text(errors="replace"))
+        stop = STOP.findall(deck.read_text(errors="replace")) if deck.exists() else []
+        yield log.parent, (float(analysis[-1]) if analysis else None), (float(stop[0]) if stop else None)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    root = pathlib.Path(argv[0])
+    print(f"{'run':60s} {'cpu_s':>8s} {'sim_us':>7s} {'s_per_us':>9s}")
+    found = False
+    for folder, seconds, microseconds in runs(root):
+        found = True
+        name = str(folder.relative_to(root))
+        if seconds is None or not microseconds:
+            print(f"{name:60s} {'none':>8s}  (no analysis time in run.log)")
+            continue
+        print(f"{name:60s} {seconds:8.0f} {microseconds:7.1f} {seconds / microseconds:9.1f}")
+    if not found:
+        print(f"no run.log under {root}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

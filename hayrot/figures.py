@@ -1,0 +1,105 @@
+"""Figures of the HAYROT benches, from their waveforms."""
+
+import numpy as np
+
+from . import plan
+from .tones import fit_tones, gains, to_db
+from .waves import at, held, vector
+
+
+def function_gain_db(waves):
+    """Gain at the function tone, from the held ADC samples."""
+    start, stop = plan.FUNCTION_WINDOW
+    times, outputs = held(waves, "v(holdp)", "v(holdn)", start, stop)
+    inputs = at(waves, "v(sigp)", "v(sign)", times)
+    _, input_tones = fit_tones(times, inputs, [plan.FUNCTION_TONE])
+    amplitude = abs(input_tones[plan.FUNCTION_TONE])
+    if abs(amplitude - plan.FUNCTION_AMPLITUDE) > 0.01 * plan.FUNCTION_AMPLITUDE:
+        raise ValueError(f"input tone is {amplitude:g} V, the bench plan says {plan.FUNCTION_AMPLITUDE:g} V")
+    gain = gains(times, inputs, outputs, [plan.FUNCTION_TONE])[plan.FUNCTION_TONE]
+    return float(to_db(gain))
+
+
+def window_means(time, values, width):
+    """Means of values over consecutive windows of the given width."""
+    edges = np.arange(time[0], time[-1], width)
+    index = np.searchsorted(time, edges)
+    centres, means = [], []
+    for low, high, edge in zip(index[:-1], index[1:], edges[:-1]):
+        if high - low >= 2:
+            segment = slice(low, high + 1)
+            means.append(np.trapezoid(values[segment], time[segment]) / (time[segment][-1] - time[segment][0]))
+            centres.append(edge + width / 2)
+    return np.array(centres), np.array(means)
+
+
+def settling_time(time, values, start, final, tolerance):
+    """Time after start until values stay within tolerance (relative) of final."""
+    if final == 0:
+        raise ValueError("the final value is zero, so a relative band means nothing")
+    outside = np.abs(values - final) > tolerance * abs(final)
+    later = time >= start
+    if not np.any(later):
+        raise ValueError("no data after the start time")
+    if outside[later][-1]:
+        raise ValueError("the signal has not settled by the end of the run")
+    last_outside = np.nonzero(outside & later)[0]
+    if len(last_outside) == 0:
+        return 0.0
+    return float(time[last_outside[-1] + 1] - start)
+
+
+def startup_us(waves, node="v(xdut.xbias.nres)"):
+    """Supply-ramp end to the reference within 2 % of its final value."""
+    time = vector(waves, "time")
+    supply = vector(waves, "v(vdd)")
+    ramp_end = time[np.argmax(supply >= 0.999 * supply[-1])]
+    # the reference resistor is switched at 32 MHz, so average over its period
+    centres, means = window_means(time, vector(waves, node), 2 * plan.CLOCK_PERIOD)
+    final = means[centres >= time[-1] - 1e-6].mean()
+    return 1e6 * settling_time(centres, means, ramp_end, final, 0.02)
+
+
+def wakeup_us(waves, release, final_window):
+    """Power-down release to the held output within 1 % of its final value."""
+    times, outputs = held(waves, "v(holdp)", "v(holdn)", release, final_window[1])
+    final = outputs[times >= final_window[0]].mean()
+    return 1e6 * settling_time(times, outputs, release, final, 0.01)
+
+
+def residual_pct(waves):
+    """Peak-to-peak of the held output 4 to 5 us after the step, in % of the step."""
+    _, before = held(waves, "v(holdp)", "v(holdn)", *plan.STABILITY_BEFORE)
+    _, judged = held(waves, "v(holdp)", "v(holdn)", *plan.STABILITY_JUDGED)
+    step = judged.mean() - before.mean()
+    if step <= 0:
+        raise ValueError(f"the output stepped by {step:.3g} V, not up")
+    return 100 * float(np.ptp(judged)) / step
+
+
+def array_common_mode_mv(waves, window):
+    """Mean of the output common mode less VDD/2 over a window."""
+    time = vector(waves, "time")
+    inside = (time >= window[0]) & (time < window[1])
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("no data in the common-mode window")
+    common = (vector(waves, "v(outp)") + vector(waves, "v(outn)")) / 2 - vector(waves, "v(vdd)") / 2
+    return 1e3 * float(common[inside].mean())
+
+
+def extremes(waves, names, window):
+    """Lowest and highest value of some vectors over a window."""
+    time = vector(waves, "time")
+    inside = (time >= window[0]) & (time < window[1])
+    values = np.concatenate([vector(waves, name)[inside] for name in names])
+    if len(values) == 0:
+        raise ValueError("no data in the window")
+    return float(values.min()), float(values.max())
+
+
+def distortion_dbc(waves, fundamental, window):
+    """Second and third harmonics of the held output, relative to the fundamental."""
+    times, outputs = held(waves, "v(holdp)", "v(holdn)", *window)
+    _, amplitudes = fit_tones(times, outputs, [fundamental, 2 * fundamental, 3 * fundamental])
+    carrier = abs(amplitudes[fundamental])
+    return tuple(float(to_db(abs(amplitudes[n * fundamental]) / carrier)) for n in (2, 3))

@@ -1,0 +1,155 @@
+* HAYROT bias generator
+
+.subckt bias VDD VSS PD LA LAB LB LBB IGINN IGINP IFBN IFBP IFBN2 IFBP2 VCM RST
+
+* power-down inverter
+Xpdinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpdinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reference diode
+* W=0.5 L=1 at 2 uA is 4 uA/um, the density of the input transconductor (W=3 at 12 uA)
+Xrefdiode vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference wide device
+* four units of the diode give K=4 and about 0.1 V across the resistor
+Xrefwide1 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrefwide2 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrefwide3 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrefwide4 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference pmos mirror
+* W=2 L=1 is the unit of every pmos current output
+Xrefpmosn vn vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrefpmosp vp vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switched-capacitor resistor
+* two capacitors take turns, so nres sees one transfer per CLK period, R = 1/(C 64 MHz)
+* 0.317 pF each sets 2 uA in the reference diode
+Xswitcha nres LA capa VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdumpa capa LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* half-area dummy takes back the charge of the switch
+Xdummya nres LAB nres VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcapa capa VSS sky130_fd_pr__cap_mim_m3_1 w=12.44 l=12.44
+Xswitchb nres LB capb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdumpb capb LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdummyb nres LBB nres VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcapb capb VSS sky130_fd_pr__cap_mim_m3_1 w=12.44 l=12.44
+
+* hold and gate capacitors
+* A large hold capacitor makes the reference relax.
+* The gates must be slower than nres, so the wide devices stay degenerated at every frequency.
+* 0.5 pF each
+Xhold nres VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+Xgaten vn VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+Xgatep VDD vp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* reference power-down
+Xpdvp vp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpdvn vn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up
+* The pull-up runs in weak inversion with its gate on VCM, so it passes only nA once the reference runs.
+Xstartenable startsupply PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xstartpull sense VCM startsupply VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the long sense device only wins once vn is near its running level, so a low-current state still starts
+Xstartsense sense vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xstartkick vp sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xstartpd sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* mirror gate wires
+* wire estimate
+Cw_vn vn VSS 10f
+* wire estimate
+Cw_vp vp VDD 10f
+
+* IGINN source 2 uA
+Xginn IGINN vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IFBN source 4 uA
+Xfbn1 IFBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfbn2 IFBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IFBN2 source 8 uA
+* four units, so the feedback level shifters charge within 1 us of power-up
+Xfbntwo1 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfbntwo2 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfbntwo3 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfbntwo4 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* IGINP sink 2 uA
+Xginp IGINP vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* IFBP sink 4 uA
+Xfbp1 IFBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfbp2 IFBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* IFBP2 sink 8 uA
+Xfbptwo1 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfbptwo2 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfbptwo3 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfbptwo4 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* VCM divider
+* 2 x 600 kOhm draws 1.5 uA
+* the pmos switch is five times wider than the nmos one, so both add about the same resistance
+Xvcmtop vcmtop PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvcmrtop vcmtop VCM VSS sky130_fd_pr__res_high_po w=0.35 l=640
+Xvcmrbot VCM vcmbot VSS sky130_fd_pr__res_high_po w=0.35 l=640
+Xvcmbot vcmbot pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire estimate
+Cw_vcm VCM VSS 10f
+
+* RST buffer input stage
+* tail is one reference unit, 2 uA
+Xbuftail buftail vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* wide pair in weak inversion for gm
+Xbufinrst bufdiode RST buftail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbufinvcm bufgate VCM buftail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbufloadd bufdiode bufdiode VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbufloadg bufgate bufdiode VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* RST buffer output stage
+* six units at 2 uA give about 150 uA/V, enough to keep RST below 2 kOhm at 1 MHz
+Xbufout1 RST bufgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbufout2 RST bufgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbufout3 RST bufgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbufout4 RST bufgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbufout5 RST bufgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbufout6 RST bufgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* six reference units sink 12 uA
+Xbufsink1 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbufsink2 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbufsink3 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbufsink4 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbufsink5 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbufsink6 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* RST buffer compensation
+* 0.43 pF Miller capacitor, set by gm of the input pair over the output pole
+* the 29 kOhm resistor moves the zero into the left half plane
+Xbufrz bufgate bufzero VSS sky130_fd_pr__res_high_po w=0.35 l=30
+* The switch opens the Miller path in power-down.
+* Without it the gate clamp kicks RST by about 0.1 V, which the weak keeper takes microseconds to undo.
+Xbufccswitch bufzero pdb bufcc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbufcc bufcc RST sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* RST buffer power-down
+Xbufpd bufgate pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RST decoupling
+* 2 pF
+Xrstdecouple RST VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* wire estimate
+Cw_rst RST VSS 20f
+
+* power-down keeper
+* Two equal pmos diodes, each with its body on its source, split VDD in half.
+* W=0.5 L=4 passes about 14 nA at tt and 0.14 uA at ff.
+Xkeephigh RST RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkeeplow VSS VSS RST RST sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* VCM to RST in power-down
+Xvcmlinkn VCM PD RST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xvcmlinkp VCM pdb RST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends bias

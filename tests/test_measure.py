@@ -1,0 +1,179 @@
+"""Tests of the bench measurements on signals with a known answer."""
+
+import numpy as np
+import pytest
+
+from hayrot import figures, plan, post, response, tones, waves
+
+
+def adc_waves(signal, stop, step=0.5e-9):
+    """Waves of an ideal ADC that tracks signal(t) and holds it as the bench does."""
+    time = np.arange(0, stop, step)
+    frame = plan.ADC_PERIODS * plan.CLOCK_PERIOD
+    phase = np.mod(time - plan.FIRST_EDGE, frame)
+    opened = time - phase + plan.ADC_TRACK_END
+    tracking = (phase >= plan.ADC_TRACK_START) & (phase < plan.ADC_TRACK_END)
+    holding = phase >= plan.ADC_TRACK_END
+    output = np.where(tracking, signal(time), 0.0)
+    output = np.where(holding, signal(opened), output)
+    return time, output
+
+
+def make_waves(input_signal, output_signal, stop, extra=None):
+    time, held_output = adc_waves(output_signal, stop)
+    result = {
+        "time": time,
+        "v(holdp)": 0.9 + held_output / 2,
+        "v(holdn)": 0.9 - held_output / 2,
+        "v(sigp)": 0.9 + input_signal(time) / 2,
+        "v(sign)": 0.9 - input_signal(time) / 2,
+    }
+    result.update(extra or {})
+    return result
+
+
+def test_fit_recovers_tones_and_offset():
+    times = np.arange(40) / plan.ADC_RATE + 3e-6
+    values = 0.1 + 0.3 * np.cos(2 * np.pi * 200e3 * times + 0.4) + 0.02 * np.cos(2 * np.pi * 10e6 * times - 1.0)
+    offset, amplitudes = tones.fit_tones(times, values, [200e3, 10e6])
+    assert offset == pytest.approx(0.1, abs=1e-9)
+    assert abs(amplitudes[200e3]) == pytest.approx(0.3, rel=1e-9)
+    assert np.angle(amplitudes[200e3]) == pytest.approx(0.4, abs=1e-9)
+    assert abs(amplitudes[10e6]) == pytest.approx(0.02, rel=1e-9)
+
+
+def test_fit_separates_the_response_tone_set():
+    times = np.arange(40) / plan.ADC_RATE + 11e-6
+    wanted = {f: 0.01 * (index + 1) for index, f in enumerate(plan.RESPONSE_TONES)}
+    values = sum(a * np.sin(2 * np.pi * f * times) for f, a in wanted.items())
+    _, amplitudes = tones.fit_tones(times, values, plan.RESPONSE_TONES)
+    for frequency, amplitude in wanted.items():
+        assert abs(amplitudes[frequency]) == pytest.approx(amplitude, rel=1e-9)
+
+
+def test_fit_refuses_tones_it_cannot_tell_apart():
+    times = np.arange(48) / plan.ADC_RATE
+    with pytest.raises(ValueError):
+        # 2 MHz and 10 MHz fold onto one another at 8 MS/s
+        tones.fit_tones(times, np.zeros(48), [2e6, 10e6])
+
+
+def test_function_gain_is_exact_and_catches_a_factor_of_two():
+    gain = 4.0
+    tone = lambda t: plan.FUNCTION_AMPLITUDE * np.sin(2 * np.pi * plan.FUNCTION_TONE * t)
+    data = make_waves(tone, lambda t: gain * tone(t - 0.3e-6), 8e-6)
+    assert figures.function_gain_db(data) == pytest.approx(20 * np.log10(gain), abs=1e-3)
+    data = make_waves(tone, lambda t: 2 * gain * tone(t), 8e-6)
+    assert figures.function_gain_db(data) == pytest.approx(20 * np.log10(2 * gain), abs=1e-3)
+
+
+def test_held_samples_are_read_after_the_switch_opens():
+    # the output is zero during reset and garbage while tracking: only held values carry the tone
+    tone = lambda t: plan.FUNCTION_AMPLITUDE * np.sin(2 * np.pi * plan.FUNCTION_TONE * t)
+    time, held_output = adc_waves(lambda t: 3.0 * tone(t), 8e-6)
+    frame = plan.ADC_PERIODS * plan.CLOCK_PERIOD
+    phase = np.mod(time - plan.FIRST_EDGE, frame)
+    tracking = (phase >= plan.ADC_TRACK_START) & (phase < plan.ADC_TRACK_END)
+    held_output = np.where(tracking, 0.2 * np.sin(2 * np.pi * 37e6 * time), held_output)
+    data = {"time": time, "v(holdp)": 0.9 + held_output / 2, "v(holdn)": 0.9 - held_output / 2,
+            "v(sigp)": 0.9 + tone(time) / 2, "v(sign)": 0.9 - tone(time) / 2}
+    assert figures.function_gain_db(data) == pytest.approx(20 * np.log10(3.0), abs=1e-3)
+
+
+def test_wrong_input_amplitude_fails():
+    tone = lambda t: 2 * plan.FUNCTION_AMPLITUDE * np.sin(2 * np.pi * plan.FUNCTION_TONE * t)
+    with pytest.raises(ValueError):
+        figures.function_gain_db(make_waves(tone, tone, 8e-6))
+
+
+def test_dc_gain_cancels_offset_and_refuses_an_inverted_output():
+    level = lambda t: np.where(t < 10e-6, 0.05, -0.05)
+    data = make_waves(level, lambda t: 4.0 * level(t) + 0.02, 20e-6)
+    assert response.dc_gain(data, (5e-6, 9e-6), (15e-6, 19e-6)) == pytest.approx(4.0, rel=1e-9)
+    data = make_waves(level, lambda t: -4.0 * level(t), 20e-6)
+    with pytest.raises(ValueError):
+        response.dc_gain(data, (5e-6, 9e-6), (15e-6, 19e-6))
+
+
+def test_spline_passes_through_its_points():
+    x = np.array([0.0, 1.0, 2.5, 3.0])
+    y = np.array([1.0, -2.0, 0.5, 4.0])
+    assert response.natural_spline(x, y, x) == pytest.approx(y, abs=1e-12)
+
+
+@pytest.mark.parametrize("peak_at", [0.4e6, 0.8e6])
+def test_peaking_finds_the_largest_gain_wherever_it_lies(peak_at):
+    frequencies = np.array([0, 0.2e6, 0.4e6, 0.6e6, 0.8e6, 1.0e6])
+    relative = np.where(frequencies == peak_at, 0.7, 0.2)
+    relative[0] = 0.0
+    assert response.peaking_db(frequencies, relative) >= 0.7 - 1e-9
+
+
+def test_bandwidth_of_a_known_curve():
+    frequencies = np.array([0, 0.2e6, 0.4e6, 0.6e6, 0.8e6, 1.0e6, 1.2e6, 1.4e6])
+    relative = -6.0 * (frequencies / 1.0e6) ** 2
+    # the spline follows a parabola closely, -3 dB at 1/sqrt(2) MHz
+    assert response.bandwidth_mhz(frequencies, relative) == pytest.approx(1 / np.sqrt(2), abs=0.01)
+
+
+def test_bandwidth_not_reached_fails():
+    frequencies = np.array([0, 0.5e6, 1.0e6, 1.4e6])
+    with pytest.raises(ValueError):
+        response.bandwidth_mhz(frequencies, np.zeros(4))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_time_takes_the_last_excursion(order):
+    time = np.linspace(0, 10e-6, 1001)
+    values = np.ones_like(time)
+    values[(time > 2e-6) & (time < 2.5e-6)] = 1 + 0.05 * order
+    values[(time > 4e-6) & (time < 4.2e-6)] = 1 - 0.05 * order
+    assert figures.settling_time(time, values, 1e-6, 1.0, 0.01) == pytest.approx(3.2e-6, abs=2e-8)
+
+
+def test_settling_that_never_ends_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        figures.settling_time(time, 1 + 0.1 * (-1.0) ** np.arange(101), 0, 1.0, 0.01)
+
+
+def test_residual_of_a_ringing_step():
+    step = lambda t: np.where(t < plan.STABILITY_STEP, -0.05, 0.05)
+    ring = lambda t: 4 * step(t) + np.where(t > plan.STABILITY_STEP, 0.004 * np.cos(2 * np.pi * 0.9e6 * t), 0)
+    data = make_waves(step, ring, 8e-6)
+    assert figures.residual_pct(data) == pytest.approx(100 * 0.008 / 0.4, rel=0.05)
+
+
+def test_read_waves_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(OSError):
+        waves.read_waves(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(holdp)\n0 1\n1e-9 nan\n")
+    with pytest.raises(ValueError):
+        waves.read_waves(garbled)
+    headless = tmp_path / "headless.dat"
+    headless.write_text("0 1\n1e-9 2\n")
+    with pytest.raises(ValueError):
+        waves.read_waves(headless)
+
+
+def test_post_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["function"]) == 1
+    assert "function" in capsys.readouterr().err
+
+
+def test_post_prints_figures(tmp_path, monkeypatch, capsys):
+    tone = lambda t: plan.FUNCTION_AMPLITUDE * np.sin(2 * np.pi * plan.FUNCTION_TONE * t)
+    time = np.arange(0, 8e-6, 0.5e-9)
+    extra = {"v(vdd)": np.minimum(time / 1e-6, 1.0) * 1.8,
+             "v(xdut.xbias.nres)": 0.3 * (1 - np.exp(-time / 0.3e-6))}
+    data = make_waves(tone, lambda t: 4 * tone(t), 8e-6, extra)
+    names = list(data)
+    np.savetxt(tmp_path / "function.dat", np.column_stack([data[n] for n in names]), header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["function"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_db"]) == pytest.approx(20 * np.log10(4), abs=1e-3)
+    # 2 % of 0.3 is reached at ln(50) time constants after the 1 us ramp
+    assert float(printed["startup_us"]) == pytest.approx(0.3 * np.log(50) - 1.0, abs=0.05)

@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix. Runs are on the schematic.
+
+## PMOS feedback pair in triode
+
+The first feedback transconductor put its PMOS pair's sources at 0.98 V, so the
+PMOS input devices had 80 mV across them and the pair gave a third of its
+transconductance (block bench, tt). The replica that sets the pair's gate bias
+stacked a PMOS diode head on a PMOS input replica. With |Vth| near 1 V and the
+body on VDD, the head alone dropped 0.93 V and the replica could not reach its
+current. The fix puts each PMOS input device and its replica in its own well
+with the body on the source, and makes the head a 215 kOhm res_high_po (0.43 V
+at 2 uA). The sources then sit at VDD - 0.34 V, and GFB measures 15.2, 20.3
+and 29.2 uA/V per side at codes 0, 8 and 15.
+
+## Replica current read too early
+
+The same bench first read the feedback bias 0.85 us after start and found the
+replica carrying 0.9 of its 2 uA. The level-shifter capacitors were still
+charging from the replica node. The block bench now settles for 4 us before it
+measures. The whole-filter benches give the level shifters the same time.
+
+## Inverter bias replica narrower than the inverter
+
+With a 0.5 um replica for a 3 um input inverter, the inverter's NMOS and PMOS
+currents differed by 5.4 uA at tt, which would move the array's common mode by
+more than 0.1 V. Narrow-width effects in the model shifted the replica's
+threshold. The inverter is now five 1 um fingers (NMOS) and five 4 um fingers
+(PMOS), each the replica's own size, and the imbalance is 0.3 uA.
+
+## Transmission gates dead at the slow corner
+
+At ss, -20 C and 1.62 V, nfet_01v8/pfet_01v8 transmission gates of any size
+that fits the sampling node's 50 fF budget have a dead zone around VDD/2 (97.7
+kOhm at 0.89 V for 5 um and 8 um). The review rule asks for 3.6 kOhm. The
+sweep and the options (wider gates, pfet body on source, low-threshold devices)
+are in doc/blocks/caparray.md. Not fixed yet; listed as pending.
+
+## Whole-filter simulation too slow
+
+The first whole-filter run took about 270 CPU s per simulated microsecond. Two
+causes: the logic held 890 of the 1249 transistors (every standard-cell finger
+is an instance), and `.tran 0.1n` capped the internal step at 0.1 ns, forcing
+10,000 points per microsecond. The decks now use `.tran 1n STOP 0 2n` (the
+step is limited by truncation error, up to 2 ns), KLU is selected in the sign-off
+configuration, and the clock blocks are being cut to a few hundred transistors.
