@@ -10,12 +10,12 @@ The bias block gives you the six bias currents of GIN and GFB, the VCM pin and t
 | PD | digital in | High for power-down. The reference, its start-up, the VCM divider and the RST buffer turn off, and every current output goes to zero. |
 | LA, LB | digital in | Phases of the switched-capacitor resistor, each high for one CLK period in turn (32 MHz each, non-overlapping). Each drives two small nmos gates. |
 | LAB, LBB | digital in | Complements of LA and LB. Each drives one dummy switch gate. |
-| IGINN | current out | Sources 2 uA into the GIN nmos replica diode (W=0.5 L=1) |
-| IGINP | current in | Sinks 2 uA from the GIN pmos replica diode (W=2 L=1) |
+| IGINN | current out | Sources 2 uA into the GIN replica stack (a level diode on a W=1 L=1 replica diode), about 1.3 V at tt |
+| IGINP | current in | Sinks 2 uA from the GIN pmos replica diode (W=4 L=1) |
 | IFBN | current out | Sources 4 uA into the GFB nmos tail replica |
 | IFBP | current in | Sinks 4 uA from the GFB pmos tail replica |
-| IFBN2 | current out | Sources 2 uA into a stack whose top sits at 0.9 to 1.2 V |
-| IFBP2 | current in | Sinks 2 uA from a stack whose bottom sits at 0.5 to 0.9 V |
+| IFBN2 | current out | Sources 8 uA (four units) into a stack whose top sits at 0.9 to 1.3 V |
+| IFBP2 | current in | Sinks 8 uA (four units) from a stack whose bottom sits at 0.5 to 0.9 V |
 | VCM | analog out | VDD/2 from a 2 x 600 kOhm res_high_po divider. Load it with a gate only. In power-down it is switched to RST. |
 | RST | analog out | VDD/2 from a two-stage buffer of VCM, with 2 pF of MIM decoupling inside. In power-down a keeper of two pmos diodes holds it. |
 
@@ -30,6 +30,8 @@ The start-up pulls the pmos gate down while the reference diode is off. Its pull
 Every current output is a copy of a reference unit at L=1 (pmos W=2, nmos W=0.5), one instance per 2 uA. The RST buffer is an nmos-input two-stage amplifier in unity gain with a 12 uA class-A output, Miller compensated with 0.43 pF and a 29 kOhm zero resistor. A switch opens the Miller path in power-down, because the gate clamp otherwise kicks RST by about 0.1 V through it.
 
 ## Results
+
+The table below was measured before IFBN2 and IFBP2 went from 2 uA to 8 uA; those two rows and the supply current are from the 2 uA version.
 
 All figures are from the schematic. The deck is `benches/blocks/bias_function.sp` unless the row names `bias_rout.sp`. For ss and ff the deck's `.lib` line, `vsup` and `.temp` were changed as its header says (plain corner sections, resistors and MIM not moved).
 
