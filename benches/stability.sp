@@ -10,11 +10,11 @@ HAYROT stability bench
 
 vsupply vdd 0 pwl(0 0 0.1u {vdd})
 vpd pd_source 0 0
-* Step at 3 us with a 1 ns edge
-vinp sigp 0 pwl(0 {vdd/2 - 0.025} 3u {vdd/2 - 0.025} 3.001u {vdd/2 + 0.025})
-vinn sign 0 pwl(0 {vdd/2 + 0.025} 3u {vdd/2 + 0.025} 3.001u {vdd/2 - 0.025})
+* Step at 4 us with a 1 ns edge
+vinp sigp 0 pwl(0 {vdd/2 - 0.025} 4u {vdd/2 - 0.025} 4.001u {vdd/2 + 0.025})
+vinn sign 0 pwl(0 {vdd/2 + 0.025} 4u {vdd/2 + 0.025} 4.001u {vdd/2 - 0.025})
 
-.tran 1n 8u 0 2n
+.tran 1n 9u 0 2n
 .control
 save v(holdp) v(holdn) v(sigp) v(sign)
 run

@@ -140,7 +140,7 @@ def test_settling_that_never_ends_fails():
 def test_residual_of_a_ringing_step():
     step = lambda t: np.where(t < plan.STABILITY_STEP, -0.05, 0.05)
     ring = lambda t: 4 * step(t) + np.where(t > plan.STABILITY_STEP, 0.004 * np.cos(2 * np.pi * 0.9e6 * t), 0)
-    data = make_waves(step, ring, 8e-6)
+    data = make_waves(step, ring, plan.STABILITY_JUDGED[1] + 0.5e-6)
     assert figures.residual_pct(data) == pytest.approx(100 * 0.008 / 0.4, rel=0.05)
 
 
