@@ -14,45 +14,59 @@ from .waves import at, held, read_waves
 
 
 def function(waves):
-    return {"gain_db": figures.function_gain_db(waves), "startup_us": figures.startup_us(waves)}
+    yield lambda: {"gain_db": figures.function_gain_db(waves)}
+    yield lambda: {"startup_us": figures.startup_us(waves)}
 
 
 def response_bench(waves):
-    values = response(waves, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW, plan.RESPONSE_TONE_WINDOW)
-    # no trim procedure yet, so the default code is the untrimmed figure too
-    values["peaking_untrimmed_db"] = values["peaking_db"]
-    values["wakeup_us"] = figures.wakeup_us(waves, plan.RESPONSE_PD[1], plan.RESPONSE_FINAL_WINDOW)
-    return values
+    def shape():
+        values = response(waves, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW, plan.RESPONSE_TONE_WINDOW)
+        # no trim procedure yet, so the default code is the untrimmed figure too
+        values["peaking_untrimmed_db"] = values["peaking_db"]
+        return values
+
+    yield shape
+    yield lambda: {"wakeup_us": figures.wakeup_us(waves, plan.RESPONSE_PD[1], plan.RESPONSE_FINAL_WINDOW)}
 
 
 def untrimmed(waves):
-    values = response(waves, plan.UNTRIMMED_PLUS_WINDOW, plan.UNTRIMMED_MINUS_WINDOW, plan.UNTRIMMED_TONE_WINDOW)
-    values["array_cm_mv"] = figures.array_common_mode_mv(waves, plan.UNTRIMMED_PLUS_WINDOW)
-    return values
+    yield lambda: response(waves, plan.UNTRIMMED_PLUS_WINDOW, plan.UNTRIMMED_MINUS_WINDOW, plan.UNTRIMMED_TONE_WINDOW)
+    yield lambda: {"array_cm_mv": figures.array_common_mode_mv(waves, plan.UNTRIMMED_PLUS_WINDOW)}
 
 
 def stability(waves):
-    return {"residual_pct": figures.residual_pct(waves)}
+    yield lambda: {"residual_pct": figures.residual_pct(waves)}
 
 
 def wakeup_long(waves):
     release = plan.WAKEUP_LONG_RELEASE
-    low, high = figures.extremes(waves, ["v(xdut.rst)"], (release - 1e-6, release))
-    supply = figures.extremes(waves, ["v(vdd)"], (release - 1e-6, release))[0]
-    return {"wakeup_us": figures.wakeup_us(waves, release, plan.WAKEUP_LONG_FINAL_WINDOW),
-            "rst_in_power_down_mv": 1e3 * ((low + high) / 2 - supply / 2)}
+
+    def reset_node():
+        low, high = figures.extremes(waves, ["v(xdut.rst)"], (release - 1e-6, release))
+        supply = figures.extremes(waves, ["v(vdd)"], (release - 1e-6, release))[0]
+        return {"rst_in_power_down_mv": 1e3 * ((low + high) / 2 - supply / 2)}
+
+    yield lambda: {"wakeup_us": figures.wakeup_us(waves, release, plan.WAKEUP_LONG_FINAL_WINDOW)}
+    yield reset_node
 
 
 def fullscale(waves):
     window = plan.FULLSCALE_WINDOW
-    ch1 = figures.extremes(waves, ["v(xdut.ch1p)", "v(xdut.ch1n)"], window)
-    ch4 = figures.extremes(waves, ["v(outp)", "v(outn)"], window)
-    times, outputs = held(waves, "v(holdp)", "v(holdn)", *window)
-    inputs = at(waves, "v(sigp)", "v(sign)", times)
-    gain = gains(times, inputs, outputs, [plan.FULLSCALE_TONE])[plan.FULLSCALE_TONE]
-    hd2, hd3 = figures.distortion_dbc(waves, plan.FULLSCALE_TONE, window)
-    return {"gain_db": float(to_db(gain)), "hd2_dbc": hd2, "hd3_dbc": hd3,
-            "ch1_min_v": ch1[0], "ch1_max_v": ch1[1], "ch4_min_v": ch4[0], "ch4_max_v": ch4[1]}
+
+    def tone():
+        times, outputs = held(waves, "v(holdp)", "v(holdn)", *window)
+        inputs = at(waves, "v(sigp)", "v(sign)", times)
+        gain = gains(times, inputs, outputs, [plan.FULLSCALE_TONE])[plan.FULLSCALE_TONE]
+        hd2, hd3 = figures.distortion_dbc(waves, plan.FULLSCALE_TONE, window)
+        return {"gain_db": float(to_db(gain)), "hd2_dbc": hd2, "hd3_dbc": hd3}
+
+    def nodes():
+        ch1 = figures.extremes(waves, ["v(xdut.ch1p)", "v(xdut.ch1n)"], window)
+        ch4 = figures.extremes(waves, ["v(outp)", "v(outn)"], window)
+        return {"ch1_min_v": ch1[0], "ch1_max_v": ch1[1], "ch4_min_v": ch4[0], "ch4_max_v": ch4[1]}
+
+    yield tone
+    yield nodes
 
 
 BENCHES = {"function": function, "response": response_bench, "untrimmed": untrimmed, "stability": stability,
@@ -67,13 +81,23 @@ def main(argv=None):
     bench = argv[0]
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.dat")
     try:
-        values = BENCHES[bench](read_waves(path))
+        waves = read_waves(path)
     except (OSError, ValueError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+    # Measure each group on its own, so one failure does not hide the rest
+    failed = False
+    for group in BENCHES[bench](waves):
+        try:
+            values = group()
+        except ValueError as error:
+            print(f"{bench}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -177,3 +177,19 @@ def test_post_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["gain_db"]) == pytest.approx(20 * np.log10(4), abs=1e-3)
     # 2 % of 0.3 is reached at ln(50) time constants after the 1 us ramp
     assert float(printed["startup_us"]) == pytest.approx(0.3 * np.log(50) - 1.0, abs=0.05)
+
+
+def test_post_prints_what_it_can_and_fails(tmp_path, monkeypatch, capsys):
+    # a supply that never settles ramps the reference forever, so start-up fails alone
+    tone = lambda t: plan.FUNCTION_AMPLITUDE * np.sin(2 * np.pi * plan.FUNCTION_TONE * t)
+    time = np.arange(0, 8e-6, 0.5e-9)
+    extra = {"v(vdd)": np.minimum(time / 1e-6, 1.0) * 1.8, "v(xdut.xbias.nres)": time * 1e4}
+    data = make_waves(tone, lambda t: 4 * tone(t), 8e-6, extra)
+    names = list(data)
+    np.savetxt(tmp_path / "function.dat", np.column_stack([data[n] for n in names]), header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["function"]) == 1
+    captured = capsys.readouterr()
+    assert "gain_db = " in captured.out
+    assert "startup_us" not in captured.out
+    assert "settled" in captured.err

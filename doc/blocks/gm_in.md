@@ -1,0 +1,43 @@
+# Input transconductor
+
+GIN is a long-channel inverter on each side. It integrates the input current
+onto CH1 and the sampling capacitor that sits on CH1. Each gate is AC-coupled
+through a pair of 4 pF level-shifter capacitors that swap every clock period:
+one drives the gate while the other is refreshed, its gate plate to the bias
+reference and its input plate to the midpoint of INP and INN. Input common mode
+is therefore differenced away at every refresh. The subcircuit is `gm_in` in
+`spice/gm_in.spice`.
+
+## Ports
+
+| Port | Direction | What it does |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | in | Filter inputs. Side P is driven from INN, so OUTP follows INP |
+| OUTP, OUTN | out | Currents into CH1P and CH1N |
+| IBN | in | 2 uA from the bias block into the NMOS replica stack |
+| IBP | in | 2 uA drawn by the bias block from the PMOS replica diode |
+| LA, LAB, LB, LBB | in | Level-shifter phases and complements. Capacitor A refreshes in LA, B in LB |
+| CLAMP, CLAMPB | in | Gate clamps, NMOS gates to VSS and PMOS gates to VDD |
+
+## Design
+
+| Item | Size | Reason |
+|---|---|---|
+| Inverter NMOS | 5 fingers of W=1 L=1 | Each finger equals the replica, so the NMOS and PMOS currents match within 0.3 uA at tt |
+| Inverter PMOS | 5 fingers of W=4 L=1 | Same current density as its replica |
+| Current | 10 uA a side | About 263 uA/V a side at tt, from a DC sweep of one side with ideal gate drive |
+| Level-shifter capacitors | 4 pF | Gate attenuation near 1 % and small refresh kT/C |
+| Midpoint resistors | 2 x 20 kOhm | Recharges the level shifters within about 1 us of power-up. It costs 0.4 dB from a 1 kOhm source |
+| NMOS reference | replica diode, level diode and follower | A diode alone sources only its 2 uA, and about 11 pC must flow after power-up |
+
+In power-down every level-shifter switch is open (LA and LB are both low), so the
+capacitors keep their charge and only the gates are clamped. The first refreshed
+capacitor goes into use when CLAMP falls.
+
+## Results
+
+The whole-filter figures are in the README. The inverter's transconductance and
+balance come from a DC sweep with ideal gate drive at tt (schematic): 316 uA/V
+and 0.3 uA of imbalance for six fingers at 12 uA, which set the five-finger
+choice. No separate GIN block bench is kept in the project yet.
