@@ -42,6 +42,15 @@ degenerated differential pairs whose res_high_po degeneration is selected by TRI
 
 RESULTS
 
+## Status
+
+This is the first working circuit. Every analog block is a first cut in
+transistors, the sequencer is a hand-written netlist of sky130_fd_sc_hd cells, and
+nothing is drawn yet. The filter works at tt and ff. At ss the bias start-up, the
+array's switches and the stability margin fail, as listed in signoff/pending with
+every part that is not built yet (trim procedure, model, layout, SystemVerilog
+sequencer, planted faults, datasheet).
+
 ## Running it
 
 You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy,
@@ -57,8 +66,9 @@ To run the tests of the measurement code:
 
     make test
 
-`make signoff` runs every check at every corner, as CI does (`.ci/run`). The open
-items are listed in signoff/pending.
+`make sim` takes about 30 CPU minutes. `make signoff` runs every check at every
+corner, as CI does (`.ci/run`), in about 45 minutes on 8 cores. The open items
+are listed in signoff/pending.
 
 CPUTIME
 

@@ -11,8 +11,9 @@ stacked a PMOS diode head on a PMOS input replica. With |Vth| near 1 V and the
 body on VDD, the head alone dropped 0.93 V and the replica could not reach its
 current. The fix puts each PMOS input device and its replica in its own well
 with the body on the source, and makes the head a 215 kOhm res_high_po (0.43 V
-at 2 uA). The sources then sit at VDD - 0.34 V, and GFB measures 15.2, 20.3
-and 29.2 uA/V per side at codes 0, 8 and 15.
+at 2 uA, later 54 kOhm at 8 uA). In benches/blocks/gm_fb_gm.sp at tt the PMOS
+sources now sit at VDD - 0.42 V, and GFB measures 15.17, 20.27 and 29.16 uA/V
+per side at codes 0, 8 and 15.
 
 ## Replica current read too early
 
@@ -45,3 +46,23 @@ is an instance), and `.tran 0.1n` capped the internal step at 0.1 ns, forcing
 10,000 points per microsecond. The decks now use `.tran 1n STOP 0 2n` (the
 step is limited by truncation error, up to 2 ns), KLU is selected in the sign-off
 configuration, and the clock blocks are being cut to a few hundred transistors.
+
+## Slow power-up of the whole filter
+
+In the first whole-filter run at tt the outputs sat near 1.6 V instead of VDD/2
+and the gain read -5.7 dB. After power-up every level-shifter capacitor must
+take about 3 pC, and the charge came through the 100 kOhm input midpoint and
+through the NMOS replica diode, which sources only its 2 uA. For microseconds
+the input inverters' PMOS devices were far on and pushed tens of uA into CH1.
+The midpoint became 2 x 20 kOhm, the NMOS reference got a replica-biased
+follower, the feedback gate-bias stacks went from 2 uA to 8 uA, and the reset
+buffer's class-A sink from 12 uA to 40 uA. The same run then gave 11.09 dB at
+tt, with the output common mode at 1.0 V by 4 us and 0.9 V by 5.5 us.
+
+## Slow corner
+
+The function bench fails at ss (-1.78 dB). The reference does not start until
+about 4.3 us into the run, so start-up reads 3.30 us against 3 us, and the array
+then settles near 1.1 V against VDD/2 = 0.81 V. The stability bench reads 1.88 %
+at ss against 1 %. Both runs are in the sign-off run of this version (schematic).
+Not fixed yet; listed as pending together with the switch dead zone.

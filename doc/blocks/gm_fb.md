@@ -30,7 +30,7 @@ node RST. The subcircuit is `gm_fb` in `spice/gm_fb.spice`.
 | Tails | 5 fingers of W=4 L=2 (NMOS), W=12 L=2 (PMOS), 20 uA each | Low gm/I for noise, more than 4 times the peak feedback current |
 | Input devices | W=4 L=0.5 (NMOS), W=12 L=0.5 (PMOS) | 2/gm near 8 kOhm, small against the degeneration |
 | PMOS devices | body on source, own well | The gate-bias replica then matches without body effect |
-| Degeneration | 2 x 58 kOhm fixed plus 9.35, 18.7, 37.4 and 74.8 kOhm segments | Each cleared bit adds its segment, so GFB falls monotonically with the code in steps under 8 % |
+| Degeneration | 2 x 58 kOhm fixed plus 9.35, 18.7, 37.4 and 74.8 kOhm segments | Each cleared bit adds its segment, which is designed to give steps under 8 % (7.5 % at code 15, by hand) |
 | Trim switches | NMOS W=2 on the NMOS string, PMOS W=4 on the PMOS string | A few hundred ohms against a 9.35 kOhm step |
 | Level shifters | 1 pF | 50 times the pair's gate capacitance |
 
@@ -41,4 +41,17 @@ not measured yet.
 
 ## Results
 
-GFBRESULTS
+`benches/blocks/gm_fb_gm.sp` steps OUTP and OUTN apart by 100 mV at tt with the
+bias currents from bench sources and CH1 held at VDD/2, and reads the change of
+the current out of CH1P (schematic).
+
+| Code | GFB per side (uA/V) | Relative to code 8 |
+|---|---|---|
+| 0 | 15.17 | 0.75 |
+| 8 | 20.27 | 1.00 |
+| 15 | 29.16 | 1.44 |
+
+The plan's nominal is 21 uA/V. Only codes 0, 8 and 15 were run, so monotonicity
+and the step size between neighbouring codes are not measured yet. In the same
+bench the NMOS pair's sources sit at 0.575 V and the PMOS pair's at
+1.383 V (VDD - 0.42 V).
