@@ -143,3 +143,40 @@ Findings
 Recorded runs
 -------------
 
+Each run below is on the schematic at tt (1.8 V, 27 C), made with ``signoff
+sim`` on 2026-12-20. The benches fit tones by least squares to the held ADC
+samples.
+
+R1, untrimmed bench at three codes
+    ``signoff sim signoff/hayrot.toml untrimmed --corner tt --at code=0,8,15
+    --samples 0``. Peaking rises with the code, so the feedback transconductor
+    works and TRIM steers it.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Code
+         - DC gain (dB)
+         - Peaking (dB)
+         - -3 dB (MHz)
+         - Rejection at 10 MHz (dB)
+         - Array common mode less VDD/2 (mV)
+       * - 0
+         - 11.61
+         - 0.00
+         - 0.912
+         - 69.1
+         - 29.5
+       * - 8
+         - 10.95
+         - 0.07
+         - 0.999
+         - 69.4
+         - 41.7
+       * - 15
+         - 9.82
+         - 0.84
+         - 1.130
+         - 79.1
+         - 29.8
+
