@@ -180,3 +180,19 @@ R1, untrimmed bench at three codes
          - 79.1
          - 29.8
 
+R3, function bench at two input common modes
+    ``signoff sim benches/review/review.toml function --corner tt --at
+    incm=0.7,1.1``. The gain at 200 kHz is 11.52 dB at 0.7 V and 11.28 dB at
+    1.1 V, against 11.09 dB at 0.9 V in the sign-off run, so it moves by up to
+    0.43 dB. The fit window starts at 3 us while the output common mode is still
+    settling from power-up, which may account for part of the spread. The
+    review asks for 0.3 dB at ss and ff, which has not been run. Open.
+
+R10, full-scale tone at 0.8 MHz
+    ``signoff sim benches/review/review.toml fullscale --corner tt``, 100 mV
+    peak differential. Gain 10.01 dB, HD2 -41.8 dBc, HD3 -47.7 dBc from the held
+    samples over 3 to 8 us. CH1 spans 0.580 to 1.273 V and CH4 0.727 to 1.164 V
+    (both sides together). The fit window again overlaps the end of power-up
+    settling, and the distortion has not been separated from that drift. ss is
+    not run yet. Open.
+

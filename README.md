@@ -40,7 +40,24 @@ degenerated differential pairs whose res_high_po degeneration is selected by TRI
 
 ## Results
 
-RESULTS
+All figures are from the schematic (nothing is extracted yet), at the default
+code 8, from `signoff` runs made on 2026-12-20 with this version. The function,
+start-up and stability figures come from the sign-off run (`signoff run
+signoff/hayrot.toml`); the response figures from `signoff sim signoff/hayrot.toml
+response`, which runs the same deck. The trim procedure is not built, so the
+response rows, which the specification takes after trim, are shown at the
+default code.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Gain at 200 kHz, half full scale (function_tt, function) | 9 to 15 dB | 11.09 | -1.78 | 11.05 | met at tt (function_tt), missed at ss |
+| Start-up, end of supply ramp to reference within 2 % | at most 3 us | 0.52 | 3.30 | 0.23 | missed at ss |
+| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.05 | 1.88 | not completed | missed at ss |
+RESPONSEROWS
+
+The untrimmed bench at tt without mismatch (a review run, doc/design_review.rst)
+gives 10.95 dB DC gain, 0.07 dB peaking, 0.999 MHz bandwidth and 69.4 dB
+rejection at code 8.
 
 ## Status
 
@@ -70,7 +87,25 @@ To run the tests of the measurement code:
 corner, as CI does (`.ci/run`), in about 45 minutes on 8 cores. The open items
 are listed in signoff/pending.
 
-CPUTIME
+## Simulation time
+
+The whole filter (about 740 transistors with the ADC load) simulates at about
+120 CPU s per microsecond with the machine otherwise idle, and 123 to 136 s when
+eight runs share 8 cores, as in CI. The table lists the runs of this version's
+sign-off run; CI prints the same table for its own runs (`python3 -m
+hayrot.cputime build/signoff`).
+
+| Run | CPU s | Simulated us | CPU s per us |
+|---|---|---|---|
+| function, tt | 984 | 8.0 | 123 |
+| function, ss | 1041 | 8.0 | 130 |
+| function, ff | 1038 | 8.0 | 130 |
+| stability, tt | 1163 | 9.0 | 129 |
+| stability, ss | 1225 | 9.0 | 136 |
+RESPONSECPU
+
+A whole CI run simulates about 200 us, which makes about 55 to 60 minutes on 8
+cores, against the 30-minute aim (listed as pending).
 
 ## Files
 
