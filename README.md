@@ -53,7 +53,19 @@ default code.
 | Gain at 200 kHz, half full scale (function_tt, function) | 9 to 15 dB | 11.09 | -1.78 | 11.05 | met at tt (function_tt), missed at ss |
 | Start-up, end of supply ramp to reference within 2 % | at most 3 us | 0.52 | 3.30 | 0.23 | missed at ss |
 | Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.05 | 1.88 | not completed | missed at ss |
-RESPONSEROWS
+| DC gain, from +/-50 mV windows (gain_dc) | 9 to 15 dB | 10.13 | 3.11 | 10.24 | missed at ss; no figure at tt and ff (see below) |
+| Peaking, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.95 | 8.77 | 1.10 | as above |
+| -3 dB bandwidth (bandwidth) | 0.85 to 1.2 MHz | 1.063 | 0.695 | 1.128 | as above; the extracted array is not drawn yet |
+| Rejection at 10 MHz (rejection) | at least 50 dB | 50.8 | 10.8 | 52.5 | as above |
+| Active power (power, tt only) | at most 0.8 mW | 0.353 | | | no figure (see below) |
+| Wake-up from power-down (wakeup) | at most 3 us | not settled | 3.08 | not settled | missed |
+
+The response bench fails its wake-up measurement at tt and ff: after a 1 us
+power-down the output rises with a time constant near 1.2 us and has not
+settled within 1 % when the window ends. `signoff` then voids every figure of
+that run, so the response rows have no figure at tt and ff. The values in the
+table are those the same runs printed before the failure, and the tone window
+sits on the tail of the wake-up, which the untrimmed bench below avoids.
 
 The untrimmed bench at tt without mismatch (a review run, doc/design_review.rst)
 gives 10.95 dB DC gain, 0.07 dB peaking, 0.999 MHz bandwidth and 69.4 dB
@@ -102,7 +114,9 @@ hayrot.cputime build/signoff`).
 | function, ff | 1038 | 8.0 | 130 |
 | stability, tt | 1163 | 9.0 | 129 |
 | stability, ss | 1225 | 9.0 | 136 |
-RESPONSECPU
+| response, tt (`signoff sim`, three runs at once) | 2627 | 20.5 | 128 |
+| response, ss | 2879 | 20.5 | 140 |
+| response, ff | 2885 | 20.5 | 141 |
 
 A whole CI run simulates about 200 us, which makes about 55 to 60 minutes on 8
 cores, against the 30-minute aim (listed as pending).
