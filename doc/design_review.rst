@@ -28,8 +28,8 @@ Findings
      - Complementary degenerated differential pairs spanning the two sides,
        a tail per source, the trim resistor between the sources, drains to
        CH1 of the same side (spice/gm_fb.spice).
-     - function and response rows at tt; the untrimmed bench at codes 0, 8
-       and 15 (recorded below)
+     - function row at tt (met); the untrimmed bench at codes 0, 8 and 15
+       (recorded below, peaking rises with the code)
    * - R2
      - 5 uA tails cannot carry the 4.2 to 7.1 uA feedback current at full
        scale, so IM3 reaches -44 dBc at tt.
@@ -45,7 +45,7 @@ Findings
      - The input transconductor's level shifters refresh their input plates
        from the midpoint of INP and INN, so it rejects input common mode.
      - function bench at input common mode 0.7 V and 1.1 V (recorded below
-       at tt; ss and ff pending)
+       at tt, 0.43 dB spread; ss and ff not run)
    * - R4
      - With VCM off in power-down, 37 pF must slew 0.9 V at wake-up, which
        takes 2.4 to 3.5 us.
@@ -96,7 +96,7 @@ Findings
      - CH1 budgeted at plus or minus 0.42 V, switch sweep widened to 0.35 to
        1.25 V.
      - Full-scale 0.8 MHz tone with node extremes and distortion (recorded
-       below at tt; ss pending)
+       below at tt; ss not run)
    * - R11
      - At ff, code 15 leaves a pole radius of 0.967, so a step judged 2 us
        later reads up to 2.7 % for a stable part.
@@ -122,15 +122,20 @@ Findings
        against the resets, so 1 uA of imbalance moves the array by 61 mV.
      - Risks headroom at ss
      - The reset node RST is driven by its own buffer of VCM (1.3 kOhm at
-       1 MHz at tt), separate from the VCM pin.
-     - untrimmed bench prints the array common mode in each mismatch sample
+       1 MHz at tt, 40 uA class-A sink), separate from the VCM pin.
+     - The untrimmed bench prints the array common mode, in each mismatch
+       sample in CI. Without mismatch at tt it is 30 to 42 mV above VDD/2
+       (recorded below).
    * - S3
      - If the level-shifter capacitors lose their bias in power-down, the
        100 kOhm midpoint needs 3.2 us to recharge them after wake-up.
      - Risks wakeup
      - The level-shifter switches are all open in power-down, so each
-       capacitor keeps its charge and only the gates are clamped.
-     - wakeup row and the 50 us power-down run (recorded below)
+       capacitor keeps its charge and only the gates are clamped. After
+       power-up, where the capacitors start empty, the midpoint is 2 x 20 kOhm
+       and the NMOS reference has a follower.
+     - wakeup row (no figure at tt: the output settles with a time constant
+       near 1.2 us, open) and the 50 us power-down run (recorded below)
    * - S4
      - Tones 100 kHz apart cannot be separated in a 6 us window, so the fit
        is ill-conditioned.

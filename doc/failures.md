@@ -66,3 +66,15 @@ about 4.3 us into the run, so start-up reads 3.30 us against 3 us, and the array
 then settles near 1.1 V against VDD/2 = 0.81 V. The stability bench reads 1.88 %
 at ss against 1 %. Both runs are in the sign-off run of this version (schematic).
 Not fixed yet; listed as pending together with the switch dead zone.
+
+## Slow wake-up
+
+In the response bench (schematic, tt) the held output starts to rise about
+0.6 us after PD falls, once the reference has restarted, and then settles with a
+time constant near 1.2 us. At 4 us after release it is at 0.159 V against
+0.178 V before power-down, so the wake-up measurement fails and `signoff`
+voids the whole run, including the power figure (0.353 mW, met). The tone
+window that follows sits on the tail of this settling, which is the likely
+reason why this bench reads 0.95 dB of peaking and 50.8 dB of rejection at code
+8 where the untrimmed bench, without a power-down, reads 0.07 dB and 69.4 dB.
+The cause is not found yet. Not fixed; the response rows are pending.
