@@ -201,3 +201,15 @@ R10, full-scale tone at 0.8 MHz
     settling, and the distortion has not been separated from that drift. ss is
     not run yet. Open.
 
+R4 and S3, power-down entered from negative full scale for 50 us
+    ``signoff sim benches/review/review.toml wakeup_long --corner tt``. Before
+    power-down the held output reads -0.356 V. At the end of the 50 us the
+    keeper holds RST and both outputs at VDD/2 + 0.8 mV with no differential,
+    so every capacitor has joined the reset node as planned. After release the
+    held output rises with a time constant near 1.2 us and reads 0.171 V at 5.7
+    us against about 0.172 V, so it is not within 1 % by the end of the run and
+    the wake-up figure fails. The output common mode dips to about 0.76 V 1 us
+    after release and returns to 0.88 V only after 5.9 us, which points at the
+    transconductors' bias around the clamp release as the next place to look.
+    Open; the wakeup row is pending.
+
