@@ -77,4 +77,7 @@ voids the whole run, including the power figure (0.353 mW, met). The tone
 window that follows sits on the tail of this settling, which is the likely
 reason why this bench reads 0.95 dB of peaking and 50.8 dB of rejection at code
 8 where the untrimmed bench, without a power-down, reads 0.07 dB and 69.4 dB.
-The cause is not found yet. Not fixed; the response rows are pending.
+The cause is not found yet. The 50 us power-down review run shows the output
+common mode dipping to about 0.76 V 1 us after release and taking about 5 us to
+return, so the transconductors' bias around the clamp release is the first
+suspect. Not fixed; the response rows are pending.
