@@ -64,8 +64,10 @@ The response bench fails its wake-up measurement at tt and ff: after a 1 us
 power-down the output rises with a time constant near 1.2 us and has not
 settled within 1 % when the window ends. `signoff` then voids every figure of
 that run, so the response rows have no figure at tt and ff. The values in the
-table are those the same runs printed before the failure, and the tone window
-sits on the tail of the wake-up, which the untrimmed bench below avoids.
+table are those the same runs printed before the failure. Their +50 mV window
+sits on the tail of the wake-up, so the DC gain reads about 0.8 dB low and the
+peaking that much high; the untrimmed bench below, without a power-down, avoids
+this.
 
 The untrimmed bench at tt without mismatch (a review run, doc/design_review.rst)
 gives 10.95 dB DC gain, 0.07 dB peaking, 0.999 MHz bandwidth and 69.4 dB

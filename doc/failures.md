@@ -73,10 +73,12 @@ In the response bench (schematic, tt) the held output starts to rise about
 0.6 us after PD falls, once the reference has restarted, and then settles with a
 time constant near 1.2 us. At 4 us after release it is at 0.159 V against
 0.178 V before power-down, so the wake-up measurement fails and `signoff`
-voids the whole run, including the power figure (0.353 mW, met). The tone
-window that follows sits on the tail of this settling, which is the likely
-reason why this bench reads 0.95 dB of peaking and 50.8 dB of rejection at code
-8 where the untrimmed bench, without a power-down, reads 0.07 dB and 69.4 dB.
+voids the whole run, including the power figure (0.353 mW, met). The +50 mV
+window (8.5 to 10 us) sits on the tail of this settling, so the bench's DC gain
+reads 10.13 dB where the untrimmed bench, without a power-down, reads 10.95 dB.
+The tones at 0.2 to 0.6 MHz read 10.85 to 11.09 dB in both, so the low DC gain
+is what makes this bench report 0.95 dB of peaking against 0.07 dB (and 50.8 dB
+of rejection against 69.4 dB).
 The cause is not found yet. The 50 us power-down review run shows the output
 common mode dipping to about 0.76 V 1 us after release and taking about 5 us to
 return, so the transconductors' bias around the clamp release is the first
