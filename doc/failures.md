@@ -77,8 +77,10 @@ voids the whole run, including the power figure (0.353 mW, met). The +50 mV
 window (8.5 to 10 us) sits on the tail of this settling, so the bench's DC gain
 reads 10.13 dB where the untrimmed bench, without a power-down, reads 10.95 dB.
 The tones at 0.2 to 0.6 MHz read 10.85 to 11.09 dB in both, so the low DC gain
-is what makes this bench report 0.95 dB of peaking against 0.07 dB (and 50.8 dB
-of rejection against 69.4 dB).
+is what makes this bench report 0.95 dB of peaking against 0.07 dB. Its 10 MHz
+tone also reads -40.7 dB against -58.5 dB, giving 50.8 dB of rejection against
+69.4 dB; that is not explained by the DC gain, and a drift still present in the
+tone window is the first suspect.
 The cause is not found yet. The 50 us power-down review run shows the output
 common mode dipping to about 0.76 V 1 us after release and taking about 5 us to
 return, so the transconductors' bias around the clamp release is the first
