@@ -97,8 +97,8 @@ To run the tests of the measurement code:
 
     make test
 
-`make sim` takes about 30 CPU minutes. `make signoff` runs every check at every
-corner, as CI does (`.ci/run`), in about 45 minutes on 8 cores. The open items
+`make sim` takes about 45 CPU minutes. `make signoff` runs every check at every
+corner, as CI does (`.ci/run`), in about an hour on 8 cores. The open items
 are listed in signoff/pending.
 
 ## Simulation time
