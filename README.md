@@ -43,7 +43,8 @@ degenerated differential pairs whose res_high_po degeneration is selected by TRI
 All figures are from the schematic (nothing is extracted yet), at the default
 code 8, from `signoff` runs made on 2026-12-20 with this version. The function,
 start-up and stability figures come from the sign-off run (`signoff run
-signoff/hayrot.toml`); the response figures from `signoff sim signoff/hayrot.toml
+signoff/hayrot.toml`, stability at ff from the CI run of a clean clone, which
+repeated the other figures exactly); the response figures from `signoff sim signoff/hayrot.toml
 response`, which runs the same deck. The trim procedure is not built, so the
 response rows, which the specification takes after trim, are shown at the
 default code.
@@ -52,7 +53,7 @@ default code.
 |---|---|---|---|---|---|
 | Gain at 200 kHz, half full scale (function_tt, function) | 9 to 15 dB | 11.09 | -1.78 | 11.05 | met at tt (function_tt), missed at ss |
 | Start-up, end of supply ramp to reference within 2 % | at most 3 us | 0.52 | 3.30 | 0.23 | missed at ss |
-| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.05 | 1.88 | not completed | missed at ss |
+| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.05 | 1.88 | 0.02 | missed at ss |
 | DC gain, from +/-50 mV windows (gain_dc) | 9 to 15 dB | 10.13 | 3.11 | 10.24 | missed at ss; no figure at tt and ff (see below) |
 | Peaking, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.95 | 8.77 | 1.10 | as above |
 | -3 dB bandwidth (bandwidth) | 0.85 to 1.2 MHz | 1.063 | 0.695 | 1.128 | as above; the extracted array is not drawn yet |
