@@ -123,9 +123,11 @@ Findings
      - Risks headroom at ss
      - The reset node RST is driven by its own buffer of VCM (1.3 kOhm at
        1 MHz at tt, 40 uA class-A sink), separate from the VCM pin.
-     - The untrimmed bench prints the array common mode, in each mismatch
-       sample in CI. Without mismatch at tt it is 30 to 42 mV above VDD/2
-       (recorded below).
+     - The untrimmed bench prints the array common mode in each mismatch
+       sample. Without mismatch at tt it is 30 to 42 mV above VDD/2 (recorded
+       below). In the six mismatch samples of the CI run it ranges from -31 to
+       +131 mV and the DC gain from 7.84 to 13.04 dB, so the case is still
+       open and listed as pending.
    * - S3
      - If the level-shifter capacitors lose their bias in power-down, the
        100 kOhm midpoint needs 3.2 us to recharge them after wake-up.

@@ -72,7 +72,11 @@ this.
 
 The untrimmed bench at tt without mismatch (a review run, doc/design_review.rst)
 gives 10.95 dB DC gain, 0.07 dB peaking, 0.999 MHz bandwidth and 69.4 dB
-rejection at code 8.
+rejection at code 8. Its six mismatch samples in the CI run read 0.02 to 0.16 dB of peaking, but 7.84 to 13.04 dB of DC gain and an array common mode from -31 to +131 mV above VDD/2 (listed as pending).
+
+The stretch rows are printed and gate nothing. Power-down current at ff is
+1.45 uA against the 1 uA stretch limit (CI run). Peaking before trim is as in the
+response and untrimmed rows above.
 
 ## Status
 
@@ -104,25 +108,25 @@ are listed in signoff/pending.
 
 ## Simulation time
 
-The whole filter (about 740 transistors with the ADC load) simulates at about
-120 CPU s per microsecond with the machine otherwise idle, and 123 to 136 s when
-eight runs share 8 cores, as in CI. The table lists the runs of this version's
-sign-off run; CI prints the same table for its own runs (`python3 -m
-hayrot.cputime build/signoff`).
+The whole filter (about 740 transistors with the ADC load) simulates at 110 to
+160 CPU s per microsecond, the slower the more runs share the machine. The table
+lists the analysis time of each bench run at tt (and of every corner where it
+differs) in the CI run of a clean clone of this version on 2026-12-20, 8 cores,
+taken from the table that CI prints (`python3 -m hayrot.cputime build/signoff`).
 
 | Run | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|
-| function, tt | 984 | 8.0 | 123 |
-| function, ss | 1041 | 8.0 | 130 |
-| function, ff | 1038 | 8.0 | 130 |
-| stability, tt | 1163 | 9.0 | 129 |
-| stability, ss | 1225 | 9.0 | 136 |
-| response, tt (`signoff sim`, three runs at once) | 2627 | 20.5 | 128 |
-| response, ss | 2879 | 20.5 | 140 |
-| response, ff | 2885 | 20.5 | 141 |
+| function, tt | 1167 | 8.0 | 146 |
+| function, ss and ff | 1217, 1238 | 8.0 | 152, 155 |
+| response, tt | 2554 | 20.5 | 125 |
+| response, ss and ff | 2724, 2741 | 20.5 | 133, 134 |
+| untrimmed, tt, one mismatch sample | 1571 to 1643 | 14.0 | 112 to 117 |
+| stability, tt | 1355 | 9.0 | 151 |
+| stability, ss and ff | 1425, 1126 | 9.0 | 158, 125 |
+| powerdown, ff | 71 | 2.0 | 36 |
 
-A whole CI run simulates about 200 us, which makes about 55 to 60 minutes on 8
-cores, against the 30-minute aim (listed as pending).
+That CI run took 66 minutes in all, against the 30-minute aim (listed as
+pending with its cause).
 
 ## Files
 
