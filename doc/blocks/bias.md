@@ -27,11 +27,11 @@ The hold capacitor on `nres` is only 0.5 pF, and both mirror gates carry 0.5 pF.
 
 The start-up pulls the pmos gate down while the reference diode is off. Its pull-up is a weak pmos with its gate on VCM, so it draws 14 nA at tt once the reference runs.
 
-Every current output is a copy of a reference unit at L=1 (pmos W=2, nmos W=0.5), one instance per 2 uA. The RST buffer is an nmos-input two-stage amplifier in unity gain with a 12 uA class-A output, Miller compensated with 0.43 pF and a 29 kOhm zero resistor. A switch opens the Miller path in power-down, because the gate clamp otherwise kicks RST by about 0.1 V through it.
+Every current output is a copy of a reference unit at L=1 (pmos W=2, nmos W=0.5), one instance per 2 uA. The RST buffer is an nmos-input two-stage amplifier in unity gain with a 40 uA class-A output (five NMOS sink units of W=2 L=1), Miller compensated with 0.43 pF and a 29 kOhm zero resistor. A switch opens the Miller path in power-down, because the gate clamp otherwise kicks RST by about 0.1 V through it.
 
 ## Results
 
-The table below was measured before IFBN2 and IFBP2 went from 2 uA to 8 uA; those two rows and the supply current are from the 2 uA version.
+The table below was measured before IFBN2 and IFBP2 went from 2 uA to 8 uA and the RST sink from 12 uA to 40 uA; those rows and the supply current are from the earlier version.
 
 All figures are from the schematic. The deck is `benches/blocks/bias_function.sp` unless the row names `bias_rout.sp`. For ss and ff the deck's `.lib` line, `vsup` and `.temp` were changed as its header says (plain corner sections, resistors and MIM not moved).
 
@@ -66,6 +66,6 @@ At tt the deck takes 40 s of analysis for 8 us, or 5 s of CPU per simulated micr
 ## Open points
 
 - At ss the block does not meet its figures. The sinking outputs are 38% low, nres has not settled within 2% by 4.4 us, and RST ripples 113 mV. These were checked once and not debugged.
-- The RST buffer draws 14 uA, above the 10 uA budget. Its output impedance needs gm of the output stage more than current in the first stage.
+- The RST buffer draws 42 uA, above the 10 uA budget. Its sink went from 12 uA to 40 uA so that the array's power-up charge leaves in about 0.5 us (doc/failures.md); the block bench at tt then read RST 1.3 mV below VDD/2, start-up 0.47 us and 62 uA of block supply current (76 uA with the sunk outputs). Its output impedance needs gm of the output stage more than current in the first stage.
 - The keeper holds RST within 15 mV at ff but 37 mV low at ss, where it passes less than 1 nA.
 - gm tracking with the MIM corner and with mismatch was not run. Output impedance below 1 MHz and at ss and ff was not run.
