@@ -2,9 +2,9 @@
 
 .subckt adc_load VDD VSS IN TRACK TRACKB RESET RESETB REF HOLD
 * Sampling switch
-* the array's gate size, about 2.7 kOhm worst case at tt
-xsn IN TRACK HOLD VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsp IN TRACKB HOLD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the array's low-threshold gate, since a real ADC must also track at ss, 1.62 V
+xsn IN TRACK HOLD VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsp IN TRACKB HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Sampling capacitor, 1 pF
 xcap HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -1,6 +1,6 @@
 * HAYROT bias generator
 
-.subckt bias VDD VSS PD LA LAB LB LBB IGINN IGINP IFBN IFBP IFBN2 IFBP2 VCM RST
+.subckt bias VDD VSS PD LA LAB LB LBB IGINN IGINP IFBN IFBP IFBN2 IFBP2 VCM RST POR
 
 * power-down inverter
 Xpdinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -152,5 +152,19 @@ Xkeeplow VSS VSS RST RST sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=
 * VCM to RST in power-down
 Xvcmlinkn VCM PD RST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xvcmlinkp VCM pdb RST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-on detector
+* A weak, long pfet charges 1 pF behind the supply ramp, and POR stays high
+* until the capacitor passes the first inverter's threshold. It draws no
+* current once the capacitor has reached VDD.
+Xporpull porcap VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporcap porcap VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* three inverters square the slow edge
+Xporinv1p pora porcap VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporinv1n pora porcap VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporinv2p porb pora VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xporinv2n porb pora VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporinv3p POR porb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xporinv3n POR porb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias

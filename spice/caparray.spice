@@ -2,11 +2,11 @@
 
 * transmission gate
 .subckt caparray_switch a b on onb vdd vss
-* 5 um nfet, as wide as the 50 fF sampling node budget allows
-* The ss rule of 3.6 kOhm would need about 150 um per device, see doc/blocks/caparray.md.
-xn a on b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 8 um pfet, wider since its junction costs less per um than the nfet's
-xp a onb b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Low-threshold pair, since the standard one is off near VDD/2 at ss, -20 C, 1.62 V
+* 5 um nfet: 2.0 kOhm worst gate at ss within the sampling node's parasitic budget
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 10 um pfet at the lvt minimum length of 0.35 um
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends caparray_switch
 
 * history capacitor of 4 pF

@@ -71,18 +71,21 @@ cw_gp GP VSS 5f
 * 4 pF keeps the gate attenuation near 1 % and the refresh kT/C small
 xcap PLATE_IN PLATE_G sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
+* Every switch is of the low-threshold pair, since the plates pass near VDD/2,
+* where the standard pair is off at ss, -20 C, 1.62 V.
+
 * Input plate
-xuin_n IN USE PLATE_IN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xuin_p IN USEB PLATE_IN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrin_n MID REFRESH PLATE_IN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrin_p MID REFRESHB PLATE_IN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuin_n IN USE PLATE_IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xuin_p IN USEB PLATE_IN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrin_n MID REFRESH PLATE_IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrin_p MID REFRESHB PLATE_IN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gate plate
 * a full gate, since either device alone is near threshold at ss for one of VBN and VBP
-xug_n GATE USE PLATE_G VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xug_p GATE USEB PLATE_G VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrg_n VREF REFRESH PLATE_G VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrg_p VREF REFRESHB PLATE_G VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xug_n GATE USE PLATE_G VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xug_p GATE USEB PLATE_G VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrg_n VREF REFRESH PLATE_G VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrg_p VREF REFRESHB PLATE_G VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_plate_in PLATE_IN VSS 10f
 cw_plate_g PLATE_G VSS 10f
 .ends gm_in_shift

@@ -7,7 +7,7 @@ xclockgen VDD VSS CLK PD CLKG Q1 Q2 Q3 Q4 Q5 QA P1 P2 P3 P4 P5 P1B P2B P3B P4B P
 xsequencer VDD VSS CLKG PD Q1 Q2 Q3 Q4 Q5 QA CLAMP CLAMPB sequencer
 
 * Bias
-xbias VDD VSS PD LA LAB LB LBB IGINN IGINP IFBN IFBP IFBN2 IFBP2 VCM RST bias
+xbias VDD VSS PD LA LAB LB LBB IGINN IGINP IFBN IFBP IFBN2 IFBP2 VCM RST POR bias
 
 * Input transconductor into CH1
 xgm_in VDD VSS INP INN CH1P CH1N IGINN IGINP LA LAB LB LBB CLAMP CLAMPB gm_in
