@@ -4,21 +4,22 @@ HAYROT function bench
 * Default trim code
 .param code=8
 
+.include $ROOT/benches/timing.spice
 .include $ROOT/spice/hayrot.spice
 .include $ROOT/benches/adc.spice
 .include $ROOT/benches/harness.spice
 
 * Supply ramp from 0 V in 1 us
-vsupply vdd 0 pwl(0 0 1u {vdd})
+vsupply vdd 0 pwl(0 0 {function_ramp} {vdd})
 
 * Power-down low
 vpd pd_source 0 0
-* 50 mV peak differential at 200 kHz, common mode incm
+* Half full scale at the function tone, common mode incm
 .param incm={vdd/2}
-vinp sigp 0 sin({incm} 25m 200k)
-vinn sign 0 sin({incm} -25m 200k)
+vinp sigp 0 sin({incm} {function_amplitude/2} {function_tone})
+vinn sign 0 sin({incm} {-function_amplitude/2} {function_tone})
 
-.tran 1n 8u 0 2n
+.tran 1n {function_stop} 0 2n
 .control
 save v(holdp) v(holdn) v(sigp) v(sign) v(xdut.xbias.nres) v(vdd)
 run

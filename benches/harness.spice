@@ -1,15 +1,16 @@
 * Clock, ADC and pins around the filter
 
 * Clock through 50 ohm with 200 ps edges
-vclk clk_source 0 pulse(0 {vdd} 1n 0.2n 0.2n {7.8125n - 0.2n} 15.625n)
+vclk clk_source 0 pulse(0 {vdd} {first_edge} 0.2n 0.2n {clock_period/2 - 0.2n} {clock_period})
 rclk clk_source clk 50
 cclk clk 0 20f
 
 * ADC control, one sample every eight clock periods
-vreset reset 0 pulse(0 {vdd} 1.2n 0.1n 0.1n 14.825n 125n)
-vresetb resetb 0 pulse({vdd} 0 1.2n 0.1n 0.1n 14.825n 125n)
-vtrack track 0 pulse(0 {vdd} 16.625n 0.1n 0.1n 61.4n 125n)
-vtrackb trackb 0 pulse({vdd} 0 16.625n 0.1n 0.1n 61.4n 125n)
+* Reset in period 0, track in periods 1 to 4, open 1 ns before period 5
+vreset reset 0 pulse(0 {vdd} {first_edge + 0.2n} 0.1n 0.1n {clock_period - 0.8n} {adc_periods*clock_period})
+vresetb resetb 0 pulse({vdd} 0 {first_edge + 0.2n} 0.1n 0.1n {clock_period - 0.8n} {adc_periods*clock_period})
+vtrack track 0 pulse(0 {vdd} {first_edge + clock_period} 0.1n 0.1n {4*clock_period - 1.1n} {adc_periods*clock_period})
+vtrackb trackb 0 pulse({vdd} 0 {first_edge + clock_period} 0.1n 0.1n {4*clock_period - 1.1n} {adc_periods*clock_period})
 vadcref adc_ref 0 {vdd/2}
 
 * ADC on each output

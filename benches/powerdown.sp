@@ -4,6 +4,7 @@ HAYROT power-down bench
 * Default trim code
 .param code=8
 
+.include $ROOT/benches/timing.spice
 .include $ROOT/spice/hayrot.spice
 .include $ROOT/benches/adc.spice
 .include $ROOT/benches/harness.spice
@@ -13,12 +14,12 @@ vpd pd_source 0 {vdd}
 vinp sigp 0 {vdd/2}
 vinn sign 0 {vdd/2}
 
-.tran 1n 2u 0 2n
+.tran 1n {powerdown_stop} 0 2n
 .control
 save vsupply#branch
 run
 rusage time
-meas tran supply_current avg i(vsupply) from=1u to=2u
+meas tran supply_current avg i(vsupply) from={powerdown_start} to={powerdown_stop}
 let idd_ua = -supply_current*1e6
 print idd_ua
 .endc

@@ -4,17 +4,18 @@ HAYROT stability bench
 * Code 15, the least stability margin
 .param code=15
 
+.include $ROOT/benches/timing.spice
 .include $ROOT/spice/hayrot.spice
 .include $ROOT/benches/adc.spice
 .include $ROOT/benches/harness.spice
 
 vsupply vdd 0 pwl(0 0 0.1u {vdd})
 vpd pd_source 0 0
-* Step at 4 us with a 1 ns edge
-vinp sigp 0 pwl(0 {vdd/2 - 0.025} 4u {vdd/2 - 0.025} 4.001u {vdd/2 + 0.025})
-vinn sign 0 pwl(0 {vdd/2 + 0.025} 4u {vdd/2 + 0.025} 4.001u {vdd/2 - 0.025})
+* Step with a 1 ns edge
+vinp sigp 0 pwl(0 {vdd/2 - dc_level/2} {stability_step} {vdd/2 - dc_level/2} {stability_step + 1n} {vdd/2 + dc_level/2})
+vinn sign 0 pwl(0 {vdd/2 + dc_level/2} {stability_step} {vdd/2 + dc_level/2} {stability_step + 1n} {vdd/2 - dc_level/2})
 
-.tran 1n 9u 0 2n
+.tran 1n {stability_stop} 0 2n
 .control
 save v(holdp) v(holdn) v(sigp) v(sign)
 run

@@ -4,6 +4,7 @@ HAYROT untrimmed bench
 * Default trim code
 .param code=8
 
+.include $ROOT/benches/timing.spice
 .include $ROOT/spice/hayrot.spice
 .include $ROOT/benches/adc.spice
 .include $ROOT/benches/harness.spice
@@ -11,13 +12,13 @@ HAYROT untrimmed bench
 vsupply vdd 0 pwl(0 0 0.1u {vdd})
 vpd pd_source 0 0
 * Input
-* +50 mV until 11.5 us, then -50 mV; eight tones of 10 mV peak from 4.5 to 11.5 us
-.func level(t) {0.05 - 0.1*u(t - 11.5u)}
-.func tones(t) {(u(t - 4.5u) - u(t - 11.5u)) * 0.01 * (sin(2*pi*200k*t) + sin(2*pi*400k*t) + sin(2*pi*600k*t) + sin(2*pi*800k*t) + sin(2*pi*1.0Meg*t) + sin(2*pi*1.2Meg*t) + sin(2*pi*1.4Meg*t) + sin(2*pi*10Meg*t))}
+* +DC, the tone set, then -DC
+.func level(t) {dc_level - 2*dc_level*u(t - untrimmed_tone_stop)}
+.func tones(t) {(u(t - untrimmed_tones_on) - u(t - untrimmed_tone_stop)) * tone_amplitude * (sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t) + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t))}
 binp sigp 0 v = {vdd/2} + 0.5*(level(time) + tones(time))
 binn sign 0 v = {vdd/2} - 0.5*(level(time) + tones(time))
 
-.tran 1n 14u 0 2n
+.tran 1n {untrimmed_stop} 0 2n
 .control
 save v(holdp) v(holdn) v(sigp) v(sign) v(vdd) v(outp) v(outn)
 run

@@ -7,8 +7,10 @@ import pathlib
 import re
 import sys
 
+from .plan import TIMING, spice_number
+
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
-STOP = re.compile(r"^\.tran\s+\S+\s+([0-9.]+)u", re.MULTILINE | re.IGNORECASE)
+STOP = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
 def runs(root):
@@ -16,7 +18,13 @@ def runs(root):
         deck = log.with_name("run.sp")
         analysis = ANALYSIS.findall(log.read_text(errors="replace"))
         stop = STOP.findall(deck.read_text(errors="replace")) if deck.exists() else []
-        yield log.parent, (float(analysis[-1]) if analysis else None), (float(stop[0]) if stop else None)
+        yield log.parent, (float(analysis[-1]) if analysis else None), (stop_us(stop[0]) if stop else None)
+
+
+def stop_us(text):
+    """Stop time of a .tran line in us, plain or a timing parameter in braces."""
+    name = text.strip("{}").lower()
+    return 1e6 * (TIMING[name] if text.startswith("{") else spice_number(text))
 
 
 def main(argv=None):

@@ -4,20 +4,21 @@ HAYROT long power-down wake-up
 * Default trim code
 .param code=8
 
+.include $ROOT/benches/timing.spice
 .include $ROOT/spice/hayrot.spice
 .include $ROOT/benches/adc.spice
 .include $ROOT/benches/harness.spice
 
 vsupply vdd 0 pwl(0 0 0.1u {vdd})
 
-* Power-down from 4 us to 54 us
-vpd pd_source 0 pwl(0 0 4u 0 4.001u {vdd} 54u {vdd} 54.001u 0)
+* Power-down from 4 us to the release
+vpd pd_source 0 pwl(0 0 4u 0 4.001u {vdd} {wakeup_long_release} {vdd} {wakeup_long_release + 1n} 0)
 
 * -100 mV until 5 us, then +50 mV
 vinp sigp 0 pwl(0 {vdd/2 - 0.05} 5u {vdd/2 - 0.05} 5.001u {vdd/2 + 0.025})
 vinn sign 0 pwl(0 {vdd/2 + 0.05} 5u {vdd/2 + 0.05} 5.001u {vdd/2 - 0.025})
 
-.tran 1n 60u 0 2n
+.tran 1n {wakeup_long_stop} 0 2n
 .control
 save v(holdp) v(holdn) v(sigp) v(sign) v(outp) v(outn) v(xdut.rst) v(vdd)
 run

@@ -1,0 +1,63 @@
+* HAYROT bench timing
+* Every value is a plain number, since hayrot/plan.py reads this file too.
+
+* Clock and ADC
+.param clock_period=15.625n
+.param first_edge=1n
+.param adc_periods=8
+
+* Function bench
+.param function_ramp=1u
+.param function_tone=200k
+.param function_amplitude=50m
+.param function_start=3u
+.param function_stop=8u
+
+* Tone set of the response and untrimmed benches, 10 mV peak each
+.param tone_amplitude=10m
+.param tone1=200k
+.param tone2=400k
+.param tone3=600k
+.param tone4=800k
+.param tone5=1.0meg
+.param tone6=1.2meg
+.param tone7=1.4meg
+.param tone8=10meg
+.param dc_level=50m
+
+* Response bench
+.param response_pd_start=5u
+.param response_pd_stop=6u
+.param response_plus_start=8.5u
+.param response_final_start=9u
+.param response_tones_on=10u
+.param response_tone_start=12u
+.param response_tone_stop=17u
+.param response_minus_start=19u
+.param response_stop=20.5u
+
+* Untrimmed bench
+.param untrimmed_plus_start=3.5u
+.param untrimmed_tones_on=4.5u
+.param untrimmed_tone_start=6.5u
+.param untrimmed_tone_stop=11.5u
+.param untrimmed_minus_start=13u
+.param untrimmed_stop=14u
+
+* Stability bench
+.param stability_step=4u
+.param stability_before=3u
+.param stability_judged=8u
+.param stability_stop=9u
+
+* Review runs
+.param wakeup_long_release=54u
+.param wakeup_long_final_start=58u
+.param wakeup_long_stop=60u
+.param fullscale_tone=800k
+.param fullscale_start=3u
+.param fullscale_stop=8u
+
+* Power-down bench
+.param powerdown_start=1u
+.param powerdown_stop=2u
