@@ -48,11 +48,13 @@ Xpdvp vp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 Xpdvn vn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
-* The pull-up runs in weak inversion with its gate on VCM, so it passes only nA once the reference runs.
+* The pull-up is always on, and the sense device is a copy of the reference
+* diode, which sinks 2 uA against it once the reference runs. A pull-up with
+* its gate on VCM was too weak at ss, -20 C and started the reference 3.4 us late.
 Xstartenable startsupply PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xstartpull sense VCM startsupply VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* the long sense device only wins once vn is near its running level, so a low-current state still starts
-Xstartsense sense vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 0.3 uA at tt
+Xstartpull sense VSS startsupply VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xstartsense sense vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xstartkick vp sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xstartpd sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
