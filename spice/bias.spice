@@ -1,6 +1,6 @@
 * HAYROT bias generator
 
-.subckt bias VDD VSS PD LA LAB LB LBB IGINN IGINP IFBN IFBP IFBN2 IFBP2 VCM RST POR
+.subckt bias VDD VSS PD LA LAB LB LBB IGINN IGINP IFBN IFBP IFBN2 IFBP2 ICM VCM RST POR
 
 * power-down inverter
 Xpdinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,6 +66,9 @@ Cw_vp vp VDD 10f
 
 * IGINN source 2 uA
 Xginn IGINN vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ICM source 2 uA
+Xcm ICM vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * IFBN source 4 uA
 Xfbn1 IFBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,11 +1,19 @@
 * HAYROT feedback transconductor
 
-.subckt gm_fb VDD VSS OUTP OUTN CH1P CH1N RST IBN IBP IBN2 IBP2 TRIM0 TRIM1 TRIM2 TRIM3 LA LAB LB LBB CLAMP CLAMPB
+.subckt gm_fb VDD VSS OUTP OUTN CH1P CH1N RST IBN IBP IBN2 IBP2 ICMN ICMP TRIM0 TRIM1 TRIM2 TRIM3 LA LAB LB LBB CLAMP CLAMPB
 
 * Tail bias replicas
-* one tail finger at 4 uA, so each 5-finger tail carries 20 uA
+* one tail finger at 4 uA, so each 3-finger tail carries 12 uA
 xreptn IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreptp IBP IBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* Common-mode steering
+* The loop's currents (1.5 uA each at balance) land in these diodes, and each
+* tail gets five times that on top: 7.5 uA at balance, 0 to 15 uA over the range.
+* The copies are fingers of the diode's own width, since narrow-width effects
+* made a single 5 um device carry 6.8 times its 1 um diode at ss.
+xsteerdn ICMN ICMN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsteerdp ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Pair gate bias
 * An input device at the pair's current density stacked on a head, which
@@ -25,6 +33,8 @@ xmn1 CH1P GN1 SN1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 xmn2 CH1N GN2 SN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtailn1 SN1 IBN VSS VSS gm_fb_tail_n
 xtailn2 SN2 IBN VSS VSS gm_fb_tail_n
+xsteern1 SN1 ICMN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
+xsteern2 SN2 ICMN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 xdegn SN1 SN2 VSS TRIM0 TRIM1 TRIM2 TRIM3 gm_fb_degen_n
 
 * PMOS pair
@@ -33,6 +43,8 @@ xmp1 CH1P GP1 SP1 SP1 sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.5
 xmp2 CH1N GP2 SP2 SP2 sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtailp1 SP1 IBP VDD VDD gm_fb_tail_p
 xtailp2 SP2 IBP VDD VDD gm_fb_tail_p
+xsteerp1 SP1 ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
+xsteerp2 SP2 ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xdegp SP1 SP2 VDD VSS TRIMB0 TRIMB1 TRIMB2 TRIMB3 gm_fb_degen_p
 
 * Trim inverters
@@ -69,12 +81,10 @@ cw_gp2 GP2 VSS 5f
 
 
 .subckt gm_fb_tail_n D G S B
-* five fingers of the replica, L = 2 for low gm/I and low noise current
+* three fingers of the replica, L = 2 for low gm/I and low noise current
 x1 D G S B sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 x2 D G S B sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 x3 D G S B sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-x4 D G S B sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-x5 D G S B sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends gm_fb_tail_n
 
 
@@ -82,8 +92,6 @@ x5 D G S B sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 x1 D G S B sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 x2 D G S B sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 x3 D G S B sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-x4 D G S B sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-x5 D G S B sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends gm_fb_tail_p
 
 

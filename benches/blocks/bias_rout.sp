@@ -27,7 +27,7 @@ Blab lab 0 V=(1-v(laraw))*v(vdd)
 Blb lb 0 V=v(lbraw)*v(vdd)
 Blbb lbb 0 V=(1-v(lbraw))*v(vdd)
 
-Xbias vdd vss pd la lab lb lbb iginn iginp ifbn ifbp ifbn2 ifbp2 vcm rst por bias
+Xbias vdd vss pd la lab lb lbb iginn iginp ifbn ifbp ifbn2 ifbp2 icm vcm rst por bias
 
 * IGINN into a diode nfet W=0.5 L=1
 Vmginn iginn ginnd 0
