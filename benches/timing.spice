@@ -28,13 +28,21 @@
 * Response bench
 .param response_pd_start=5u
 .param response_pd_stop=6u
-.param response_plus_start=8.5u
+.param response_plus_start=9u
 .param response_final_start=9u
 .param response_tones_on=10u
 .param response_tone_start=12u
 .param response_tone_stop=17u
 .param response_minus_start=19u
 .param response_stop=20.5u
+
+* Trim run of the response bench and of make sim
+.param trim_tone=100k
+.param trim_plus_start=3.5u
+.param trim_tones_on=4.5u
+.param trim_tone_start=6.5u
+.param trim_tone_stop=11.5u
+.param trim_stop=11.6u
 
 * Untrimmed bench
 .param untrimmed_plus_start=3.5u
@@ -61,3 +69,8 @@
 * Power-down bench
 .param powerdown_start=1u
 .param powerdown_stop=2u
+
+* Wake-up block bench
+.param wakeup_block_release=1.5u
+.param wakeup_block_final_start=5u
+.param wakeup_block_stop=6u

@@ -12,6 +12,9 @@ ibn vdd ibn 4u
 ibp ibp 0 4u
 ibn2 vdd ibn2 8u
 ibp2 ibp2 0 8u
+* common-mode loop at balance
+icmn vdd icmn 1.5u
+icmp icmp 0 1.5u
 vt0 t0 0 {vdd*(code - 2*floor(code/2))}
 vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
@@ -31,7 +34,7 @@ voutn outn 0 pwl(0 {vdd/2} 4u {vdd/2} 4.01u {vdd/2 - step/2})
 vch1p ch1p 0 {vdd/2}
 vch1n ch1n 0 {vdd/2}
 
-xdut vdd 0 outp outn ch1p ch1n rst ibn ibp ibn2 ibp2 t0 t1 t2 t3 la lab lb lbb clamp clampb gm_fb
+xdut vdd 0 outp outn ch1p ch1n rst ibn ibp ibn2 ibp2 icmn icmp t0 t1 t2 t3 la lab lb lbb clamp clampb gm_fb
 
 .tran 1n 5u 0 2n
 .control
