@@ -15,11 +15,14 @@ vinp sigp 0 {vdd/2}
 vinn sign 0 {vdd/2}
 
 .tran 1n {powerdown_stop} 0 2n
+* window for the control section
+.csparam window_start={powerdown_start}
+.csparam window_stop={powerdown_stop}
 .control
 save vsupply#branch
 run
 rusage time
-meas tran supply_current avg i(vsupply) from={powerdown_start} to={powerdown_stop}
+meas tran supply_current avg i(vsupply) from=$&window_start to=$&window_stop
 let idd_ua = -supply_current*1e6
 print idd_ua
 .endc

@@ -38,18 +38,6 @@ xsample3 cs3 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xsample4 cs4 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xsample5 cs5 vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* wire estimate, history node with its eight units and five switches
-cw_ch1 ch1 vss 30f
-cw_ch2 ch2 vss 30f
-cw_ch3 ch3 vss 30f
-cw_ch4 ch4 vss 30f
-* wire estimate, sampling node to its five switches
-cw_cs1 cs1 vss 10f
-cw_cs2 cs2 vss 10f
-cw_cs3 cs3 vss 10f
-cw_cs4 cs4 vss 10f
-cw_cs5 cs5 vss 10f
-
 * Sampling capacitor j meets node n (ch1 to ch4, then rst) in phase ((n + j - 1) mod 5) + 1.
 
 * sampling capacitor 1 rotation
@@ -92,17 +80,4 @@ xswitch5_rst cs5 rst p4 p4b vdd vss caparray_switch
 .subckt caparray VDD VSS CH1P CH2P CH3P CH4P CH1N CH2N CH3N CH4N RST P1 P2 P3 P4 P5 P1B P2B P3B P4B P5B
 xpositive VDD VSS CH1P CH2P CH3P CH4P RST P1 P2 P3 P4 P5 P1B P2B P3B P4B P5B caparray_side
 xnegative VDD VSS CH1N CH2N CH3N CH4N RST P1 P2 P3 P4 P5 P1B P2B P3B P4B P5B caparray_side
-* wire estimate, reset node shared by both sides
-cw_rst RST VSS 20f
-* wire estimate, each phase line runs to ten switches on both sides
-cw_p1 P1 VSS 20f
-cw_p2 P2 VSS 20f
-cw_p3 P3 VSS 20f
-cw_p4 P4 VSS 20f
-cw_p5 P5 VSS 20f
-cw_p1b P1B VSS 20f
-cw_p2b P2B VSS 20f
-cw_p3b P3B VSS 20f
-cw_p4b P4B VSS 20f
-cw_p5b P5B VSS 20f
 .ends caparray

@@ -1,15 +1,7 @@
 HAYROT transconductor current balance
 * Bias, GIN, GFB and the common-mode loop with CH1 and CH4 held at VDD/2, phases from bench sources
 
-* ss corner, edit these lines for tt and ff
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -20
-.param vdd=1.62 code=8
-
-.include ../../spice/bias.spice
-.include ../../spice/gm_in.spice
-.include ../../spice/gm_fb.spice
-.include ../../spice/cmfb.spice
+.param code=8
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

@@ -1,19 +1,12 @@
-* bias block function bench
+HAYROT bias block function
 
-* corner
-* For ss use ".lib ... ss", vsup=1.62 and temp=-20. For ff use ".lib ... ff", vsup=1.98 and temp=85.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vsup=1.8
-.temp 27
 .option method=gear
-
-.include ../../spice/bias.spice
 
 * supplies
 * VDD ramps from 0 in 1 us, the outside loads have their own supply
-Vdd vdd 0 PWL(0 0 1u {vsup})
+Vdd vdd 0 PWL(0 0 1u {vdd})
 Vss vss 0 0
-Vload vload 0 PWL(0 0 1u {vsup})
+Vload vload 0 PWL(0 0 1u {vdd})
 * PD rises at 6.6 us
 Vpd pdraw 0 PWL(0 0 6.6u 0 6.7u 1)
 Bpd pd 0 V=v(pdraw)*v(vdd)

@@ -2,17 +2,9 @@ HAYROT common-mode loop step
 * Bias, GIN, GFB, the loop and the array at one corner, with phases and the
 * ADC load from bench sources. A common-mode current steps into both CH1 nodes.
 
-* ss corner, edit these lines for tt and ff
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -20
-.param vdd=1.62 code=8 step=5u
+.param code=8 step=5u
 
-.include ../../spice/bias.spice
-.include ../../spice/gm_in.spice
-.include ../../spice/gm_fb.spice
-.include ../../spice/cmfb.spice
-.include ../../spice/caparray.spice
-.include ../adc.spice
+.include $ROOT/benches/adc.spice
 
 vdd vdd 0 {vdd}
 vpd pd 0 0

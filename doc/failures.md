@@ -85,3 +85,48 @@ The cause is not found yet. The 50 us power-down review run shows the output
 common mode dipping to about 0.76 V 1 us after release and taking about 5 us to
 return, so the transconductors' bias around the clamp release is the first
 suspect. Not fixed; the response rows are pending.
+
+## Reference start-up late at the slow corner
+
+At ss, -20 C and 1.62 V the reference started 3.3 to 3.4 us after the end of the
+supply ramp (function bench and `benches/blocks/bias_function.sp`). The start-up
+pull-up had its gate on VCM, so it ran in weak inversion and charged the sense
+node far too slowly, and while the kick stayed on the PMOS outputs sourced 40%
+more than the NMOS outputs sank. The pull-up is now an always-on long PMOS
+(W=0.42 L=12) against a sense device that copies the reference diode, so the
+sense node falls as soon as the reference carries current. The block bench
+reads a start-up of 0.25, 0.09 and 0.00 us at ss, tt and ff, and the sourced and
+sunk outputs agree within 5% at ss.
+
+## GIN PMOS starved by its own reference
+
+With the standard PMOS in the inverter, the PMOS replica's gate sat at 0.61 V at
+ss, -20 C, and the new VBP follower stacked a second VSG below it, which left
+the bias sink at 5 mV and the GIN PMOS at 0.2 uA against 8.2 uA in the NMOS
+(`benches/blocks/balance.sp`). The inverter's PMOS, its replica and the VBP
+follower pair are now pfet_01v8_lvt, and the NMOS follower pair nfet_01v8_lvt.
+The same bench then reads 8.23 uA (NMOS) and 8.34 uA (PMOS) at ss.
+
+## Level shifters refreshed too slowly
+
+The GIN level-shifter switches of 0.5 um and 1 um restored only a few percent
+of a capacitor's error per refresh, and VBP could sink only the bias block's
+2 uA. After power-up the gates lagged their references by 16 mV at 4 us at tt
+and VBP was still drifting at ff, so the inverter currents read 11.6 and 5.4 uA.
+The switches are now 2 um and 4 um low-threshold gates and VBP has a follower of
+its own, so both references move fast in both directions.
+
+## Steering copies that did not copy
+
+The first common-mode steering used one 5 um NMOS and one 20 um PMOS against
+1 um and 4 um diodes. At ss the NMOS copy carried 6.8 times its diode
+(narrow-width effect) and the PMOS copy 3.5 times, so the loop started 2.5 uA
+off balance. Each copy is now five fingers of the diode's own size, which
+carry 4.9 and 4.8 times at ss.
+
+## d_cosim hangs with .ic
+
+A whole-filter deck with .ic lines on the level-shifter plates stopped in a
+futex wait after 3 s of CPU with the sequencer in d_cosim. The wake-up bench
+starts its level shifters empty by ramping the supply with PD high instead,
+which leaves every plate at 0 V without .ic.
