@@ -1,5 +1,8 @@
 * HAYROT top level
 
+* The sequencer is SystemVerilog in d_cosim, so it is no leaf cell of the kit's
+.include sequencer.spice
+
 .subckt hayrot VDD VSS INP INN OUTP OUTN VCM CLK PD TRIM0 TRIM1 TRIM2 TRIM3
 
 * Clocks and sequence

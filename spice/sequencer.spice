@@ -1,43 +1,53 @@
 * HAYROT sequencer
-* Standard cells only. VNB is tied to VSS and VPB to VDD.
+* The logic is rtl/sequencer.sv, run by Icarus through d_cosim. Build the
+* model with make rtl before any simulation. Every nfet body is VSS and every
+* pfet body is VDD.
 
-.subckt sequencer VDD VSS CLKG PD Q1 Q2 Q3 Q4 Q5 QA CLAMP CLAMPB
+.subckt sequencer VDD VSS CLKG PD POR Q1 Q2 Q3 Q4 Q5 QA CLAMP CLAMPB
 
-* power-down inversion
-Xpd_inverter PD VSS VSS VDD VDD pd_b sky130_fd_sc_hd__inv_1
+* input pins
+* The bridges read each input against half of the actual supply, so the
+* logic follows VDD through the power-up ramp.
+ehalf half VSS VDD VSS 0.5
+ain [%vd(CLKG half) %vd(PD half) %vd(POR half)] [clkg_in pd_in por_in] sequencer_in
+.model sequencer_in adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
+* eight flip-flop clock pins
+cpin_clkg CLKG VSS 14f
+* one gate each
+cpin_pd PD VSS 2.3f
+cpin_por POR VSS 2.3f
 
-* release synchroniser, first stage
-* It is cleared while PD is high and samples a constant high. Its output is
-* the reset of every other flip-flop, so they all leave reset together.
-Xsync_first CLKG VDD pd_b VSS VSS VDD VDD sync_first sky130_fd_sc_hd__dfrtp_1
+* logic
+* Outputs are inverted here because each output stage inverts again.
+acore [clkg_in pd_in por_in] [~q1_b ~q2_b ~q3_b ~q4_b ~q5_b ~qa_b ~clamp_b ~clampb_b] sequencer_rtl
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=100p
 
-* ring
-* The ring is empty while sync_first is low. Ring stage 1 is the second
-* synchroniser stage and loads state 1 on the second edge after PD falls.
-* Stage 1 takes the NOR of Q1 to Q4, so any illegal state returns to one-hot
-* within five clocks, and the empty state can only occur before the start.
-Xring_nor Q1 Q2 Q3 Q4 VSS VSS VDD VDD ring_nor sky130_fd_sc_hd__nor4_1
-Xring_1 CLKG ring_nor sync_first VSS VSS VDD VDD Q1 sky130_fd_sc_hd__dfrtp_1
-Xring_2 CLKG Q1 sync_first VSS VSS VDD VDD Q2 sky130_fd_sc_hd__dfrtp_1
-Xring_3 CLKG Q2 sync_first VSS VSS VDD VDD Q3 sky130_fd_sc_hd__dfrtp_1
-Xring_4 CLKG Q3 sync_first VSS VSS VDD VDD Q4 sky130_fd_sc_hd__dfrtp_1
-Xring_5 CLKG Q4 sync_first VSS VSS VDD VDD Q5 sky130_fd_sc_hd__dfrtp_1
+* output bridges
+* The high level is the top of the supply range, so an output stage's pfet
+* is fully off at every corner and adds no power-down current. The delays
+* and the unequal edges match the dfrtp_1 clock-to-Q of the standard-cell
+* netlist at tt, 0.25 ns for both edges into 5 fF.
+aout [q1_b q2_b q3_b q4_b q5_b qa_b clamp_b clampb_b] [q1_gate q2_gate q3_gate q4_gate q5_gate qa_gate clamp_gate clampb_gate] sequencer_out
+.model sequencer_out dac_bridge out_low=0 out_high=1.98 out_undef=1.98 t_rise=170p t_fall=60p
 
-* divide by two
-* QA holds 0 while the ring is empty, that is through the second edge, and
-* toggles from the third edge on. The ring is empty when ring_nor is high and
-* Q5 is low.
-Xlast_inverter Q5 VSS VSS VDD VDD q5_b sky130_fd_sc_hd__inv_1
-Xhalf_next ring_nor q5_b QA VSS VSS VDD VDD half_next sky130_fd_sc_hd__a21oi_1
-Xhalf CLKG half_next sync_first VSS VSS VDD VDD QA sky130_fd_sc_hd__dfrtp_1
-
-* clamp release
-* The flip-flop holds CLAMPB. It rises on the first edge that samples QA
-* high, the fourth edge, which is the second QA transition after the ring
-* starts, and then holds itself until the next power-down.
-Xclamp_next CLAMPB QA VSS VSS VDD VDD clamp_next sky130_fd_sc_hd__or2_1
-Xclamp CLKG clamp_next sync_first VSS VSS VDD VDD CLAMPB sky130_fd_sc_hd__dfrtp_1
-Xclamp_inverter CLAMPB VSS VSS VDD VDD CLAMP sky130_fd_sc_hd__inv_1
+* output stages, sized as the dfrtp_1 output
+Xq1_p Q1 q1_gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq1_n Q1 q1_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xq2_p Q2 q2_gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq2_n Q2 q2_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xq3_p Q3 q3_gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq3_n Q3 q3_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xq4_p Q4 q4_gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq4_n Q4 q4_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xq5_p Q5 q5_gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xq5_n Q5 q5_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xqa_p QA qa_gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xqa_n QA qa_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* inv_1 output
+Xclamp_p CLAMP clamp_gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclamp_n CLAMP clamp_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xclampb_p CLAMPB clampb_gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclampb_n CLAMPB clampb_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * wire estimate
 cw_clamp CLAMP VSS 10f
