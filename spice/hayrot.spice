@@ -1,6 +1,7 @@
 * HAYROT top level
 
-* The sequencer is SystemVerilog in d_cosim, so it is no leaf cell of the kit's
+* The sequencer runs its RTL through d_cosim. It is included here rather than
+* listed as a cell, since signoff fills in $ROOT only along the deck's includes.
 .include sequencer.spice
 
 .subckt hayrot VDD VSS INP INN OUTP OUTN VCM CLK PD TRIM0 TRIM1 TRIM2 TRIM3
