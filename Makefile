@@ -1,25 +1,79 @@
 # HAYROT
 
-PYTHON ?= python3
-CONFIG := signoff/hayrot.toml
-RESPONSE_RUN := build/signoff/hayrot.sim.response/spec/response/tt
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := numpy pytest matplotlib
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+CONFIG ?= signoff/hayrot.toml
 
-.PHONY: all test sim signoff clean
+# make sim runs the trim deck at tt through a scratch configuration
+SIM_CONFIG := build/sim/hayrot-sim.toml
+SIM_RUN := build/signoff/hayrot-sim.sim.trim/spec/trim/tt
+
+# The benches' post commands call python3, which is then the venv's
+SYSTEM_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT
+
+.PHONY: help all test sim trim rtl layout signoff tools clean
+
+help:
+	@echo "make test              unit tests of the measurement code and the trim (installs $(VENV))"
+	@echo "make sim               whole filter at tt, default code: prints the response, plots doc/response_tt.png"
+	@echo "make trim MEAS=F.csv   trim code from a tester file (columns code, frequency_hz, gain_db)"
+	@echo "make rtl               build the sequencer's Icarus image for the co-simulation"
+	@echo "make layout            draw the capacitor array to build/layout/caparray.gds"
+	@echo "make signoff           every check at every corner, as CI runs it"
+	@echo "make clean             remove build/"
 
 all: test
 
-# Unit tests of the measurement code
-test:
+# Python packages
+$(VENV)/installed:
+	@echo "Installing $(PACKAGES) into $(VENV)"
+	@PATH="$(SYSTEM_PATH)" python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@touch $@
+
+# Simulation tools and kit
+tools:
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH; install the project's sign-off tool"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH; install ngspice 45"; exit 1; }
+	@test ! -f rtl/sequencer.sv || command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH; the sequencer runs in Icarus"; exit 1; }
+	@test -d "$(PDK_ROOT)/$(PDK)/libs.tech/combined" || { echo "error: no $(PDK) kit under PDK_ROOT=$(PDK_ROOT) (looked for $(PDK_ROOT)/$(PDK)/libs.tech/combined); set PDK_ROOT to the folder that holds $(PDK)"; exit 1; }
+
+# Sequencer image for d_cosim
+rtl: $(if $(wildcard rtl/sequencer.sv),build/sequencer.vvp)
+
+build/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# Capacitor array GDS from its klayout.db script
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	@$(KLAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || { echo "error: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python with KLayout"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/caparray.py
+
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# Whole filter at tt: response printed and plotted
-sim:
-	signoff sim $(CONFIG) response --corner tt
-	$(PYTHON) -m hayrot.plot $(RESPONSE_RUN)/response.dat doc/response_tt.png
+sim: $(VENV)/installed tools rtl layout
+	@mkdir -p build/sim
+	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "hayrot-sim"' '' '[[bench]]' 'name = "trim"' \
+		'deck = "benches/trim.sp"' 'post = "python3 -m hayrot.post trim"' 'minutes = 60' > $(SIM_CONFIG)
+	@echo "Simulating the whole filter at tt for 11.6 us, about 20 to 30 CPU minutes"
+	signoff sim $(SIM_CONFIG) trim --corner tt
+	$(PYTHON) -m hayrot.plot $(SIM_RUN) doc/response_tt.png
 
-# Every check at every corner
-signoff:
+trim: $(VENV)/installed
+	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=FILE.csv"; exit 2; }
+	$(PYTHON) -m hayrot.trim $(MEAS)
+
+signoff: $(VENV)/installed tools rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/caparray.toml
 
 clean:
 	rm -rf build

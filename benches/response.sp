@@ -1,7 +1,7 @@
 HAYROT response bench
-* Power on at +50 mV DC, power-down and wake-up, tones, then -50 mV DC, default code
+* Power on at +50 mV DC, power-down and wake-up, tones, then -50 mV DC
 
-* Default trim code
+* Trim code, the default unless the response command sets it
 .param code=8
 
 .include $ROOT/benches/timing.spice
@@ -14,19 +14,23 @@ vsupply vdd 0 pwl(0 0 0.1u {vdd})
 * Power-down pulse, 1 ns edges
 vpd pd_source 0 pwl(0 0 {response_pd_start} 0 {response_pd_start + 1n} {vdd} {response_pd_stop} {vdd} {response_pd_stop + 1n} 0)
 * Input
-* +DC, the tone set, then -DC
-.func level(t) {dc_level - 2*dc_level*u(t - response_tone_stop)}
+* +DC, the tone set alone, then -DC
+.func level(t) {dc_level*(1 - u(t - response_tones_on)) - dc_level*u(t - response_tone_stop)}
 .func tones(t) {(u(t - response_tones_on) - u(t - response_tone_stop)) * tone_amplitude * (sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t) + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t))}
 binp sigp 0 v = {vdd/2} + 0.5*(level(time) + tones(time))
 binn sign 0 v = {vdd/2} - 0.5*(level(time) + tones(time))
 
+
 .tran 1n {response_stop} 0 2n
+* power window for the control section
+.csparam window_start={response_tone_start}
+.csparam window_stop={response_tone_stop}
 .control
 save v(holdp) v(holdn) v(sigp) v(sign) v(vdd) vsupply#branch
 run
 rusage time
 let supply_power = -v(vdd)*i(vsupply)
-meas tran power avg supply_power from={response_tone_start} to={response_tone_stop}
+meas tran power avg supply_power from=$&window_start to=$&window_stop
 let power_mw = power*1000
 print power_mw
 set wr_singlescale

@@ -26,15 +26,15 @@
 .param dc_level=50m
 
 * Response bench
-.param response_pd_start=5u
-.param response_pd_stop=6u
-.param response_plus_start=9u
-.param response_final_start=9u
-.param response_tones_on=10u
-.param response_tone_start=12u
-.param response_tone_stop=17u
-.param response_minus_start=19u
-.param response_stop=20.5u
+.param response_pd_start=3u
+.param response_pd_stop=3.5u
+.param response_plus_start=6.5u
+.param response_final_start=6.5u
+.param response_tones_on=7.5u
+.param response_tone_start=9.5u
+.param response_tone_stop=14.5u
+.param response_minus_start=16u
+.param response_stop=17u
 
 * Trim run of the response bench and of make sim
 .param trim_tone=100k

@@ -9,6 +9,7 @@ import sys
 
 from . import figures, plan
 from .response import response
+from .response_bench import trim_run_figures
 from .tones import gains, to_db
 from .waves import at, held, read_waves
 
@@ -27,6 +28,15 @@ def response_bench(waves):
 
     yield shape
     yield lambda: {"wakeup_us": figures.wakeup_us(waves, plan.RESPONSE_PD[1], plan.RESPONSE_FINAL_WINDOW)}
+
+
+def trim_run(waves):
+    def shape():
+        values, _, _ = trim_run_figures(waves)
+        values["ratio_db"] = values["gain_800k_db"] - values["gain_100k_db"]
+        return values
+
+    yield shape
 
 
 def untrimmed(waves):
@@ -69,8 +79,8 @@ def fullscale(waves):
     yield nodes
 
 
-BENCHES = {"function": function, "response": response_bench, "untrimmed": untrimmed, "stability": stability,
-           "wakeup_long": wakeup_long, "fullscale": fullscale}
+BENCHES = {"function": function, "response": response_bench, "trim": trim_run, "untrimmed": untrimmed,
+           "stability": stability, "wakeup_long": wakeup_long, "fullscale": fullscale}
 
 
 def main(argv=None):

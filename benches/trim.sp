@@ -1,0 +1,39 @@
+HAYROT trim bench
+* Power on at +50 mV DC, then the tone set with 100 kHz added, default code
+
+* Default trim code
+.param code=8
+
+.include $ROOT/benches/timing.spice
+.include $ROOT/spice/hayrot.spice
+.include $ROOT/benches/adc.spice
+.include $ROOT/benches/harness.spice
+
+vsupply vdd 0 pwl(0 0 0.1u {vdd})
+vpd pd_source 0 0
+
+* Input
+* +DC until the tones start, then the tones alone
+.func level(t) {dc_level*(1 - u(t - trim_tones_on))}
+.func tones(t) {u(t - trim_tones_on) * tone_amplitude * (sin(2*pi*trim_tone*t) + sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t) + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t))}
+binp sigp 0 v = {vdd/2} + 0.5*(level(time) + tones(time))
+binn sign 0 v = {vdd/2} - 0.5*(level(time) + tones(time))
+
+
+.tran 1n {trim_stop} 0 2n
+* power window for the control section
+.csparam window_start={trim_tone_start}
+.csparam window_stop={trim_tone_stop}
+.control
+save v(holdp) v(holdn) v(sigp) v(sign) v(vdd) vsupply#branch
+run
+rusage time
+let supply_power = -v(vdd)*i(vsupply)
+meas tran power avg supply_power from=$&window_start to=$&window_stop
+let power_mw = power*1000
+print power_mw
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat v(holdp) v(holdn) v(sigp) v(sign) v(vdd)
+.endc
+.end
