@@ -20,11 +20,11 @@ binn sign 0 v = {vdd/2} - 0.5*(level(time) + tones(time))
 
 .tran 1n {untrimmed_stop} 0 2n
 .control
-save v(holdp) v(holdn) v(sigp) v(sign) v(vdd) v(outp) v(outn)
+save v(holdp) v(holdn) v(sigp) v(sign) v(vdd) v(outp) v(outn) v(xdut.rst)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata untrimmed.dat v(holdp) v(holdn) v(sigp) v(sign) v(vdd) v(outp) v(outn)
+wrdata untrimmed.dat v(holdp) v(holdn) v(sigp) v(sign) v(vdd) v(outp) v(outn) v(xdut.rst)
 .endc
 .end

@@ -77,14 +77,25 @@ def residual_pct(waves):
     return 100 * float(np.ptp(judged)) / step
 
 
-def array_common_mode_mv(waves, window):
-    """Mean of the output common mode less VDD/2 over a window."""
+def array_common_mode_mv(waves, window, reference="v(xdut.rst)"):
+    """Mean of the output common mode less the reset level over a window."""
     time = vector(waves, "time")
     inside = (time >= window[0]) & (time < window[1])
     if np.count_nonzero(inside) < 2:
         raise ValueError("no data in the common-mode window")
-    common = (vector(waves, "v(outp)") + vector(waves, "v(outn)")) / 2 - vector(waves, "v(vdd)") / 2
+    common = (vector(waves, "v(outp)") + vector(waves, "v(outn)")) / 2 - vector(waves, reference)
     return 1e3 * float(common[inside].mean())
+
+
+def output_offset_mv(waves, plus_window, minus_window):
+    """Differential output offset: the mean of the held outputs at +DC and -DC inputs."""
+    means = []
+    for window in (plus_window, minus_window):
+        _, outputs = held(waves, "v(holdp)", "v(holdn)", *window)
+        means.append(outputs.mean())
+    if means[0] <= means[1]:
+        raise ValueError("the output does not rise from the -DC to the +DC window")
+    return 1e3 * float((means[0] + means[1]) / 2)
 
 
 def extremes(waves, names, window):

@@ -19,17 +19,6 @@ def function(waves):
     yield lambda: {"startup_us": figures.startup_us(waves)}
 
 
-def response_bench(waves):
-    def shape():
-        values = response(waves, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW, plan.RESPONSE_TONE_WINDOW)
-        # no trim procedure yet, so the default code is the untrimmed figure too
-        values["peaking_untrimmed_db"] = values["peaking_db"]
-        return values
-
-    yield shape
-    yield lambda: {"wakeup_us": figures.wakeup_us(waves, plan.RESPONSE_PD[1], plan.RESPONSE_FINAL_WINDOW)}
-
-
 def trim_run(waves):
     def shape():
         values, _, _ = trim_run_figures(waves)
@@ -42,6 +31,7 @@ def trim_run(waves):
 def untrimmed(waves):
     yield lambda: response(waves, plan.UNTRIMMED_PLUS_WINDOW, plan.UNTRIMMED_MINUS_WINDOW, plan.UNTRIMMED_TONE_WINDOW)
     yield lambda: {"array_cm_mv": figures.array_common_mode_mv(waves, plan.UNTRIMMED_PLUS_WINDOW)}
+    yield lambda: {"offset_mv": figures.output_offset_mv(waves, plan.UNTRIMMED_PLUS_WINDOW, plan.UNTRIMMED_MINUS_WINDOW)}
 
 
 def stability(waves):
@@ -79,7 +69,7 @@ def fullscale(waves):
     yield nodes
 
 
-BENCHES = {"function": function, "response": response_bench, "trim": trim_run, "untrimmed": untrimmed,
+BENCHES = {"function": function, "trim": trim_run, "untrimmed": untrimmed,
            "stability": stability, "wakeup_long": wakeup_long, "fullscale": fullscale}
 
 

@@ -95,6 +95,26 @@ def test_dc_gain_cancels_offset_and_refuses_an_inverted_output():
         response.dc_gain(data, (5e-6, 9e-6), (15e-6, 19e-6))
 
 
+def test_output_offset_of_a_known_shift_in_both_signs():
+    level = lambda t: np.where(t < 10e-6, 0.05, -0.05)
+    for shift in (0.012, -0.030):
+        data = make_waves(level, lambda t: 4.0 * level(t) + shift, 20e-6)
+        assert figures.output_offset_mv(data, (5e-6, 9e-6), (15e-6, 19e-6)) == pytest.approx(1e3 * shift, abs=1e-6)
+    data = make_waves(level, lambda t: -4.0 * level(t), 20e-6)
+    with pytest.raises(ValueError):
+        figures.output_offset_mv(data, (5e-6, 9e-6), (15e-6, 19e-6))
+
+
+def test_array_common_mode_against_the_reset_level():
+    time = np.linspace(0, 4e-6, 401)
+    data = {"time": time, "v(outp)": np.full_like(time, 0.95), "v(outn)": np.full_like(time, 0.91),
+            "v(xdut.rst)": np.full_like(time, 0.90)}
+    assert figures.array_common_mode_mv(data, (1e-6, 3e-6)) == pytest.approx(30.0, abs=1e-9)
+    del data["v(xdut.rst)"]
+    with pytest.raises(ValueError):
+        figures.array_common_mode_mv(data, (1e-6, 3e-6))
+
+
 def test_spline_passes_through_its_points():
     x = np.array([0.0, 1.0, 2.5, 3.0])
     y = np.array([1.0, -2.0, 0.5, 4.0])
