@@ -38,11 +38,10 @@
 
 * Trim run of the response bench and of make sim
 .param trim_tone=100k
-.param trim_plus_start=3.5u
-.param trim_tones_on=4.5u
-.param trim_tone_start=6.5u
-.param trim_tone_stop=11.5u
-.param trim_stop=11.6u
+.param trim_tone_start=3.5u
+.param trim_tone_stop=8.5u
+.param trim_minus_start=10.5u
+.param trim_stop=11.5u
 
 * Untrimmed bench
 .param untrimmed_plus_start=3.5u

@@ -1,5 +1,5 @@
 HAYROT trim bench
-* Power on at +50 mV DC, then the tone set with 100 kHz added, default code
+* Power on at +50 mV DC with the tone set and 100 kHz on top, then -50 mV DC, default code
 
 * Default trim code
 .param code=8
@@ -13,9 +13,9 @@ vsupply vdd 0 pwl(0 0 0.1u {vdd})
 vpd pd_source 0 0
 
 * Input
-* +DC until the tones start, then the tones alone
-.func level(t) {dc_level*(1 - u(t - trim_tones_on))}
-.func tones(t) {u(t - trim_tones_on) * tone_amplitude * (sin(2*pi*trim_tone*t) + sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t) + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t))}
+* The tones ride on +DC from the start, so no step precedes their window.
+.func level(t) {dc_level - 2*dc_level*u(t - trim_tone_stop)}
+.func tones(t) {u(trim_tone_stop - t) * tone_amplitude * (sin(2*pi*trim_tone*t) + sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t) + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t))}
 binp sigp 0 v = {vdd/2} + 0.5*(level(time) + tones(time))
 binn sign 0 v = {vdd/2} - 0.5*(level(time) + tones(time))
 

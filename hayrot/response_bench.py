@@ -23,12 +23,12 @@ TESTER_TEMP = 27.0
 TESTER_VDD = 1.8
 
 TRIM_TONES = (plan.TIMING["trim_tone"],) + plan.RESPONSE_TONES
-TRIM_PLUS_WINDOW = plan.window("trim", "plus_start", "tones_on")
 TRIM_TONE_WINDOW = plan.window("trim", "tone_start", "tone_stop")
+TRIM_MINUS_WINDOW = plan.window("trim", "minus_start", "stop")
 
 # The tester measures a settled part. A 100 kHz tone fitted over half its period
 # takes up any drift left in the tone window (1 mV/us moves the ratio by about
-# 0.35 dB, two codes), so a trim run whose +DC output still drifts is refused.
+# 0.35 dB, two codes), so a trim run whose output still drifts is refused.
 TRIM_DRIFT_PCT = 0.1
 
 # The same start-up as signoff's own runs, with the configuration's xtrtol,
@@ -50,26 +50,26 @@ class BenchError(Exception):
 
 
 def trim_run_figures(waves):
-    """Shape of a trim run: +DC window, then the tone set at zero DC."""
-    times, outputs = held(waves, "v(holdp)", "v(holdn)", *TRIM_PLUS_WINDOW)
-    inputs = at(waves, "v(sigp)", "v(sign)", times)
+    """Shape of a trim run: the tone set on +DC, then a -DC window."""
     tone_times, tone_outputs = held(waves, "v(holdp)", "v(holdn)", *TRIM_TONE_WINDOW)
     tone_inputs = at(waves, "v(sigp)", "v(sign)", tone_times)
+    minus_times, minus_outputs = held(waves, "v(holdp)", "v(holdn)", *TRIM_MINUS_WINDOW)
+    minus_inputs = at(waves, "v(sigp)", "v(sign)", minus_times)
 
-    # DC gain against the zero-input offset that the tone fit finds, so offset cancels
-    input_offset, _ = fit_tones(tone_times, tone_inputs, TRIM_TONES)
-    output_offset, _ = fit_tones(tone_times, tone_outputs, TRIM_TONES)
-    step = inputs.mean() - input_offset
-    if step < 0.5 * plan.RESPONSE_DC:
-        raise ValueError(f"the DC window holds {step * 1e3:.3g} mV above the tone window, not +DC")
-    dc = (outputs.mean() - output_offset) / step
+    # DC gain from the tone fit's constant against the -DC window, so offset cancels
+    input_level, _ = fit_tones(tone_times, tone_inputs, TRIM_TONES)
+    output_level, _ = fit_tones(tone_times, tone_outputs, TRIM_TONES)
+    step = input_level - minus_inputs.mean()
+    if step < plan.RESPONSE_DC:
+        raise ValueError(f"the input steps by {step * 1e3:.3g} mV from the tone window to -DC, not 2 x DC")
+    dc = (output_level - minus_outputs.mean()) / step
     if dc <= 0:
         raise ValueError(f"DC gain is {dc:.3g}: the output is inverted or dead")
 
     tone_gains = gains(tone_times, tone_inputs, tone_outputs, TRIM_TONES)
     frequencies, relative = shape(dc, tone_gains)
     return {
-        "dc_drift_pct": drift_pct(times, outputs),
+        "dc_drift_pct": drift_pct(tone_times, tone_outputs, dc * plan.RESPONSE_DC),
         "gain_dc_db": float(to_db(dc)),
         "peaking_db": peaking_db(frequencies, relative),
         "bw_3db_mhz": bandwidth_mhz(frequencies, relative),
@@ -79,10 +79,14 @@ def trim_run_figures(waves):
     }, dc, tone_gains
 
 
-def drift_pct(times, values):
-    """Linear trend across a window, in % of the mean."""
-    slope = np.polyfit(times - times.mean(), values, 1)[0]
-    return float(100 * slope * (times[-1] - times[0]) / abs(values.mean()))
+def drift_pct(times, values, level):
+    """Linear drift across the tone window, beside the tones, in % of the +DC output."""
+    columns = [np.ones_like(times), times - times.mean()]
+    for frequency in TRIM_TONES:
+        phase = 2 * np.pi * frequency * times
+        columns += [np.cos(phase), np.sin(phase)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return float(100 * solution[1] * (times[-1] - times[0]) / abs(level))
 
 
 def deck_text(bench, header, netlist, code, folder, overrides=None):
@@ -199,7 +203,7 @@ def run(environment):
     print(f"peaking_untrimmed_db = {untrimmed['peaking_db']:.6g}", flush=True)
     print(f"trim_drift_pct = {untrimmed['dc_drift_pct']:.6g}", flush=True)
     if abs(untrimmed["dc_drift_pct"]) > TRIM_DRIFT_PCT:
-        start, stop = (1e6 * time for time in TRIM_PLUS_WINDOW)
+        start, stop = (1e6 * time for time in TRIM_TONE_WINDOW)
         raise BenchError(f"the trim run has not settled: its output drifts {untrimmed['dc_drift_pct']:+.2f} % "
                          f"from {start:g} to {stop:g} us, beyond {TRIM_DRIFT_PCT:g} %, so its gains are no "
                          "tester measurement; no code chosen")
