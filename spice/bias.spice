@@ -7,20 +7,25 @@ Xpdinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 Xpdinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference diode
-* W=0.5 L=1 at 2 uA is 4 uA/um, the density of the input transconductor (W=3 at 12 uA)
-Xrefdiode vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* W=1 L=2 keeps the W/L of 0.5 with four times the area, so every nmos copy
+* of it matches to about 3 mV
+Xrefdiode vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference wide device
 * four units of the diode give K=4 and about 0.1 V across the resistor
-Xrefwide1 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrefwide2 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrefwide3 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrefwide4 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* separate instances, since their mismatch adds straight to that 0.1 V
+Xrefwide1 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrefwide2 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrefwide3 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrefwide4 vp vn nres VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference pmos mirror
-* W=2 L=1 is the unit of every pmos current output
-Xrefpmosn vn vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrefpmosp vp vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W=4 L=2 is the unit of every pmos current output
+* The nmos outputs copy refpmosn's current and the pmos outputs copy
+* refpmosp's, so this pair's mismatch splits the nmos and pmos halves of GIN
+* and GFB. Four times the area of W=2 L=1 at the same W/L.
+Xrefpmosn vn vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrefpmosp vp vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switched-capacitor resistor
 * two capacitors take turns, so nres sees one transfer per CLK period, R = 1/(C 64 MHz)
@@ -38,10 +43,12 @@ Xcapb capb VSS sky130_fd_pr__cap_mim_m3_1 w=12.44 l=12.44
 * hold and gate capacitors
 * A large hold capacitor makes the reference relax.
 * The gates must be slower than nres, so the wide devices stay degenerated at every frequency.
-* 0.5 pF each
+* 0.5 pF on nres. The larger mirror gates add about 0.3 pF to vn and vp, so
+* their capacitors are 0.22 pF and 0.16 pF. Each gate node keeps about the
+* 0.6 pF it had, and the start-up time stays as it was.
 Xhold nres VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-Xgaten vn VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-Xgatep VDD vp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+Xgaten vn VSS sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+Xgatep VDD vp sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * reference power-down
 Xpdvp vp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -54,7 +61,7 @@ Xpdvn vn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 Xstartenable startsupply PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * about 0.3 uA at tt
 Xstartpull sense VSS startsupply VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xstartsense sense vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xstartsense sense vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xstartkick vp sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xstartpd sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -65,34 +72,34 @@ Cw_vn vn VSS 10f
 Cw_vp vp VDD 10f
 
 * IGINN source 2 uA
-Xginn IGINN vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xginn IGINN vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ICM source 2 uA
-Xcm ICM vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcm ICM vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * IFBN source 4 uA
-Xfbn1 IFBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfbn2 IFBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfbn1 IFBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfbn2 IFBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * IFBN2 source 8 uA
 * four units, so the feedback level shifters charge within 1 us of power-up
-Xfbntwo1 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfbntwo2 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfbntwo3 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfbntwo4 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfbntwo1 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfbntwo2 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfbntwo3 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfbntwo4 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * IGINP sink 2 uA
-Xginp IGINP vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xginp IGINP vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * IFBP sink 4 uA
-Xfbp1 IFBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfbp2 IFBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfbp1 IFBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfbp2 IFBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * IFBP2 sink 8 uA
-Xfbptwo1 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfbptwo2 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfbptwo3 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfbptwo4 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfbptwo1 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfbptwo2 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfbptwo3 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfbptwo4 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCM divider
 * 2 x 600 kOhm draws 1.5 uA
@@ -106,12 +113,14 @@ Cw_vcm VCM VSS 10f
 
 * RST buffer input stage
 * tail is one reference unit, 2 uA
-Xbuftail buftail vn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbuftail buftail vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide pair in weak inversion for gm
-Xbufinrst bufdiode RST buftail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbufinvcm bufgate VCM buftail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbufloadd bufdiode bufdiode VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xbufloadg bufgate bufdiode VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* W=8 L=2 and loads of W=7.5 L=1.5 hold the offset near 2 mV. The loop
+* steers about 160 uA/V per side from any error of RST.
+Xbufinrst bufdiode RST buftail VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbufinvcm bufgate VCM buftail VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbufloadd bufdiode bufdiode VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+Xbufloadg bufgate bufdiode VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * RST buffer output stage
 * six units at 2 uA give about 150 uA/V, enough to keep RST below 2 kOhm at 1 MHz
@@ -121,14 +130,14 @@ Xbufout3 RST bufgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=
 Xbufout4 RST bufgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xbufout5 RST bufgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xbufout6 RST bufgate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 40 uA sink, five units of four
+* 40 uA sink, five devices of four units (W=4 L=2)
 * The array's power-up charge (about 20 pC) leaves through the resets into RST,
 * so the class-A sink sets how fast the common mode recovers.
-Xbufsink1 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbufsink2 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbufsink3 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbufsink4 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbufsink5 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbufsink1 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbufsink2 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbufsink3 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbufsink4 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbufsink5 RST vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RST buffer compensation
 * 0.43 pF Miller capacitor, set by gm of the input pair over the output pole

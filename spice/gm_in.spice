@@ -13,14 +13,16 @@ xrepp VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8
 * VGS and sources strongly, and its own diode load sinks strongly. Both
 * followers are low-threshold, since two standard VGS do not fit under 1.62 V
 * at ss, -20 C.
-xlevel IBN IBN VBNR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfollow VDD IBN VBN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W=16 halves the pair's offset, and the lower VGS keeps the headroom at ss
+xlevel IBN IBN VBNR VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfollow VDD IBN VBN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xload VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS reference buffer
 * The same with the pair flipped, so VBP also moves fast both ways.
-xlevelp IBP IBP VBPR VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfollowp VSS IBP VBP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W=32, as above
+xlevelp IBP IBP VBPR VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfollowp VSS IBP VBP VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xloadp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 1 pF reservoirs for the level-shifter refresh charge

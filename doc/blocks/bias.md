@@ -21,13 +21,25 @@ The bias block gives you the six bias currents of GIN and GFB, the VCM pin and t
 
 ## How it works
 
-The reference diode is an nfet W=0.5 L=1 at 2 uA, which is 4 uA/um, the density of the GIN device (W=3 L=1 at 12 uA). Four such units in parallel form the wide device, whose source node is `nres`. Two 0.317 pF capacitors take turns between `nres` and VSS, one transfer per CLK period, so the resistor is 1/(C x 64 MHz), about 50 kOhm. You can probe `v(x....xbias.nres)` for the start-up.
+The reference diode is an nfet W=1 L=2 at 2 uA. Four such units in parallel, each its own instance, form the wide device, whose source node is `nres`. Two 0.317 pF capacitors take turns between `nres` and VSS, one transfer per CLK period, so the resistor is 1/(C x 64 MHz), about 50 kOhm. You can probe `v(x....xbias.nres)` for the start-up.
 
 The hold capacitor on `nres` is only 0.5 pF, and both mirror gates carry 0.5 pF. Keep it that way. With a 4 pF hold capacitor the positive loop of the two nmos devices ran faster than the degeneration and the reference relaxed in bursts of about 0.4 us.
 
 The start-up pulls the pmos gate down while the reference diode is off. Its pull-up is a weak pmos with its gate on VCM, so it draws 14 nA at tt once the reference runs.
 
-Every current output is a copy of a reference unit at L=1 (pmos W=2, nmos W=0.5), one instance per 2 uA. The RST buffer is an nmos-input two-stage amplifier in unity gain with a 40 uA class-A output (five NMOS sink units of W=2 L=1), Miller compensated with 0.43 pF and a 29 kOhm zero resistor. A switch opens the Miller path in power-down, because the gate clamp otherwise kicks RST by about 0.1 V through it.
+Every current output is a copy of a reference unit at L=2 (pmos W=4, nmos W=1), one instance per 2 uA. The RST buffer is an nmos-input two-stage amplifier in unity gain with a 40 uA class-A output (five NMOS sink devices of W=4 L=2, four units each), Miller compensated with 0.43 pF and a 29 kOhm zero resistor. A switch opens the Miller path in power-down, because the gate clamp otherwise kicks RST by about 0.1 V through it.
+
+## Matching
+
+The nmos outputs copy the current of `refpmosn` through the reference diode, and the pmos outputs copy `refpmosp`, so every mirror on the way sets how far the NMOS and PMOS halves of GIN and GFB part under mismatch. The units therefore have four times their former area at the same W/L (pmos W=4 L=2, nmos W=1 L=2), and each copy is its own instance. The gate capacitors on `vn` and `vp` were cut to 0.22 pF and 0.16 pF, so that each gate node keeps about the 0.6 pF it had with the larger mirror gates. The RST buffer's pair is W=8 L=2 and its loads W=7.5 L=1.5, because the common-mode loop steers about 160 uA/V per side from any error of RST against CH1 in the balance bench.
+
+| Figure (schematic, 16 mismatch samples at tt) | Before matching | Matched sizes |
+|---|---|---|
+| RST minus VDD/2, sigma | 3.5 mV | 2.0 mV |
+
+The first column comes from a scratch copy of `balance.sp` that also saves every bias current, on the same 16 seeds, and the second from `signoff sim benches/blocks/blocks.toml balance --samples 16 -j 2`. The transconductor currents and the imbalance are in the Matching section of the common-mode loop notes.
+
+With these sizes `bias_function.sp` at ss without mismatch (`signoff sim benches/blocks/blocks.toml bias_function --corner ss --samples 0`, schematic) reads 0.22 us from the end of the ramp to nres within 2%, against a budget of 0.25 us.
 
 ## Results
 

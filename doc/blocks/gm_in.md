@@ -30,6 +30,7 @@ is therefore differenced away at every refresh. The subcircuit is `gm_in` in
 | Level-shifter capacitors | 4 pF | Gate attenuation near 1 % and small refresh kT/C |
 | Midpoint resistors | 2 x 20 kOhm | Recharges the level shifters within about 1 us of power-up. It costs 0.4 dB from a 1 kOhm source |
 | NMOS reference | replica diode, level diode and follower | A diode alone sources only its 2 uA, and about 11 pC must flow after power-up |
+| Followers | nfet_01v8_lvt W=16 L=0.5, pfet_01v8_lvt W=32 L=0.5 | Twice their former area, which halves the offset between VBNR and VBN (and VBP), and the lower VGS keeps the bias outputs' headroom at ss |
 
 In power-down every level-shifter switch is open (LA and LB are both low), so the
 capacitors keep their charge and only the gates are clamped. The first refreshed
@@ -41,3 +42,8 @@ The whole-filter figures are in the README. The inverter's transconductance and
 balance come from a DC sweep with ideal gate drive at tt (schematic): 316 uA/V
 and 0.3 uA of imbalance for six fingers at 12 uA, which set the five-finger
 choice. No separate GIN block bench is kept in the project yet.
+
+The spread of GIN's currents under mismatch and its share of the NMOS-PMOS
+imbalance are in the Matching section of the common-mode loop notes. GIN's
+replicas are still single fingers at 2 uA, and with the followers they are
+the largest part of what is left.
