@@ -1,6 +1,6 @@
 # Clock generator and sequencer
 
-You use these two blocks together. The clock generator (spice/clockgen.spice) gates the CLK pin with PD and turns the sequencer's state into the phase lines that drive the switches. It is built from single transistors. The sequencer (spice/sequencer.spice) holds the one-hot five-state ring, the divide-by-two for the level shifters and the clamp release. It is built from sky130_fd_sc_hd standard cells, so your deck must include the kit's standard-cell netlist after the .lib line.
+You use these two blocks together. The clock generator (spice/clockgen.spice) gates the CLK pin with PD and turns the sequencer's state into the phase lines that drive the switches. It is built from single transistors. The sequencer holds the one-hot five-state ring, the divide-by-two for the level shifters and the clamp release. It is SystemVerilog (rtl/sequencer.sv) that runs in ngspice through d_cosim and Icarus, behind transistor output stages (spice/sequencer.spice, doc/blocks/sequencer.md). A power-on reset from the bias block clears it together with PD.
 
 ## Ports of clockgen
 
@@ -11,10 +11,10 @@ You use these two blocks together. The clock generator (spice/clockgen.spice) ga
 | PD | in | high for power-down |
 | CLKG | out | gated clock for the sequencer, low in power-down, drives eight flip-flop clock pins |
 | Q1 to Q5, QA | in | sequencer state |
-| P1 to P5 | out | phase lines, high closes the switch, 64 fF each |
-| P1B to P5B | out | complements, 70 fF each |
-| LA, LB | out | level-shifter phases, LA high while QA is 1, LB high while QA is 0, 250 fF each |
-| LAB, LBB | out | complements of LA and LB, 250 fF each |
+| P1 to P5 | out | phase lines, high closes the switch, 83 fF each with the extracted array at tt |
+| P1B to P5B | out | complements, 143 fF each with the extracted array at tt |
+| LA, LB | out | level-shifter phases, LA high while QA is 1, LB high while QA is 0, about 120 fF each |
+| LAB, LBB | out | complements of LA and LB, about 320 fF each |
 
 ## Ports of sequencer
 
@@ -62,3 +62,7 @@ The clock generator holds 110 transistors and the sequencer 250 (eight flip-flop
 ## What is not done
 
 The sequencer is above the target of about 200 transistors. Eight flip-flops with an asynchronous clear cost 224 on their own, and none of the eight can go without changing the function. The P window at ss is 0.33 ns shorter than with the earlier standard-cell drivers. That comparison ran the same window measurement on the previous netlists under the new loads, which gave 14.36 ns. The ss and ff rows used the plain model sections without resistor or MIM skew, which these blocks do not contain. Nothing here has been laid out, and the sequencer is not yet the OpenROAD netlist that the architecture asks for. Its RTL must now clear the ring, QA and the clamp flip-flop from the first synchroniser stage and hold the ring empty until the second edge.
+
+## Runs with the RTL sequencer
+
+The function bench now runs under `benches/blocks/blocks.toml` with the RTL sequencer, the extracted array's line loads (83 fF and 143 fF) and the larger level-shifter loads of the input transconductor (120 fF and 320 fF), for example `signoff sim benches/blocks/blocks.toml clock_function --corner ss --samples 0`. Every phase rotates in order at every corner of that file. The smallest non-overlap gap is 0.344 ns at tt, 0.516 ns at ss and 0.267 ns at ff, and 0.214 ns at the crossing of ff with -20 C, the smallest of all (schematic). The figures above the heading were made with the standard-cell sequencer and the old loads.
