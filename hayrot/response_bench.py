@@ -28,8 +28,11 @@ TRIM_MINUS_WINDOW = plan.window("trim", "minus_start", "stop")
 
 # The tester measures a settled part. A 100 kHz tone fitted over half its period
 # takes up any drift left in the tone window (1 mV/us moves the ratio by about
-# 0.35 dB, two codes), so a trim run whose output still drifts is refused.
-TRIM_DRIFT_PCT = 0.1
+# 0.35 dB, two codes), and such drift cannot be fitted beside it. The charge
+# equations put G(100k) within -0.02 to +0.07 dB of the DC gain for GFB from 0.6
+# to 1.5 times nominal at every code, so a trim run whose 100 kHz gain lies
+# further than this from its DC gain has not settled and is refused.
+TRIM_SETTLED_DB = 0.15
 
 # The same start-up as signoff's own runs, with the configuration's xtrtol,
 # since the sequencer's XSPICE bridges otherwise cut trtol to 1
@@ -69,7 +72,7 @@ def trim_run_figures(waves):
     tone_gains = gains(tone_times, tone_inputs, tone_outputs, TRIM_TONES)
     frequencies, relative = shape(dc, tone_gains)
     return {
-        "dc_drift_pct": drift_pct(tone_times, tone_outputs, dc * plan.RESPONSE_DC),
+        "low_tone_excess_db": float(to_db(tone_gains[trim.LOW_HZ] / dc)),
         "gain_dc_db": float(to_db(dc)),
         "peaking_db": peaking_db(frequencies, relative),
         "bw_3db_mhz": bandwidth_mhz(frequencies, relative),
@@ -77,16 +80,6 @@ def trim_run_figures(waves):
         "gain_100k_db": float(to_db(tone_gains[trim.LOW_HZ])),
         "gain_800k_db": float(to_db(tone_gains[trim.HIGH_HZ])),
     }, dc, tone_gains
-
-
-def drift_pct(times, values, level):
-    """Linear drift across the tone window, beside the tones, in % of the +DC output."""
-    columns = [np.ones_like(times), times - times.mean()]
-    for frequency in TRIM_TONES:
-        phase = 2 * np.pi * frequency * times
-        columns += [np.cos(phase), np.sin(phase)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
-    return float(100 * solution[1] * (times[-1] - times[0]) / abs(level))
 
 
 def deck_text(bench, header, netlist, code, folder, overrides=None):
@@ -201,12 +194,11 @@ def run(environment):
     except ValueError as error:
         raise BenchError(f"trim run: {error}") from None
     print(f"peaking_untrimmed_db = {untrimmed['peaking_db']:.6g}", flush=True)
-    print(f"trim_drift_pct = {untrimmed['dc_drift_pct']:.6g}", flush=True)
-    if abs(untrimmed["dc_drift_pct"]) > TRIM_DRIFT_PCT:
-        start, stop = (1e6 * time for time in TRIM_TONE_WINDOW)
-        raise BenchError(f"the trim run has not settled: its output drifts {untrimmed['dc_drift_pct']:+.2f} % "
-                         f"from {start:g} to {stop:g} us, beyond {TRIM_DRIFT_PCT:g} %, so its gains are no "
-                         "tester measurement; no code chosen")
+    print(f"trim_settling_db = {untrimmed['low_tone_excess_db']:.6g}", flush=True)
+    if abs(untrimmed["low_tone_excess_db"]) > TRIM_SETTLED_DB:
+        raise BenchError(f"the trim run has not settled: its 100 kHz gain lies {untrimmed['low_tone_excess_db']:+.3f} dB "
+                         f"from its DC gain, beyond {TRIM_SETTLED_DB:g} dB, so its gains are no tester "
+                         "measurement; no code chosen")
 
     # Trim procedure on the gains as a tester file
     tester_file = folder / "tester.csv"
