@@ -158,17 +158,19 @@ def trim_run_waves(scale, drift=0.0):
     filt = charge.part(scale, charge.DEFAULT_CODE)
     response = {f: charge.held_gain(filt, f) for f in response_bench.TRIM_TONES}
     dc = abs(charge.held_gain(filt, 0.0))
-    tones_on = plan.TIMING["trim_tones_on"]
+    tones_off = plan.TIMING["trim_tone_stop"]
     amplitude = plan.RESPONSE_TONE_AMPLITUDE
 
+    # the tones ride on +DC, then -DC follows
     def source(t):
         tones = sum(np.sin(2 * np.pi * f * t) for f in response)
-        return np.where(t < tones_on, plan.RESPONSE_DC, amplitude * tones)
+        return np.where(t < tones_off, plan.RESPONSE_DC + amplitude * tones, -plan.RESPONSE_DC)
 
     def output(t):
         tones = sum(abs(h) * np.sin(2 * np.pi * f * t + np.angle(h)) for f, h in response.items())
         # 13 mV of offset, which the DC gain must cancel
-        return 0.013 + drift * t + np.where(t < tones_on, dc * plan.RESPONSE_DC, amplitude * tones)
+        return 0.013 + drift * t + np.where(t < tones_off, dc * plan.RESPONSE_DC + amplitude * tones,
+                                            -dc * plan.RESPONSE_DC)
 
     waves = make_waves(source, output, plan.TIMING["trim_stop"])
     waves["v(vdd)"] = np.full_like(waves["time"], response_bench.TESTER_VDD)
@@ -178,7 +180,7 @@ def trim_run_waves(scale, drift=0.0):
 def test_trim_run_figures_match_the_charge_equations():
     filt, waves = trim_run_waves(1.0)
     values, _, _ = response_bench.trim_run_figures(waves)
-    assert abs(values["dc_drift_pct"]) < 0.001
+    assert values["low_tone_excess_db"] == pytest.approx(charge.relative_db(filt, [trim.LOW_HZ])[0], abs=1e-3)
     assert values["gain_dc_db"] == pytest.approx(charge.gain_db(filt, 0.0), abs=1e-3)
     assert values["gain_100k_db"] == pytest.approx(charge.gain_db(filt, trim.LOW_HZ), abs=1e-3)
     assert values["gain_800k_db"] == pytest.approx(charge.gain_db(filt, trim.HIGH_HZ), abs=1e-3)
