@@ -3,7 +3,8 @@ HAYROT design review
 
 The plan was reviewed before design began, by reading it against the
 specification and working concrete cases by hand and with the plan's charge
-equations. A second review added cases S1 to S4. Each finding below names its
+equations. A second review added cases S1 to S4, and a review of the first
+circuit and of the revised plan added T1 to T10. Each finding below names its
 failing case, how severe it is, what was done about it, and the test or run that
 covers it. Runs are on the schematic unless they say otherwise.
 
@@ -36,8 +37,8 @@ Findings
      - Blocks im3
      - Tails of 20 uA, more than 4 times the peak feedback current at code
        15 and full scale.
-     - im3 row (model, not built yet, pending); GFB DC sweep at code 15 at
-       ss and ff (pending)
+     - im3 row (model, not built yet, pending); GFB sweep at code 15 at tt,
+       ss and ff (recorded below): 2.9 times, not 4, so listed as pending
    * - R3
      - Level shifters referenced to VCM pass input common-mode error at the
        full DC gain and can latch the array to a rail.
@@ -146,6 +147,79 @@ Findings
        5 us; the fit refuses a condition number above 1e6; peak and -3 dB
        point interpolated by a spline.
      - tests/test_measure.py
+   * - T1
+     - At ss, -20 C, 1.62 V a gate of nfet_01v8 and pfet_01v8 reads 92.6 kOhm
+       near 0.9 V, so the array and both transconductors' level shifters stop
+       passing signal: gain -1.78 dB, peaking 8.8 dB at ss.
+     - Blocks every row at ss
+     - Every switch whose node passes 0.7 to 1.1 V is a gate of the
+       low-threshold pair, the ADC model's too (README, Low-threshold switches).
+     - Switch sweep in doc/blocks/caparray.md (2.10 kOhm at worst at ss);
+       function row at ss (met)
+   * - T2
+     - Six mismatch samples move the array from -31 to +131 mV and the DC gain
+       from 7.8 to 13.0 dB: NMOS-PMOS imbalance through 31 kOhm per side.
+     - Risks gain_dc, function
+     - Common-mode loop on CH1 (spice/cmfb.spice), replicas and mirrors sized
+       for matching.
+     - Untrimmed bench rows array_cm_mismatch, gain_dc_mismatch and
+       offset_mismatch (CI run); benches/blocks/cmfb_step.sp (recorded below)
+   * - T3
+     - After release the output settled with a time constant near 1.2 us and
+       the reference started 3.3 us late at ss.
+     - Blocks wakeup, startup at ss
+     - Start-up pull-up against a copy of the reference diode, followers on
+       both GIN references, larger level-shifter switches, the common-mode
+       loop.
+     - startup and wakeup rows; benches/review/wakeup_block.sp (recorded
+       below, from empty level shifters the stages miss 0.25 us, listed)
+   * - T4
+     - The standard-cell sequencer is about 40 % of the simulation cost.
+     - Risks the CI time
+     - rtl/sequencer.sv through d_cosim, with xtrtol kept at 7.
+     - CPU table in the README (CI run); ci_time stays pending
+   * - T5
+     - make test fails without an install step, make sim runs 19 minutes and
+       prints nothing.
+     - The product's main job fails
+     - Both install .venv themselves, check their tools and kit, and make sim
+       prints and plots the trim run at tt.
+     - A clean clone with an empty HOME (closing checks); make sim takes about
+       20 CPU minutes, listed
+   * - T6
+     - The response bench's +DC window lay on the wake-up tail, and bench times
+       were written twice.
+     - Misreads peaking and gain_dc
+     - One timing file (benches/timing.spice) for decks and measurements; the
+       tones ride on +DC so no step precedes their window.
+     - tests/test_measure.py and tests/test_trim.py read the same timing; the
+       response and untrimmed benches
+   * - T7
+     - With PD low from time zero the RTL sequencer never leaves its unknown
+       state.
+     - Blocks function, startup, stability
+     - A power-on detector in the bias block clears the sequencer with PD.
+     - function row at every corner (the ring rotates after the ramp); the
+       Icarus reset test is not built (pending)
+   * - T8
+     - The wake-up budget summed to 2.9 us, and the level shifters restore at
+       8 % a refresh through the midpoint.
+     - Blocks wakeup
+     - 0.25 + 0.25 + 1.9 us; stiff references and larger switches.
+     - wakeup row; benches/review/wakeup_block.sp (recorded below)
+   * - T9
+     - The CPU budget assumed a fast machine.
+     - Risks the CI time
+     - A relative budget and the RTL sequencer.
+     - CPU table in the README (CI run), ci_time pending
+   * - T10
+     - A loop of plus or minus 4 uA saturates in 9 % of parts, and at ss the
+       first bias left 7.7 uA per side.
+     - Risks function and gain_dc at ss
+     - Loop range plus or minus 15 uA, bias outputs matched at ss, matching
+       sizes.
+     - benches/blocks/balance.sp at every corner and 16 mismatch samples
+       (recorded below); the 0.7 uA sigma is missed and listed
 
 Recorded runs
 -------------
@@ -215,3 +289,60 @@ R4 and S3, power-down entered from negative full scale for 50 us
     transconductors' bias around the clamp release as the next place to look.
     Open; the wakeup row is pending.
 
+
+Runs of the second circuit
+--------------------------
+
+These runs were made on 2026-12-21 on the schematic (the array extracted where
+the run says so), with ``signoff sim`` under ``benches/blocks/blocks.toml`` or
+``benches/review/review.toml`` unless noted. Plain block decks have no resistor
+or MIM shifts of their own, and the configuration's corners supply them.
+
+T2 and T10, common-mode loop step
+    ``cmfb_step`` steps 5 uA per side into CH1 at 3 us. CH1's common mode less
+    RST, from five-period means, before and with the step (mV): tt +8.9 and
+    +38.5 (169 uA/V, 8 % overshoot, from a run outside the tool), ss -6.3 and
+    +23.1, ff +22.8 and +57.5, ff at -20 C +14.1 and +48.6, ff at 1.62 V and
+    85 C +14.6 and +51.1, ss at 1.98 V +5.1 and +31.9, ff with high R and C
+    +16.2 and +47.0, ss with low R and C -4.8 and +34.6. The loop is stable
+    at every one, and the step settles within about 100 ns. After the
+    matching sizes the loop reads 160 uA/V with 4.4 % overshoot at tt (ss and
+    ff not rerun).
+
+T10, current balance and mismatch
+    ``balance`` holds CH1 and CH4 at VDD/2 and reads the net current that the
+    loop absorbs per side. Without mismatch: ff at -20 C +1.95 uA, ff at 1.62 V
+    and 85 C +2.17, ff with high R and C +4.14, ss at 1.98 V +0.73, ss at 85 C
+    +0.02, ss with low R and C -0.81 (first sizes); +1.55, -0.52 and +3.56 uA at
+    tt, ss and ff with the matching sizes. Sixteen mismatch samples at tt
+    (``--samples 16``) give a sigma of 3.40 and 3.17 uA per side with the first
+    sizes and 1.96 and 1.73 uA with the matching sizes, against 0.7 uA. Open.
+
+R2, GFB range at code 15
+    ``gm_fb_range`` ramps CH4 to plus and minus 0.23 V a side with CH1 held.
+    Small-signal GFB 30.3, 26.9 and 33.3 uA/V per side at tt, ss and ff; peak
+    current 6.83, 6.49 and 7.72 uA; compression 3.4, 1.1 and 1.9 %. The tails
+    carry about 19.5 uA at tt, 2.9 times the peak, not the planned 4. Open.
+
+GFB reverse isolation
+    ``gm_fb_isolation``, an AC run with one level-shifter capacitor of each
+    pair in use and CH4 loaded by 5.5 pF: CH1 to CH4 through GFB reads -69.9,
+    -70.1 and -69.9 dB at 10 MHz at tt, ss and ff, below the -55 dB budget.
+
+T3 and T8, wake-up from empty level shifters
+    ``wakeup_block`` at tt ramps the supply with PD high, so every level-shifter
+    capacitor is empty, and releases PD at 1.5 us (first sizes, before the
+    matching sizes). From the release: reference within 2 % after 0.41 us, RST
+    within 1 % after 1.27 us, GIN's gates after 2.13 to 2.29 us, GFB's after
+    2.68 to 3.93 us, CH1's common mode after 2.68 us, and the held output within
+    1 % after 2.45 us. The per-stage budget of 0.25 us is missed, and listed.
+
+Crossed corners, block benches
+    The crossings were ss at 85 C, ff at -20 C, ff at 1.62 V and 85 C, ss at
+    1.98 V, ff with high R and C and ss with low R and C. The bias block starts
+    within 0.25 us at every one (0 to 0.25 us) with RST within 1.9 mV of VDD/2
+    and at most 22.6 mV of switching ripple. The clock generator keeps its
+    phases in order with at least 0.214 ns of non-overlap (ff at -20 C). The
+    array's gate stays below 1.33 kOhm (ss at 85 C, from edited copies of
+    ``caparray_tg_sweep.sp``). The loop and the balance are given above.
+    Nothing stopped working or missed a budget at the crossings.

@@ -130,3 +130,53 @@ A whole-filter deck with .ic lines on the level-shifter plates stopped in a
 futex wait after 3 s of CPU with the sequencer in d_cosim. The wake-up bench
 starts its level shifters empty by ramping the supply with PD high instead,
 which leaves every plate at 0 V without .ic.
+
+## Imbalance sigma above the plan's 0.7 uA
+
+Sixteen mismatch samples of `benches/blocks/balance.sp` at tt gave each side's
+NMOS-less-PMOS current a sigma of 3.40 and 3.17 uA with the first sizes. The
+bias block's single small mirror units, GIN's one-finger replicas and followers,
+and the common-mode loop's pairs and mirrors each took about a third. Three
+attempts are recorded:
+
+| Attempt | Change | Sigma per side (uA) |
+|---|---|---|
+| 1 | first sizes, unit mirrors of W=0.5 L=1 and W=2 L=1 | 3.40 / 3.17 |
+| 2 | every bias unit at four times its area and the same W/L, GIN followers twice as wide, loop pairs W=4 L=4 and mirrors at L=2 | 1.96 / 1.73 |
+| 3 | attempt 2 with five-finger GIN replicas at 10 uA and L=1 followers | 1.80 / 1.57, but GIN's PMOS fell to 7.1 uA and the imbalance to -4.2 uA at ss |
+
+Attempt 2 is what the netlists hold. What remains is mostly GIN's single-finger
+replicas, and a larger replica needs a bias buffer with a lower VGS than the
+followers give at ss, -20 C. The loop absorbs the imbalance within its plus or
+minus 15 uA, so the row stays listed as unmet with 1.96 uA.
+
+## 100 kHz gain biased by a step before its window
+
+The first trim run stepped the input from +50 mV to zero DC 2 us before its tone
+window. The filter's tail was still in the window, and the 100 kHz tone, fitted
+over half its period, took it up: 100 kHz read 0.69 dB above DC while 200 kHz
+read 0.18 dB below, and the trim chose code 12 at tt. The tones now ride on +DC
+from the start and -DC follows the window. The next run read 100 kHz 0.08 dB
+above DC and a ratio of -1.04 dB, code 9. A drift term cannot be fitted beside a
+half-period tone, so the bench checks the 100 kHz gain against the DC gain
+instead.
+
+## Parameters inside .control
+
+ngspice does not substitute `{param}` inside `.control`, so a measurement window
+taken from the timing file found nothing and voided the power-down run. The
+decks now pass such values with `.csparam`.
+
+## Sequencer silent in a command bench
+
+signoff fills in `$ROOT` only along a deck's includes. Listed as a cell, the
+sequencer's d_cosim model looked for `$root/build/sequencer.vvp`, ngspice printed
+"Unable to open input file", held every output low and exited 0. The top level
+now includes the sequencer, and the response command bench inlines the
+includes itself and links the Icarus image into its run folder.
+
+## XSPICE cuts trtol
+
+Any XSPICE device makes ngspice set trtol to 1 for the whole circuit, which
+doubled the whole filter's CPU time per simulated microsecond. The
+configurations set `xtrtol=7` in their start-up lines.
