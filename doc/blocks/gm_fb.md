@@ -19,6 +19,7 @@ node RST. The subcircuit is `gm_fb` in `spice/gm_fb.spice`.
 | RST | in | Reset node at VDD/2, the level shifters' input reference |
 | IBN, IBP | in | 4 uA into the NMOS tail replica, 4 uA drawn from the PMOS tail replica |
 | IBN2, IBP2 | in | 8 uA into the NMOS gate-bias stack, 8 uA drawn from the PMOS stack |
+| ICMN, ICMP | in | Common-mode loop currents, 1.5 uA each at balance, into the steering diodes |
 | TRIM0 to TRIM3 | in | Feedback code, 0 = least feedback |
 | LA, LAB, LB, LBB | in | Level-shifter phases |
 | CLAMP, CLAMPB | in | Gate clamps for power-down |
@@ -27,19 +28,35 @@ node RST. The subcircuit is `gm_fb` in `spice/gm_fb.spice`.
 
 | Item | Size | Reason |
 |---|---|---|
-| Tails | 5 fingers of W=4 L=2 (NMOS), W=12 L=2 (PMOS), 20 uA each | Low gm/I for noise, more than 4 times the peak feedback current |
+| Fixed tails | 3 fingers of W=4 L=2 (NMOS), W=12 L=2 (PMOS), 12 uA each | Low gm/I for noise |
+| Steered tails | five fingers of the steering diode's size (W=1 L=1 NMOS, W=4 L=1 PMOS) on every source, 7.5 uA at balance | The common-mode loop moves them from 0 to 15 uA, so each tail carries about 19.5 uA at balance |
 | Input devices | W=4 L=0.5 (NMOS), W=12 L=0.5 (PMOS) | 2/gm near 8 kOhm, small against the degeneration |
 | PMOS devices | body on source, own well | The gate-bias replica then matches without body effect |
 | Degeneration | 2 x 58 kOhm fixed plus 9.35, 18.7, 37.4 and 74.8 kOhm segments | Each cleared bit adds its segment, which is designed to give steps under 8 % (7.5 % at code 15, by hand) |
 | Trim switches | NMOS W=2 on the NMOS string, PMOS W=4 on the PMOS string | A few hundred ohms against a 9.35 kOhm step |
-| Level shifters | 1 pF | 50 times the pair's gate capacitance |
+| Level shifters | 1 pF, switches of nfet_01v8_lvt W=0.5 and pfet_01v8_lvt W=1 L=0.35 | 50 times the pair's gate capacitance. The plates sit near mid-supply, where only the low-threshold pair conducts at ss |
 
 No output cascodes are used. At ss, with CH1 swinging from 0.39 to 1.23 V, the
 stack of tail, input device and cascode does not fit. The reverse isolation from
-CH1 to CH4 therefore rests on the input devices' gate-drain capacitance and is
-not measured yet.
+CH1 to CH4 therefore rests on the input devices' gate-drain capacitance and the
+1 pF level shifters. `benches/blocks/gm_fb_isolation.sp` reads -69.9, -70.1 and
+-69.9 dB at 10 MHz at tt, ss and ff (AC with one capacitor of each pair in use,
+code 15, schematic), below the -55 dB budget.
 
 ## Results
+
+`benches/blocks/gm_fb_range.sp` ramps CH4 to plus and minus 0.23 V a side at code
+15 with CH1 held at VDD/2 (schematic, under `benches/blocks/blocks.toml`).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| GFB per side, small signal (uA/V) | 30.3 | 26.9 | 33.3 |
+| Peak current at full scale (uA) | 6.83 | 6.49 | 7.72 |
+| Compression at full scale (%) | 3.4 | 1.1 | 1.9 |
+
+The tails carry about 19.5 uA at tt, 2.9 times the peak current, where the plan
+asks for 4 times. This is listed as pending. The table below is from the first
+circuit, with 20 uA fixed tails and no steering.
 
 `benches/blocks/gm_fb_gm.sp` steps OUTP and OUTN apart by 100 mV at tt with the
 bias currents from bench sources and CH1 held at VDD/2, and reads the change of

@@ -25,11 +25,12 @@ is therefore differenced away at every refresh. The subcircuit is `gm_in` in
 | Item | Size | Reason |
 |---|---|---|
 | Inverter NMOS | 5 fingers of W=1 L=1 | Each finger equals the replica, so the NMOS and PMOS currents match within 0.3 uA at tt |
-| Inverter PMOS | 5 fingers of W=4 L=1 | Same current density as its replica |
+| Inverter PMOS | 5 fingers of pfet_01v8_lvt W=4 L=1 | Same current density as its replica. Low threshold, so that VBP sits near 0.9 V at ss, -20 C and its follower leaves the bias sink in saturation |
 | Current | 10 uA a side | About 263 uA/V a side at tt, from a DC sweep of one side with ideal gate drive |
 | Level-shifter capacitors | 4 pF | Gate attenuation near 1 % and small refresh kT/C |
 | Midpoint resistors | 2 x 20 kOhm | Recharges the level shifters within about 1 us of power-up. It costs 0.4 dB from a 1 kOhm source |
-| NMOS reference | replica diode, level diode and follower | A diode alone sources only its 2 uA, and about 11 pC must flow after power-up |
+| References | replica diode, level device and follower on each of VBN and VBP, with a diode load | A diode alone moves its node fast in one direction only, and about 11 pC must flow after power-up. With a follower and a diode load each reference moves fast both ways |
+| Level-shifter switches | nfet_01v8_lvt W=2 L=0.15 and pfet_01v8_lvt W=4 L=0.35 on both plates | The plates sit near mid-supply, where only the low-threshold pair conducts at ss. At 0.5 um and 1 um a refresh restored only a few percent of a capacitor's error |
 | Followers | nfet_01v8_lvt W=16 L=0.5, pfet_01v8_lvt W=32 L=0.5 | Twice their former area, which halves the offset between VBNR and VBN (and VBP), and the lower VGS keeps the bias outputs' headroom at ss |
 
 In power-down every level-shifter switch is open (LA and LB are both low), so the
@@ -41,7 +42,7 @@ capacitor goes into use when CLAMP falls.
 The whole-filter figures are in the README. The inverter's transconductance and
 balance come from a DC sweep with ideal gate drive at tt (schematic): 316 uA/V
 and 0.3 uA of imbalance for six fingers at 12 uA, which set the five-finger
-choice. No separate GIN block bench is kept in the project yet.
+choice. `benches/blocks/balance.sp` reads GIN's NMOS and PMOS currents with CH1 held at VDD/2: 8.23 and 8.34 uA at ss (first sizes of the references, before the matching sizes), and within about 2 uA of each other at the crossed corners (doc/design_review.rst).
 
 The spread of GIN's currents under mismatch and its share of the NMOS-PMOS
 imbalance are in the Matching section of the common-mode loop notes. GIN's
