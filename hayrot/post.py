@@ -28,6 +28,11 @@ def trim_run(waves):
     yield shape
 
 
+def function_open_cm(waves):
+    yield lambda: {"gain_db": figures.function_gain_db(waves)}
+    yield lambda: {"array_cm_mv": figures.array_common_mode_mv(waves, plan.FUNCTION_WINDOW)}
+
+
 def untrimmed(waves):
     yield lambda: response(waves, plan.UNTRIMMED_PLUS_WINDOW, plan.UNTRIMMED_MINUS_WINDOW, plan.UNTRIMMED_TONE_WINDOW)
     yield lambda: {"array_cm_mv": figures.array_common_mode_mv(waves, plan.UNTRIMMED_PLUS_WINDOW)}
@@ -69,7 +74,7 @@ def fullscale(waves):
     yield nodes
 
 
-BENCHES = {"function": function, "trim": trim_run, "untrimmed": untrimmed,
+BENCHES = {"function": function, "function_open_cm": function_open_cm, "trim": trim_run, "untrimmed": untrimmed,
            "stability": stability, "wakeup_long": wakeup_long, "fullscale": fullscale}
 
 
