@@ -13,8 +13,9 @@
 .param function_start=3u
 .param function_stop=8u
 
-* Tone set of the response and untrimmed benches, 10 mV peak each
-.param tone_amplitude=10m
+* Tone set of the response, trim and untrimmed benches, 5 mV peak each, so that
+* the tones on +DC stay within full scale and their products stay small
+.param tone_amplitude=5m
 .param tone1=200k
 .param tone2=400k
 .param tone3=600k
@@ -38,10 +39,10 @@
 
 * Trim run of the response bench and of make sim
 .param trim_tone=100k
-.param trim_tone_start=3.5u
-.param trim_tone_stop=8.5u
-.param trim_minus_start=10.5u
-.param trim_stop=11.5u
+.param trim_tone_start=5.5u
+.param trim_tone_stop=10.5u
+.param trim_minus_start=12.5u
+.param trim_stop=13.5u
 
 * Untrimmed bench
 .param untrimmed_plus_start=3.5u

@@ -219,9 +219,10 @@ def test_the_response_bench_trims_then_judges_with_the_code(tmp_path, monkeypatc
     assert trim.trim(tmp_path / "tester.csv") == 12
 
 
-@pytest.mark.parametrize("drift", [-4e3, -0.5e3, 0.5e3])
+@pytest.mark.parametrize("drift", [-4e3, 1e3, 4e3])
 def test_the_response_bench_refuses_an_unsettled_trim_run(tmp_path, monkeypatch, capsys, drift):
-    # 4 mV/us is how the first circuit's output drifted after power-up
+    # 4 mV/us is how the first circuit's output drifted after power-up; each of
+    # these drifts moves the 800k/100k ratio by a code or more
     _, waves = trim_run_waves(1.0, drift=drift)
     judged = fake_simulations(monkeypatch, waves)
     with pytest.raises(response_bench.BenchError, match="has not settled"):
