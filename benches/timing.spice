@@ -38,11 +38,13 @@
 .param response_stop=17u
 
 * Trim run of the response bench and of make sim
+* The tones are fitted over 10 us, one whole period of 100 kHz, since fits over
+* half a period swung by up to 0.8 dB with the window at ss and ff.
 .param trim_tone=100k
-.param trim_tone_start=5.5u
-.param trim_tone_stop=10.5u
-.param trim_minus_start=12.5u
-.param trim_stop=13.5u
+.param trim_tone_start=3.5u
+.param trim_tone_stop=13.5u
+.param trim_minus_start=15.5u
+.param trim_stop=16.5u
 
 * Untrimmed bench
 .param untrimmed_plus_start=3.5u
