@@ -7,11 +7,13 @@ Run from a bench's folder, or with SIGNOFF_DIR set:
 import os
 import sys
 
+import numpy as np
+
 from . import figures, plan
 from .response import response
 from .response_bench import trim_run_figures
 from .tones import gains, to_db
-from .waves import at, held, read_waves
+from .waves import at, held, read_waves, vector
 
 
 def function(waves):
@@ -55,6 +57,60 @@ def wakeup_long(waves):
     yield reset_node
 
 
+# Each stage settles within 2 % (reference) or 1 % of its final value.
+STAGES = {
+    "reference": ("v(xdut.xbias.nres)", 0.02),
+    "rst": ("v(xdut.rst)", 0.01),
+    "gin_gate_n": ("v(xdut.xgm_in.xsidep.gn)", 0.01),
+    "gin_gate_p": ("v(xdut.xgm_in.xsidep.gp)", 0.01),
+    "gfb_gate_n": ("v(xdut.xgm_fb.gn1)", 0.01),
+    "gfb_gate_p": ("v(xdut.xgm_fb.gp1)", 0.01),
+}
+
+
+def stage_us(waves, node, tolerance, release, final_start):
+    """Release to the node's five-period mean staying within tolerance of its final mean."""
+    time = vector(waves, "time")
+    centres, means = figures.window_means(time, vector(waves, node), 5 * plan.CLOCK_PERIOD)
+    final = means[centres >= final_start].mean()
+    return 1e6 * figures.settling_time(centres, means, release, final, tolerance)
+
+
+def common_mode_us(waves, release, final_start, band=0.01):
+    """Release to the CH1 common mode staying within 1 % of VDD/2 of its final offset from RST."""
+    time = vector(waves, "time")
+    offset = (vector(waves, "v(xdut.ch1p)") + vector(waves, "v(xdut.ch1n)")) / 2 - vector(waves, "v(xdut.rst)")
+    centres, means = figures.window_means(time, offset, 5 * plan.CLOCK_PERIOD)
+    final = means[centres >= final_start].mean()
+    limit = band * vector(waves, "v(vdd)")[-1] / 2
+    later = centres >= release
+    outside = np.nonzero(later & (np.abs(means - final) > limit))[0]
+    if len(outside) and outside[-1] == len(means) - 1:
+        raise ValueError("the common mode has not settled by the end of the run")
+    settled = release if len(outside) == 0 else centres[outside[-1] + 1]
+    return 1e6 * (settled - release), 1e3 * final
+
+
+def wakeup_block(waves):
+    release = plan.TIMING["wakeup_block_release"]
+    final_start = plan.TIMING["wakeup_block_final_start"]
+    final_window = (final_start, plan.TIMING["wakeup_block_stop"])
+    for name, (node, tolerance) in STAGES.items():
+        yield lambda name=name, node=node, tolerance=tolerance: {
+            f"{name}_us": stage_us(waves, node, tolerance, release, final_start)}
+
+    def common_mode():
+        settle, offset = common_mode_us(waves, release, final_start)
+        return {"common_mode_us": settle, "common_mode_offset_mv": offset}
+
+    def output():
+        _, outputs = held(waves, "v(holdp)", "v(holdn)", *final_window)
+        return {"output_us": figures.wakeup_us(waves, release, final_window), "output_final_mv": 1e3 * outputs.mean()}
+
+    yield common_mode
+    yield output
+
+
 def fullscale(waves):
     window = plan.FULLSCALE_WINDOW
 
@@ -75,7 +131,8 @@ def fullscale(waves):
 
 
 BENCHES = {"function": function, "function_open_cm": function_open_cm, "trim": trim_run, "untrimmed": untrimmed,
-           "stability": stability, "wakeup_long": wakeup_long, "fullscale": fullscale}
+           "stability": stability, "wakeup_long": wakeup_long, "wakeup_block": wakeup_block,
+           "fullscale": fullscale}
 
 
 def main(argv=None):
