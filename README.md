@@ -10,14 +10,17 @@ the poles complex, and a 4-bit code on pins trims it after production test.
 ```
             +--------+    CH1     +--------------------------+    CH4
  INP/INN -->|  GIN   |---------->|  capacitor array          |------> OUTP/OUTN --> ADC (1 pF)
-            +--------+     ^     |  4 x CH (4 pF), 5 x CS    |    |
-                           |     |  (0.5 pF), 5 phases       |    |
-                           |     +--------------------------+    |
-                           |            +--------+               |
-                           +------------|  GFB   |<--------------+
-                                        +--------+   TRIM[3:0]
- CLK, PD --> clock generator and sequencer --> P1..P5, LA/LB, CLAMP
-         --> bias (constant-gm, switched-capacitor resistor) --> currents, VCM, RST
+            +--------+     ^ ^   |  4 x CH (4 pF), 5 x CS    |    |
+                           | |   |  (0.5 pF), 5 phases       |    |
+                           | |   +--------------------------+    |
+                           | |          +--------+               |
+                           | +----------|  GFB   |<--------------+
+                           |            +--------+   TRIM[3:0]
+                           |                ^ tails
+                           |   CMFB --------+  (CH1 against RST)
+ CLK, PD --> clock generator and sequencer (RTL) --> P1..P5, LA/LB, CLAMP
+         --> bias (constant-gm, switched-capacitor resistor, power-on reset)
+             --> currents, VCM, RST
 ```
 
 The input transconductor (GIN) is a long-channel inverter per side whose gates are
@@ -25,6 +28,10 @@ biased through switched-capacitor level shifters. It integrates its current on C
 Five sampling capacitors per side rotate through CH1 to CH4 and a reset, one step
 per clock period. The feedback transconductor (GFB) is a pair of complementary
 degenerated differential pairs whose res_high_po degeneration is selected by TRIM.
+A common-mode loop (CMFB) holds CH1 at the reset level RST by steering GFB's tails.
+The sequencer is SystemVerilog that runs in every simulation through ngspice's
+d_cosim with Icarus, behind transistor clock drivers, and a power-on detector in
+the bias block clears it while the supply ramps.
 
 ## Pins
 
@@ -38,104 +45,202 @@ degenerated differential pairs whose res_high_po degeneration is selected by TRI
 | PD | digital in | High for power-down |
 | TRIM0 to TRIM3 | digital in | Feedback code, 0 = least feedback, default 8 |
 
+## Low-threshold switches
+
+The specification names nfet_01v8 and pfet_01v8 for the transmission gates. At
+ss, -20 C and 1.62 V that pair is below threshold near mid-supply, and a gate of
+5 um and 8 um reads 97.7 kOhm at 0.89 V, where the array needs at most 3.6 kOhm.
+Every switch whose node passes between 0.7 and 1.1 V is therefore a gate of
+nfet_01v8_lvt and pfet_01v8_lvt: the 50 gates of the array (5 um at L = 0.15 um
+and 10 um at L = 0.35 um, at most 2.10 kOhm from 0.35 to 1.25 V at that corner),
+the level-shifter switches of GIN and GFB, and the sampling switch of the ADC
+model in the benches. GIN's PMOS and its reference followers are low-threshold
+too, since two standard VGS do not fit under 1.62 V at -20 C. Logic, bias switches
+near a rail and power-down switches stay standard or high-threshold.
+
 ## Results
 
-All figures are from the schematic (nothing is extracted yet), at the default
-code 8, from `signoff` runs made on 2026-12-20 with this version. The function,
-start-up and stability figures come from the sign-off run (`signoff run
-signoff/hayrot.toml`, stability at ff from the CI run of a clean clone, which
-repeated the other figures exactly); the response figures from `signoff sim signoff/hayrot.toml
-response`, which runs the same deck. The trim procedure is not built, so the
-response rows, which the specification takes after trim, are shown at the
-default code.
+All figures below come from the CI run of a clean clone of this version on
+2026-12-21 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
+else running). They are simulated on the schematic with the drawn capacitor
+array extracted (capacitance only); no other block is drawn. The response rows
+come from the response bench, which trims each process corner at 27 C and 1.8 V
+and then runs at the corner's own temperature and supply with that code.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Gain at 200 kHz, half full scale (function_tt, function) | 9 to 15 dB | 11.09 | -1.78 | 11.05 | met at tt (function_tt), missed at ss |
-| Start-up, end of supply ramp to reference within 2 % | at most 3 us | 0.52 | 3.30 | 0.23 | missed at ss |
-| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.05 | 1.88 | 0.02 | missed at ss |
-| DC gain, from +/-50 mV windows (gain_dc) | 9 to 15 dB | 10.13 | 3.11 | 10.24 | missed at ss; no figure at tt and ff (see below) |
-| Peaking, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.95 | 8.77 | 1.10 | as above |
-| -3 dB bandwidth (bandwidth) | 0.85 to 1.2 MHz | 1.063 | 0.695 | 1.128 | as above; the extracted array is not drawn yet |
-| Rejection at 10 MHz (rejection) | at least 50 dB | 50.8 | 10.8 | 52.5 | as above |
-| Active power (power, tt only) | at most 0.8 mW | 0.353 | | | no figure (see below) |
-| Wake-up from power-down (wakeup) | at most 3 us | not settled | 3.08 | not settled | missed |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Gain at 200 kHz, half full scale (function) | 9 to 15 dB | 10.77 | 11.09 | 10.78 |
+| Start-up, end of supply ramp to reference within 2 % (startup) | at most 3 us | 0.58 | 1.11 | 0.45 |
+| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.029 | 0.017 | 0.040 |
+| Trim code chosen at 27 C and 1.8 V | 0 to 15 | 9 | 12 | 4 |
+| DC gain after trim (gain_dc) | 9 to 15 dB | 10.61 | 10.59 | 11.10 |
+| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.18 | 0.06 | 0.10 |
+| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.029 | 0.973 | 1.044 |
+| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 60.6 | 60.2 | 63.8 |
+| Wake-up from power-down (wakeup) | at most 3 us | 1.70 | 1.83 | 1.70 |
+| Active power (power, tt only) | at most 0.8 mW | 0.395 | 0.328 | 0.459 |
+| Peaking before trim, default code (stretch, reported) | none | 0.12 | 0.02 | 0.39 |
 
-The response bench fails its wake-up measurement at tt and ff: after a 1 us
-power-down the output rises with a time constant near 1.2 us and has not
-settled within 1 % when the window ends. `signoff` then voids every figure of
-that run, so the response rows have no figure at tt and ff. The values in the
-table are those the same runs printed before the failure. Their +50 mV window
-sits on the tail of the wake-up, so the DC gain reads about 0.8 dB low and the
-peaking that much high; the untrimmed bench below, without a power-down, avoids
-this.
+Every binding transistor row is met at tt, ss and ff; power binds at tt only.
+That CI run ended with SIGNOFF FAIL for one reason: signoff/pending still named
+the stretch IM3 row, under which nothing fails, and that row has since been
+removed. Every other failing item is a part that is not built yet and is listed
+in signoff/pending.
 
-The untrimmed bench at tt without mismatch (a review run, doc/design_review.rst)
-gives 10.95 dB DC gain, 0.07 dB peaking, 0.999 MHz bandwidth and 69.4 dB
-rejection at code 8. Its six mismatch samples in the CI run read 0.02 to 0.16 dB of peaking, but 7.84 to 13.04 dB of DC gain and an array common mode from -31 to +131 mV above VDD/2 (listed as pending).
+The six mismatch samples of the untrimmed bench at tt (default code, before
+trim) give:
 
-The stretch rows are printed and gate nothing. Power-down current at ff is
-1.45 uA against the 1 uA stretch limit (CI run). Peaking before trim is as in the
-response and untrimmed rows above.
+| Sample | DC gain (dB) | Peaking (dB) | -3 dB (MHz) | Rejection (dB) | Common mode less RST (mV) | Offset (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 11.1 | 0.13 | 1.02 | 60.1 | 18.8 | -0.487 |
+| 2 | 10.1 | 0.153 | 1.01 | 61.3 | 1.08 | -1.55 |
+| 3 | 10.7 | 0.15 | 1.01 | 57.5 | -9.57 | -0.266 |
+| 4 | 10.1 | 0.153 | 1.01 | 61.1 | 0.189 | -13.4 |
+| 5 | 10.3 | 0.162 | 1.02 | 58.8 | 3 | -33.4 |
+| 6 | 11.4 | 0.146 | 1.01 | 60.1 | 6.1 | -20.1 |
+
+The stretch rows gate nothing. The power-down current at ff and 85 C reads
+3.22 uA against the 1 uA stretch limit. IM3 has no figure yet, since the
+model is not built.
+
+## Trim
+
+Every part is trimmed once, at the tester's 27 C and 1.8 V, and keeps its code over
+temperature and supply. The tester measures the gain at 100 kHz and 800 kHz with
+the part at the default code 8 and writes them to a CSV file. You then get the
+code with `make trim MEAS=run.csv`, which prints `trim_code = N` and nothing else
+on standard output. The file has a header line that names its columns, in any
+order, and one row for each gain. Lines that begin with `#` are comments, and
+rows at other frequencies are ignored.
+
+| Column | Unit | Description |
+|---|---|---|
+| code | | TRIM code at which the gain was measured, 0 to 15; the default code 8 must be present |
+| frequency_hz | Hz | 100000 or 800000 (matched to 1 ppm) |
+| gain_db | dB | Differential gain from the input to the ADC's held samples |
+
+    code,frequency_hz,gain_db
+    8,100000,12.116
+    8,800000,11.156
+
+The procedure takes the ratio G(800k)/G(100k) at code 8 and picks the code whose
+predicted ratio lies closest to the target of -0.82 dB, the ratio of the nominal
+filter (GFB = 21 uA/V) in the charge equations of hayrot/charge.py. With code 8
+alone, the prediction steps away from the measured ratio by 0.186 dB per code,
+the slope of those equations at code 8. A file with gains at two or more codes
+uses the measured slopes between neighbouring codes instead.
+
+The procedure stops with an error and no code, and `make trim` fails, when the
+file is missing or garbled, a row is missing or repeated, the ratio at any code
+lies outside the window that GFB from 0.77 to 1.25 times its tt value can produce
+(-1.99 to +0.09 dB at code 8, widened by 0.05 dB for tester repeatability), a
+measured slope is more than three times away from the model's, or the best code
+lies outside 0 to 15. It never clamps a code. Swapped gains, an inverted ratio or
+a doubled 800 kHz gain fall outside the window, and a file whose gain and
+frequency columns are swapped under the header has no row at 100 or 800 kHz.
+
+The response bench applies the same procedure to the transistor netlist. For each
+process corner it simulates benches/trim.sp at 27 C and 1.8 V at code 8, writes
+the measured gains as a tester file (tester.csv in the run's folder), runs
+hayrot/trim.py on it, and then simulates benches/response.sp at the corner's own
+temperature and supply with the chosen code. It prints the code as `trim_code`
+and the trim run's peaking as `peaking_untrimmed_db`. The trim run must have
+settled, as a part on the tester has: the 100 kHz tone is fitted over half its
+period, so drift passes into its gain (1 mV/us moves the ratio by about 0.35 dB).
+The bench prints the 100 kHz gain less the DC gain as `trim_settling_db` and stops
+with no code when it lies more than 0.15 dB away, since the charge equations put
+it between -0.02 and +0.07 dB for every part and code.
 
 ## Status
 
-This is the first working circuit. Every analog block is a first cut in
-transistors, the sequencer is a hand-written netlist of sky130_fd_sc_hd cells, and
-nothing is drawn yet. The filter works at tt and ff. At ss the bias start-up, the
-array's switches and the stability margin fail, as listed in signoff/pending with
-every part that is not built yet (trim procedure, model, layout, SystemVerilog
-sequencer, planted faults, datasheet).
+This is the second circuit. Every analog block is transistors, the capacitor array
+is drawn by layout/caparray.py and signed off on its own in signoff/caparray.toml
+(DRC, LVS, extraction and the rotation row at three corners), and every
+whole-filter bench simulates its extraction. The sequencer is SystemVerilog run
+through d_cosim. The common-mode loop, the power-on detector, the trim procedure
+and the response bench that trims each corner at the tester's conditions are
+built. Not built yet: the Python model of errors and noise (noise, IM3 and model
+agreement), the sequencer's own bench, reset test and OpenROAD flow, two of the
+four planted faults, and the datasheet. signoff/pending lists these with every
+figure that is not met, among them the matching of the transconductors'
+currents, GFB's linear range, the wake-up of each stage from empty level
+shifters and the CI time.
 
 ## Running it
 
-You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy,
-matplotlib and pytest, and the project's sign-off tool, `signoff`. Only a run whose
-last line is `SIGNOFF PASS` is signed off.
+You need ngspice 45 built with its Icarus support (d_cosim), Icarus Verilog
+(iverilog, vvp), the sky130A kit under `$PDK_ROOT`, Magic and netgen, a Python
+with KLayout's klayout module in `$PYTHON_EXE` to draw the array, Python 3 for
+the project's virtual environment, and the project's sign-off tool, `signoff`.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `make help` lists the
+targets, and each target says clearly which tool or kit is missing.
 
-To simulate the whole filter at the typical corner, print its response and plot it
-to doc/response_tt.png:
-
-    make sim
-
-To run the tests of the measurement code:
+To run the tests of the measurement code, the charge equations, the trim and the
+sequencer (the first call installs numpy, pytest and matplotlib into .venv):
 
     make test
 
-`make sim` takes about 45 CPU minutes. `make signoff` runs every check at every
-corner, as CI does (`.ci/run`), in about an hour on 8 cores. The open items
+To simulate the whole filter at the typical corner at the default code, print its
+gain, peaking, bandwidth, rejection and power, and plot it to doc/response_tt.png:
+
+    make sim
+
+`make sim` builds the sequencer's Icarus image and the array's GDS first, then
+runs the trim deck (16.5 us of the whole filter, about 25 CPU minutes). `make
+signoff` runs every check at every corner, as CI does (`.ci/run`). The open items
 are listed in signoff/pending.
+
+Block benches and the crossed corners run under `benches/blocks/blocks.toml`, for
+example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --samples
+0`, and the review runs under `benches/review/review.toml`.
 
 ## Simulation time
 
-The whole filter (about 740 transistors with the ADC load) simulates at 110 to
-160 CPU s per microsecond, the slower the more runs share the machine. The table
-lists the analysis time of each bench run at tt (and of every corner where it
-differs) in the CI run of a clean clone of this version on 2026-12-20, 8 cores,
-taken from the table that CI prints (`python3 -m hayrot.cputime build/signoff`).
+The table gives the analysis time of each bench run in the same CI run, from
+the table that CI prints (`python3 -m hayrot.cputime build/signoff`). The whole
+run took 62 minutes and 348 CPU minutes in all, against the aim of 30 minutes
+and 3 CPU hours (listed as pending). The response bench's two simulations a corner
+are read from their own logs, since CI's table reads run.log only.
 
 | Run | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|
-| function, tt | 1167 | 8.0 | 146 |
-| function, ss and ff | 1217, 1238 | 8.0 | 152, 155 |
-| response, tt | 2554 | 20.5 | 125 |
-| response, ss and ff | 2724, 2741 | 20.5 | 133, 134 |
-| untrimmed, tt, one mismatch sample | 1571 to 1643 | 14.0 | 112 to 117 |
-| stability, tt | 1355 | 9.0 | 151 |
-| stability, ss and ff | 1425, 1126 | 9.0 | 158, 125 |
-| powerdown, ff | 71 | 2.0 | 36 |
-
-That CI run took 66 minutes in all, against the 30-minute aim (listed as
-pending with its cause).
+| caparray/faults/caparray_ch1_unit | none (no analysis time in run.log) | | |
+| caparray/spec/caparray/ff | 30 | 2.0 | 15.0 |
+| caparray/spec/caparray/ss | 25 | 2.0 | 12.6 |
+| caparray/spec/caparray/tt | 29 | 2.0 | 14.4 |
+| hayrot/faults/gfb_crossed/run/spec/function/tt | 626 | 8.0 | 78.3 |
+| hayrot/faults/gfb_crossed | none (no analysis time in run.log) | | |
+| hayrot/spec/function/ff | 725 | 8.0 | 90.6 |
+| hayrot/spec/function/ss | 695 | 8.0 | 86.9 |
+| hayrot/spec/function/tt | 685 | 8.0 | 85.7 |
+| hayrot/spec/powerdown/ff | 59 | 2.0 | 29.5 |
+| hayrot/spec/response/tt, trim_run | 1489 | 16.5 | 90.2 |
+| hayrot/spec/response/tt, response_run | 1388 | 17.0 | 81.7 |
+| hayrot/spec/response/ss, trim_run | 1464 | 16.5 | 88.7 |
+| hayrot/spec/response/ss, response_run | 1384 | 17.0 | 81.4 |
+| hayrot/spec/response/ff, trim_run | 1540 | 16.5 | 93.4 |
+| hayrot/spec/response/ff, response_run | 1334 | 17.0 | 78.5 |
+| hayrot/spec/stability/ff | 735 | 9.0 | 81.7 |
+| hayrot/spec/stability/ss | 831 | 9.0 | 92.3 |
+| hayrot/spec/stability/tt | 835 | 9.0 | 92.8 |
+| hayrot/spec/untrimmed/tt_sample_1 | 1185 | 14.0 | 84.7 |
+| hayrot/spec/untrimmed/tt_sample_2 | 1169 | 14.0 | 83.5 |
+| hayrot/spec/untrimmed/tt_sample_3 | 1179 | 14.0 | 84.2 |
+| hayrot/spec/untrimmed/tt_sample_4 | 1156 | 14.0 | 82.6 |
+| hayrot/spec/untrimmed/tt_sample_5 | 1223 | 14.0 | 87.4 |
+| hayrot/spec/untrimmed/tt_sample_6 | 1139 | 14.0 | 81.4 |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file, and the top level hayrot.spice |
-| benches/ | The sign-off decks, the ADC load and the shared harness |
-| benches/blocks/ | Block benches used while sizing |
+| rtl/ | The sequencer in SystemVerilog |
+| layout/ | The array's klayout.db script and its picture |
+| benches/ | The sign-off decks, the ADC load, the shared harness and the timing file that decks and measurements both read |
+| benches/blocks/ | Block benches and their configuration with the crossed corners |
 | benches/review/ | Review runs, recorded in doc/design_review.rst |
-| hayrot/ | Tone fitting, figures and plotting |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Block notes, design review, design failures |
+| hayrot/ | Tone fitting, figures, charge equations, trim procedure, response command bench and plotting |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| tests/ | Unit tests, their cases and the planted faults |
+| doc/ | Block notes, design review, design failures, plots |
