@@ -11,8 +11,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
 from . import charge, figures, plan, trim
 from .response import bandwidth_mhz, peaking_db, response, shape
 from .tones import fit_tones, gains, to_db
@@ -26,9 +24,8 @@ TRIM_TONES = (plan.TIMING["trim_tone"],) + plan.RESPONSE_TONES
 TRIM_TONE_WINDOW = plan.window("trim", "tone_start", "tone_stop")
 TRIM_MINUS_WINDOW = plan.window("trim", "minus_start", "stop")
 
-# The tester measures a settled part. A 100 kHz tone fitted over half its period
-# takes up any drift left in the tone window (1 mV/us moves the ratio by about
-# 0.35 dB, two codes), and such drift cannot be fitted beside it. The charge
+# The tester measures a settled part. Drift left in the tone window passes into
+# the 100 kHz gain, which sets the trim, and cannot be fitted beside it. The charge
 # equations put G(100k) within -0.02 to +0.07 dB of the DC gain for GFB from 0.6
 # to 1.5 times nominal at every code, so a trim run whose 100 kHz gain lies
 # further than this from its DC gain has not settled and is refused.

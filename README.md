@@ -145,11 +145,11 @@ the measured gains as a tester file (tester.csv in the run's folder), runs
 hayrot/trim.py on it, and then simulates benches/response.sp at the corner's own
 temperature and supply with the chosen code. It prints the code as `trim_code`
 and the trim run's peaking as `peaking_untrimmed_db`. The trim run must have
-settled, as a part on the tester has: the 100 kHz tone is fitted over half its
-period, so drift passes into its gain (1 mV/us moves the ratio by about 0.35 dB).
-The bench prints the 100 kHz gain less the DC gain as `trim_settling_db` and stops
-with no code when it lies more than 0.15 dB away, since the charge equations put
-it between -0.02 and +0.07 dB for every part and code.
+settled, as a part on the tester has, since drift left in its 10 us tone window
+passes into the 100 kHz gain. The bench prints the 100 kHz gain less the DC gain
+as `trim_settling_db` and stops with no code when it lies more than 0.15 dB away,
+since the charge equations put it between -0.02 and +0.07 dB for every part and
+code.
 
 ## Status
 

@@ -180,3 +180,13 @@ includes itself and links the Icarus image into its run folder.
 Any XSPICE device makes ngspice set trtol to 1 for the whole circuit, which
 doubled the whole filter's CPU time per simulated microsecond. The
 configurations set `xtrtol=7` in their start-up lines.
+
+## Trim tones fitted over half a 100 kHz period
+
+With the tones fitted over 5 us, half a period of 100 kHz, the 100 kHz and
+200 kHz gains of one trim run at ss and ff swung by up to 0.8 dB with the
+window's start, although the fit's residual was 0.04 mV rms, and the bench
+refused to trim both corners (CI run of commit cabb8a7). Over 7 to 8 us they
+agreed with the DC gain within 0.1 dB. The trim run now fits its tones over
+10 us, one whole 100 kHz period, on 5 mV tones, and the CI run of commit
+b147cbd trimmed all three corners with the 100 kHz gain within 0.04 dB of DC.
