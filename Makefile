@@ -56,7 +56,7 @@ layout:
 	@$(KLAYOUT_PYTHON) -c 'import klayout.db' 2>/dev/null || { echo "error: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python with KLayout"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/caparray.py
 
-test: $(VENV)/installed
+test: $(VENV)/installed rtl
 	$(PYTHON) -m pytest -q tests
 
 sim: $(VENV)/installed tools rtl layout
