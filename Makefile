@@ -63,7 +63,7 @@ sim: $(VENV)/installed tools rtl layout
 	@mkdir -p build/sim
 	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "hayrot-sim"' '' '[[bench]]' 'name = "trim"' \
 		'deck = "benches/trim.sp"' 'post = "python3 -m hayrot.post trim"' 'minutes = 60' > $(SIM_CONFIG)
-	@echo "Simulating the whole filter at tt for 11.6 us, about 20 to 30 CPU minutes"
+	@echo "Simulating the whole filter at tt for 16.5 us, about 25 CPU minutes"
 	signoff sim $(SIM_CONFIG) trim --corner tt
 	$(PYTHON) -m hayrot.plot $(SIM_RUN) doc/response_tt.png
 
