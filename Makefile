@@ -7,9 +7,9 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 CONFIG ?= signoff/hayrot.toml
 
-# make sim runs the trim deck at tt through a scratch configuration
+# make sim runs the response deck at tt through a scratch configuration
 SIM_CONFIG := build/sim/hayrot-sim.toml
-SIM_RUN := build/signoff/hayrot-sim.sim.trim/spec/trim/tt
+SIM_RUN := build/signoff/hayrot-sim.sim.tt_response/spec/tt_response/tt
 
 # The benches' post commands call python3, which is then the venv's
 SYSTEM_PATH := $(PATH)
@@ -61,10 +61,10 @@ test: $(VENV)/installed rtl
 
 sim: $(VENV)/installed tools rtl layout
 	@mkdir -p build/sim
-	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "hayrot-sim"' '' '[[bench]]' 'name = "trim"' \
-		'deck = "benches/trim.sp"' 'post = "python3 -m hayrot.post trim"' 'minutes = 60' > $(SIM_CONFIG)
-	@echo "Simulating the whole filter at tt for 16.5 us, about 25 CPU minutes"
-	signoff sim $(SIM_CONFIG) trim --corner tt
+	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "hayrot-sim"' '' '[[bench]]' 'name = "tt_response"' \
+		'deck = "benches/response.sp"' 'minutes = 60' > $(SIM_CONFIG)
+	@echo "Simulating the whole filter at tt for 12.5 us, about 17 CPU minutes"
+	signoff sim $(SIM_CONFIG) tt_response --corner tt
 	$(PYTHON) -m hayrot.plot $(SIM_RUN) doc/response_tt.png
 
 trim: $(VENV)/installed

@@ -1,5 +1,7 @@
 HAYROT power-down bench
-* PD high from power-on with the clock running, supply current from a transient
+* Power-down entered from running, clock on, supply current once the nodes have settled
+* PD high from power-on would leave RST and the array to the keeper, which
+* takes tens of microseconds to charge them, and the bench would read that charge.
 
 * Default trim code
 .param code=8
@@ -10,7 +12,7 @@ HAYROT power-down bench
 .include $ROOT/benches/harness.spice
 
 vsupply vdd 0 pwl(0 0 0.1u {vdd})
-vpd pd_source 0 {vdd}
+vpd pd_source 0 pwl(0 0 {powerdown_entry} 0 {powerdown_entry + 1n} {vdd})
 vinp sigp 0 {vdd/2}
 vinn sign 0 {vdd/2}
 

@@ -1,5 +1,5 @@
 HAYROT response bench
-* Power on at +50 mV DC, power-down and wake-up, tones, then -50 mV DC
+* Tones on -50 mV DC from power-up, then power-down, +50 mV DC and wake-up
 
 * Trim code, the default unless the response command sets it
 .param code=8
@@ -14,9 +14,9 @@ vsupply vdd 0 pwl(0 0 0.1u {vdd})
 * Power-down pulse, 1 ns edges
 vpd pd_source 0 pwl(0 0 {response_pd_start} 0 {response_pd_start + 1n} {vdd} {response_pd_stop} {vdd} {response_pd_stop + 1n} 0)
 * Input
-* +DC, the tone set on top of it, then -DC
-.func level(t) {dc_level - 2*dc_level*u(t - response_tone_stop)}
-.func tones(t) {(u(t - response_tones_on) - u(t - response_tone_stop)) * tone_amplitude * (sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t) + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t))}
+* The tone set on -DC until power-down, +DC from then on
+.func level(t) {-dc_level + 2*dc_level*u(t - response_pd_start)}
+.func tones(t) {u(response_pd_start - t) * tone_amplitude * (sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t) + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t))}
 binp sigp 0 v = {vdd/2} + 0.5*(level(time) + tones(time))
 binn sign 0 v = {vdd/2} - 0.5*(level(time) + tones(time))
 

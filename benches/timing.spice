@@ -27,15 +27,13 @@
 .param dc_level=50m
 
 * Response bench
-.param response_pd_start=3u
-.param response_pd_stop=3.5u
-.param response_plus_start=6.5u
-.param response_final_start=6.5u
-.param response_tones_on=7.5u
-.param response_tone_start=9.5u
-.param response_tone_stop=14.5u
-.param response_minus_start=16u
-.param response_stop=17u
+* Tones on -DC from power-up, then power-down with +DC, wake-up and a +DC window
+.param response_tone_start=3.5u
+.param response_tone_stop=8.5u
+.param response_pd_start=8.5u
+.param response_pd_stop=9u
+.param response_final_start=11.5u
+.param response_stop=12.5u
 
 * Trim run of the response bench and of make sim
 * The tones are fitted over 10 us, one whole period of 100 kHz, since fits over
@@ -44,21 +42,20 @@
 .param trim_tone_start=3.5u
 .param trim_tone_stop=13.5u
 .param trim_minus_start=15.5u
-.param trim_stop=16.5u
+.param trim_stop=16u
 
 * Untrimmed bench
-.param untrimmed_plus_start=3.5u
-.param untrimmed_tones_on=4.5u
-.param untrimmed_tone_start=6.5u
-.param untrimmed_tone_stop=11.5u
-.param untrimmed_minus_start=13u
-.param untrimmed_stop=14u
+* Tones on +DC from power-up, then -DC
+.param untrimmed_tone_start=3.5u
+.param untrimmed_tone_stop=8.5u
+.param untrimmed_minus_start=10.5u
+.param untrimmed_stop=11u
 
 * Stability bench
-.param stability_step=4u
-.param stability_before=3u
-.param stability_judged=8u
-.param stability_stop=9u
+.param stability_step=3u
+.param stability_before=2.5u
+.param stability_judged=7u
+.param stability_stop=8u
 
 * Review runs
 .param wakeup_long_release=54u
@@ -69,8 +66,9 @@
 .param fullscale_stop=8u
 
 * Power-down bench
-.param powerdown_start=1u
-.param powerdown_stop=2u
+.param powerdown_entry=2.5u
+.param powerdown_start=3.5u
+.param powerdown_stop=4.5u
 
 * Wake-up block bench
 .param wakeup_block_release=1.5u

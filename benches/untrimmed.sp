@@ -1,5 +1,5 @@
 HAYROT untrimmed bench
-* +50 mV DC, tones, then -50 mV DC at the default code; run with mismatch
+* Tones on +50 mV DC, then -50 mV DC, default code; run with mismatch
 
 * Default trim code
 .param code=8
@@ -12,9 +12,9 @@ HAYROT untrimmed bench
 vsupply vdd 0 pwl(0 0 0.1u {vdd})
 vpd pd_source 0 0
 * Input
-* +DC, the tone set, then -DC
+* The tone set on +DC from power-up, then -DC
 .func level(t) {dc_level - 2*dc_level*u(t - untrimmed_tone_stop)}
-.func tones(t) {(u(t - untrimmed_tones_on) - u(t - untrimmed_tone_stop)) * tone_amplitude * (sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t) + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t))}
+.func tones(t) {u(untrimmed_tone_stop - t) * tone_amplitude * (sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t) + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t))}
 binp sigp 0 v = {vdd/2} + 0.5*(level(time) + tones(time))
 binn sign 0 v = {vdd/2} - 0.5*(level(time) + tones(time))
 

@@ -45,30 +45,33 @@ Findings
      - Risks every transistor row
      - The input transconductor's level shifters refresh their input plates
        from the midpoint of INP and INN, so it rejects input common mode.
-     - function bench at input common mode 0.7 V and 1.1 V (recorded below
-       at tt, 0.43 dB spread; ss and ff not run)
+     - function bench at input common mode 0.7 V and 1.1 V (recorded below:
+       0.04 dB apart at ss and 0.03 dB at ff on the second circuit)
    * - R4
      - With VCM off in power-down, 37 pF must slew 0.9 V at wake-up, which
        takes 2.4 to 3.5 us.
      - Risks wakeup
      - Every phase is on in power-down, so all capacitors join the reset
        node, which a keeper holds at VDD/2.
-     - wakeup row; a run that enters power-down from negative full scale and
-       stays there 50 us (recorded below)
+     - wakeup row at every corner (met, 1.70 to 1.83 us in the CI run of
+       commit b147cbd); a run that enters power-down from negative full scale
+       and stays there 50 us (recorded below, first circuit)
    * - R5
      - Power-down left bias charge on the transconductor gates, so about 25
        uA kept flowing at ff.
      - Minor (stretch row)
      - Gates clamped to the rails in power-down, released when the first
        refreshed level-shifter capacitor goes into use.
-     - pd_current row at ff
+     - pd_current row at ff (stretch, reported); the power-down bench now
+       enters power-down from a running filter (doc/failures.md)
    * - R6
      - A tester file with the two gains swapped trims a slow part to code 0
        without an error.
      - Minor in CI, a silent mis-trim in production
      - Gains read by frequency label; out-of-window ratios and codes stop
        the procedure.
-     - Trim procedure and its tests (not built yet, pending)
+     - hayrot/trim.py and tests/test_trim.py (swapped columns, inverted and
+       doubled ratios, missing and garbled files, no 800 kHz row)
    * - R7
      - The noise budget left out the level shifters' kT/C and the feedback
        tails, which make 23 to 26 nV/rtHz.
@@ -87,9 +90,8 @@ Findings
        gives only 6.3 time constants at ss.
      - Minor (IM3 margin)
      - Switch R_on at most 3.6 kOhm from 0.35 to 1.25 V at ss, -20 C, 1.62 V.
-     - Conductance sweep in doc/blocks/caparray.md. **Not met at ss**: plain
-       nfet_01v8/pfet_01v8 gates have a dead zone near VDD/2 there (97.7
-       kOhm at 0.89 V). Pending.
+     - Conductance sweep in doc/blocks/caparray.md: with the low-threshold
+       pair (T1) the gate reads at most 2.10 kOhm at ss, -20 C, 1.62 V
    * - R10
      - The ADC load puts CH1 at 1.9 times CH4 near 0.8 MHz, a swing of
        plus or minus 0.42 V at full scale.
@@ -97,7 +99,7 @@ Findings
      - CH1 budgeted at plus or minus 0.42 V, switch sweep widened to 0.35 to
        1.25 V.
      - Full-scale 0.8 MHz tone with node extremes and distortion (recorded
-       below at tt; ss not run)
+       below at tt on the first circuit, at ss and ff on the second)
    * - R11
      - At ff, code 15 leaves a pole radius of 0.967, so a step judged 2 us
        later reads up to 2.7 % for a stable part.
@@ -117,7 +119,10 @@ Findings
      - The trim run is to be made at 27 C and 1.8 V for each process corner,
        and the code held at the corner's own temperature and supply, with a
        drift line in the trim budget.
-     - Trim procedure (not built yet, pending)
+     - The response bench trims each process corner at 27 C and 1.8 V and
+       judges it at its own temperature and supply with that code (CI run).
+       The drift line of the trim budget is not written (trim_drift_budget,
+       pending).
    * - S2
      - A high-impedance VCM divider cannot hold the array's common mode
        against the resets, so 1 uA of imbalance moves the array by 61 mV.
@@ -125,10 +130,10 @@ Findings
      - The reset node RST is driven by its own buffer of VCM (1.3 kOhm at
        1 MHz at tt, 40 uA class-A sink), separate from the VCM pin.
      - The untrimmed bench prints the array common mode in each mismatch
-       sample. Without mismatch at tt it is 30 to 42 mV above VDD/2 (recorded
-       below). In the six mismatch samples of the CI run it ranges from -31 to
-       +131 mV and the DC gain from 7.84 to 13.04 dB, so the case is still
-       open and listed as pending.
+       sample. The first circuit's six samples ranged from -31 to +131 mV; with
+       the common-mode loop (T2) the second circuit's range from -10.4 to
+       +18.5 mV, within the project's row array_cm_mismatch of plus or minus
+       30 mV (CI run).
    * - S3
      - If the level-shifter capacitors lose their bias in power-down, the
        100 kOhm midpoint needs 3.2 us to recharge them after wake-up.
@@ -137,8 +142,8 @@ Findings
        capacitor keeps its charge and only the gates are clamped. After
        power-up, where the capacitors start empty, the midpoint is 2 x 20 kOhm
        and the NMOS reference has a follower.
-     - wakeup row (no figure at tt: the output settles with a time constant
-       near 1.2 us, open) and the 50 us power-down run (recorded below)
+     - wakeup row at every corner (met, CI run) and the 50 us power-down
+       run (recorded below, first circuit)
    * - S4
      - Tones 100 kHz apart cannot be separated in a 6 us window, so the fit
        is ill-conditioned.
@@ -183,9 +188,9 @@ Findings
        prints nothing.
      - The product's main job fails
      - Both install .venv themselves, check their tools and kit, and make sim
-       prints and plots the trim run at tt.
-     - A clean clone with an empty HOME (closing checks); make sim takes about
-       20 CPU minutes, listed
+       prints and plots the response deck at tt and the default code.
+     - A clean clone with an empty HOME (closing checks); make sim simulates
+       12.5 us of the whole filter, well over a few minutes, listed
    * - T6
      - The response bench's +DC window lay on the wake-up tail, and bench times
        were written twice.
@@ -336,6 +341,39 @@ T3 and T8, wake-up from empty level shifters
     within 1 % after 1.27 us, GIN's gates after 2.13 to 2.29 us, GFB's after
     2.68 to 3.93 us, CH1's common mode after 2.68 us, and the held output within
     1 % after 2.45 us. The per-stage budget of 0.25 us is missed, and listed.
+
+R3, function bench at two input common modes, ss and ff
+    ``signoff sim benches/review/review.toml function --corner ss,ff --at
+    incm=0.7,1.1`` (schematic array). The gain at 200 kHz reads 11.64 dB at
+    0.7 V and 11.60 dB at 1.1 V at ss, and 11.12 and 11.15 dB at ff, so it
+    moves by 0.04 dB at most, within the review's 0.3 dB. Start-up is the same
+    at both common modes (1.11 us at ss, 0.45 us at ff).
+
+R10, full-scale tone at 0.8 MHz, ss and ff
+    ``signoff sim benches/review/review.toml fullscale --corner ss,ff``
+    (schematic array, default code), 100 mV peak differential, held samples
+    over 3 to 8 us. At ss: gain 9.29 dB, HD2 -72.3 dBc, HD3 -51.5 dBc, CH1
+    from 0.527 to 1.082 V and CH4 from 0.654 to 0.962 V (VDD/2 = 0.81 V). At
+    ff: gain 10.93 dB, HD2 -70.6 dBc, HD3 -64.8 dBc, CH1 from 0.712 to 1.421 V
+    and CH4 from 0.863 to 1.229 V (VDD/2 = 0.99 V). CH1 swings 0.28 V below and
+    up to 0.43 V above VDD/2, at the edge of the plus or minus 0.42 V budget at
+    ff. The array's switch sweep covers 0.35 to 1.25 V at ss only, where the
+    gate is weakest; no sweep was made at ff. The distortion at full scale
+    and 0.8 MHz is not a row; the im3 row waits for the model.
+
+T2, common-mode loop against the differential response
+    ``signoff sim benches/review/review.toml function function_open_cm
+    --corner tt`` (schematic array). With the loop the gain at 200 kHz reads
+    11.14 dB; with the loop removed and its two outputs replaced by fixed
+    1.5 uA sources (benches/review/function_open_cm.sp) it reads 11.10 dB, with the array's common mode then 34.6 mV above
+    RST. The loop moves the differential gain by 0.03 dB.
+
+Power-down current, entered from a running filter
+    ``signoff sim signoff/hayrot.toml powerdown --corner ff`` (extracted
+    array): 0.905 uA averaged 1 to 2 us after entry, against 3.22 uA with PD
+    high from power-on (doc/failures.md). In quarter-microsecond windows it
+    falls from 0.967 to 0.875 uA across that window, so the part's settled
+    current is lower than the figure.
 
 Crossed corners, block benches
     The crossings were ss at 85 C, ff at -20 C, ff at 1.62 V and 85 C, ss at

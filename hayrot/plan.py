@@ -69,16 +69,18 @@ RESPONSE_DC = TIMING["dc_level"]
 PEAKING_BAND = 0.8e6
 REJECTION_TONE = 10e6
 
-# Response bench: power on with +DC, power-down, wake-up, tones, then -DC.
-RESPONSE_PD = window("response", "pd_start", "pd_stop")
-RESPONSE_PLUS_WINDOW = window("response", "plus_start", "tones_on")
-RESPONSE_FINAL_WINDOW = window("response", "final_start", "tones_on")
+# Response bench: the tones on -DC from power-up, then power-down, +DC and
+# wake-up. Over the 5 us tone window every tone averages to zero, so the
+# window's mean is the -DC level.
 RESPONSE_TONE_WINDOW = window("response", "tone_start", "tone_stop")
-RESPONSE_MINUS_WINDOW = window("response", "minus_start", "stop")
+RESPONSE_MINUS_WINDOW = RESPONSE_TONE_WINDOW
+RESPONSE_PD = window("response", "pd_start", "pd_stop")
+RESPONSE_FINAL_WINDOW = window("response", "final_start", "stop")
+RESPONSE_PLUS_WINDOW = RESPONSE_FINAL_WINDOW
 
-# Untrimmed bench: +DC, tones, -DC, no power-down.
-UNTRIMMED_PLUS_WINDOW = window("untrimmed", "plus_start", "tones_on")
+# Untrimmed bench: the tones on +DC from power-up, then -DC, no power-down.
 UNTRIMMED_TONE_WINDOW = window("untrimmed", "tone_start", "tone_stop")
+UNTRIMMED_PLUS_WINDOW = UNTRIMMED_TONE_WINDOW
 UNTRIMMED_MINUS_WINDOW = window("untrimmed", "minus_start", "stop")
 
 # Stability bench: -DC, a step to +DC, judged 4 to 5 us after it.

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from . import plan
+from .figures import wakeup_us
 from .response import dc_gain, natural_spline, response, shape
 from .response_bench import trim_run_figures
 from .tones import gains
@@ -31,6 +32,7 @@ def measure(folder):
             dc, tone_gains
     waves = read_waves(folder / "response.dat")
     figures = response(waves, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW, plan.RESPONSE_TONE_WINDOW)
+    figures["wakeup_us"] = wakeup_us(waves, plan.RESPONSE_PD[1], plan.RESPONSE_FINAL_WINDOW)
     dc = dc_gain(waves, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW)
     times, outputs = held(waves, "v(holdp)", "v(holdn)", *plan.RESPONSE_TONE_WINDOW)
     tone_gains = gains(times, at(waves, "v(sigp)", "v(sign)", times), outputs, plan.RESPONSE_TONES)
@@ -48,6 +50,14 @@ def conditions(folder):
     if not corner or len(code) != 1:
         raise ValueError(f"{decks[0]} does not state its corner and code")
     return corner.group(1), corner.group(2), corner.group(3), int(code[0])
+
+
+def source(folder):
+    """What the run simulated: the schematic, with the array extracted or not."""
+    cells = folder / "cells.spice"
+    if cells.exists() and "extracted by Magic" in cells.read_text(errors="replace"):
+        return "schematic, extracted array"
+    return "schematic"
 
 
 def printed(folder, name):
@@ -129,7 +139,7 @@ def main(argv=None):
     top.legend(fontsize=7, loc="lower left")
     bottom.legend(handles=point + limit, fontsize=7, loc="lower left")
     bottom.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda value, _: f"{value:g}"))
-    top.set_title(f"HAYROT response, schematic, {corner}, {supply} V, {temperature} C, code {code}\n"
+    top.set_title(f"HAYROT response, {source(folder)}, {corner}, {supply} V, {temperature} C, code {code}\n"
                   f"{bench} run in {folder}", fontsize=8)
     figure.text(0.01, 0.005, "Made by make sim with hayrot/plot.py from held ADC samples", fontsize=6, color="grey")
     figure.tight_layout()

@@ -105,6 +105,32 @@ def test_output_offset_of_a_known_shift_in_both_signs():
         figures.output_offset_mv(data, (5e-6, 9e-6), (15e-6, 19e-6))
 
 
+def tone_set(t):
+    return sum(np.sin(2 * np.pi * f * t) for f in plan.RESPONSE_TONES)
+
+
+@pytest.mark.parametrize("bench", ["response", "untrimmed"])
+def test_dc_gain_and_offset_from_a_tone_window(bench):
+    """The tones ride on one DC level, so the tone window's mean is that level."""
+    if bench == "response":
+        tone_window, plus, minus, sign = plan.RESPONSE_TONE_WINDOW, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW, -1
+    else:
+        tone_window, plus, minus, sign = plan.UNTRIMMED_TONE_WINDOW, plan.UNTRIMMED_PLUS_WINDOW, plan.UNTRIMMED_MINUS_WINDOW, 1
+    stop = max(plus[1], minus[1]) + 0.5e-6
+    level = lambda t: np.where(t < tone_window[1], sign, -sign) * plan.RESPONSE_DC
+    source = lambda t: level(t) + np.where(t < tone_window[1], plan.RESPONSE_TONE_AMPLITUDE * tone_set(t), 0.0)
+    # gain 4 at DC and 3 at every tone, 10 mV of offset
+    output = lambda t: 4.0 * level(t) + 0.01 + np.where(t < tone_window[1], 3.0 * plan.RESPONSE_TONE_AMPLITUDE * tone_set(t), 0.0)
+    data = make_waves(source, output, stop)
+    assert response.dc_gain(data, plus, minus) == pytest.approx(4.0, rel=1e-6)
+    assert figures.output_offset_mv(data, plus, minus) == pytest.approx(10.0, abs=1e-3)
+    times, outputs = waves.held(data, "v(holdp)", "v(holdn)", *tone_window)
+    inputs = waves.at(data, "v(sigp)", "v(sign)", times)
+    found = tones.gains(times, inputs, outputs, plan.RESPONSE_TONES)
+    # the input is read by linear interpolation, which costs 1e-4 at 10 MHz
+    assert all(abs(found[f]) == pytest.approx(3.0, rel=1e-3) for f in plan.RESPONSE_TONES)
+
+
 def test_array_common_mode_against_the_reset_level():
     time = np.linspace(0, 4e-6, 401)
     data = {"time": time, "v(outp)": np.full_like(time, 0.95), "v(outn)": np.full_like(time, 0.91),

@@ -186,9 +186,11 @@ gain, peaking, bandwidth, rejection and power, and plot it to doc/response_tt.pn
     make sim
 
 `make sim` builds the sequencer's Icarus image and the array's GDS first, then
-runs the trim deck (16.5 us of the whole filter, about 25 CPU minutes). `make
-signoff` runs every check at every corner, as CI does (`.ci/run`). The open items
-are listed in signoff/pending.
+runs benches/response.sp at the default code: the tone set on -50 mV DC from
+power-up, then power-down, +50 mV DC and the wake-up. That is 12.5 us of the
+whole filter, about 17 CPU minutes on an idle machine. It also prints the
+wake-up time. `make signoff` runs every check at every corner, as CI does
+(`.ci/run`). The open items are listed in signoff/pending.
 
 Block benches and the crossed corners run under `benches/blocks/blocks.toml`, for
 example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --samples

@@ -190,3 +190,32 @@ refused to trim both corners (CI run of commit cabb8a7). Over 7 to 8 us they
 agreed with the DC gain within 0.1 dB. The trim run now fits its tones over
 10 us, one whole 100 kHz period, on 5 mV tones, and the CI run of commit
 b147cbd trimmed all three corners with the 100 kHz gain within 0.04 dB of DC.
+
+## Power-down current read while the keeper charged the array
+
+The power-down bench held PD high from power-on and read the supply current 1 to
+2 us later: 3.22 uA at ff against 1.45 uA in the first circuit. A run with every
+transistor's current printed (ff, 2026-12-21) showed RST at 0.63 V at 2 us and
+still rising, with the keeper's upper diode passing 1.07 uA into RST and the
+array joined to it. The bench was reading the charge that the keeper puts on
+the array after power-on, which takes tens of microseconds, not the current of
+a part in power-down. The bench now runs the filter for 2.5 us, enters
+power-down from there, as a duty-cycled receiver does, and reads the current
+1 to 2 us after entry.
+
+## CI run over its time and CPU budget
+
+The CI run of commit b147cbd took 62.7 minutes and 348 CPU minutes against
+30 minutes and 3 CPU hours. The whole filter ran at 78 to 93 CPU s per
+simulated microsecond in CI's table, and the benches simulated 247.5 us of it.
+Three attempts are recorded:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | The sequencer as RTL through d_cosim, and xtrtol kept at 7 (previous landing) | 78 to 93 CPU s per us in CI against 112 to 158 for the first circuit |
+| 2 | Solver settings on 3 us of the function bench at tt, four runs at once: KLU with a 2 ns step limit, no step limit, the default solver, gear | KLU 230 CPU s, no step limit 234 s; the default solver and gear were slower (2.74 and 2.58 us simulated when KLU finished). Device evaluation took 151 s of the 230 and factoring 36 s. About half of the time points lie within 2.5 ns after a rising clock edge, with a median step of 21 ps, so the step is set by the switching itself. |
+| 3 | Shorter benches: the response and untrimmed tones ride on one DC level from power-up, so the tone window's mean is that level and one DC window follows; the response bench enters power-down after its tone window and reads the wake-up into the +DC window; the stability step at 3 us; the trim run's -DC window halved | 209.5 us of whole filter per CI run instead of 247.5 us |
+
+Attempt 3's CI figures are in the README. The budget is not met, and ci_time
+stays listed. What remains is the whole filter's cost per microsecond, which
+only a smaller circuit or fewer whole-filter runs would cut.

@@ -68,6 +68,12 @@ step's size.
 
 The step was not run again at ss and ff.
 
+The loop leaves the differential response alone: at tt the function bench's
+gain at 200 kHz reads 11.14 dB with the loop and 11.10 dB with the loop
+removed and its outputs replaced by fixed 1.5 uA sources
+(`signoff sim benches/review/review.toml function function_open_cm --corner
+tt`, schematic array, 2026-12-21).
+
 `benches/blocks/balance.sp` holds CH1 and CH4 at VDD/2 and reads the currents
 that the loop must absorb. With the matched sizes at ss, without mismatch, the
 GIN NMOS and PMOS of one side carry 9.71 and 10.13 uA, and the GFB NMOS and
