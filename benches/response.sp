@@ -1,5 +1,5 @@
 HAYROT response bench
-* Tones on -50 mV DC from power-up, then power-down, +50 mV DC and wake-up
+* Tones on +50 mV DC from power-up, then power-down, -50 mV DC and wake-up
 
 * Trim code, the default unless the response command sets it
 .param code=8
@@ -14,8 +14,8 @@ vsupply vdd 0 pwl(0 0 0.1u {vdd})
 * Power-down pulse, 1 ns edges
 vpd pd_source 0 pwl(0 0 {response_pd_start} 0 {response_pd_start + 1n} {vdd} {response_pd_stop} {vdd} {response_pd_stop + 1n} 0)
 * Input
-* The tone set on -DC until power-down, +DC from then on
-.func level(t) {-dc_level + 2*dc_level*u(t - response_pd_start)}
+* The tone set on +DC until power-down, -DC from then on
+.func level(t) {dc_level - 2*dc_level*u(t - response_pd_start)}
 .func tones(t) {u(response_pd_start - t) * tone_amplitude * (sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t) + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t))}
 binp sigp 0 v = {vdd/2} + 0.5*(level(time) + tones(time))
 binn sign 0 v = {vdd/2} - 0.5*(level(time) + tones(time))

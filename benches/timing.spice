@@ -27,7 +27,7 @@
 .param dc_level=50m
 
 * Response bench
-* Tones on -DC from power-up, then power-down with +DC, wake-up and a +DC window
+* Tones on +DC from power-up, then power-down with -DC, wake-up and a -DC window
 .param response_tone_start=3.5u
 .param response_tone_stop=8.5u
 .param response_pd_start=8.5u

@@ -121,8 +121,9 @@ Findings
        drift line in the trim budget.
      - The response bench trims each process corner at 27 C and 1.8 V and
        judges it at its own temperature and supply with that code (CI run).
-       The drift line of the trim budget is not written (trim_drift_budget,
-       pending).
+       The drift line of the trim budget (README) gives GFB's drift from a
+       block bench; the output conductance's share is not separated
+       (trim_drift_budget, pending).
    * - S2
      - A high-impedance VCM divider cannot hold the array's common mode
        against the resets, so 1 uA of imbalance moves the array by 61 mV.
@@ -311,8 +312,8 @@ T2 and T10, common-mode loop step
     85 C +14.6 and +51.1, ss at 1.98 V +5.1 and +31.9, ff with high R and C
     +16.2 and +47.0, ss with low R and C -4.8 and +34.6. The loop is stable
     at every one, and the step settles within about 100 ns. After the
-    matching sizes the loop reads 160 uA/V with 4.4 % overshoot at tt (ss and
-    ff not rerun).
+    matching sizes the loop reads 160, 174 and 140 uA/V with 4.4, 6.2 and
+    4.9 % overshoot at tt, ss and ff.
 
 T10, current balance and mismatch
     ``balance`` holds CH1 and CH4 at VDD/2 and reads the net current that the

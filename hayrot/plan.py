@@ -69,14 +69,14 @@ RESPONSE_DC = TIMING["dc_level"]
 PEAKING_BAND = 0.8e6
 REJECTION_TONE = 10e6
 
-# Response bench: the tones on -DC from power-up, then power-down, +DC and
+# Response bench: the tones on +DC from power-up, then power-down, -DC and
 # wake-up. Over the 5 us tone window every tone averages to zero, so the
-# window's mean is the -DC level.
+# window's mean is the +DC level.
 RESPONSE_TONE_WINDOW = window("response", "tone_start", "tone_stop")
-RESPONSE_MINUS_WINDOW = RESPONSE_TONE_WINDOW
+RESPONSE_PLUS_WINDOW = RESPONSE_TONE_WINDOW
 RESPONSE_PD = window("response", "pd_start", "pd_stop")
 RESPONSE_FINAL_WINDOW = window("response", "final_start", "stop")
-RESPONSE_PLUS_WINDOW = RESPONSE_FINAL_WINDOW
+RESPONSE_MINUS_WINDOW = RESPONSE_FINAL_WINDOW
 
 # Untrimmed bench: the tones on +DC from power-up, then -DC, no power-down.
 UNTRIMMED_TONE_WINDOW = window("untrimmed", "tone_start", "tone_stop")

@@ -113,7 +113,7 @@ def tone_set(t):
 def test_dc_gain_and_offset_from_a_tone_window(bench):
     """The tones ride on one DC level, so the tone window's mean is that level."""
     if bench == "response":
-        tone_window, plus, minus, sign = plan.RESPONSE_TONE_WINDOW, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW, -1
+        tone_window, plus, minus, sign = plan.RESPONSE_TONE_WINDOW, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW, 1
     else:
         tone_window, plus, minus, sign = plan.UNTRIMMED_TONE_WINDOW, plan.UNTRIMMED_PLUS_WINDOW, plan.UNTRIMMED_MINUS_WINDOW, 1
     stop = max(plus[1], minus[1]) + 0.5e-6

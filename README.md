@@ -151,6 +151,27 @@ as `trim_settling_db` and stops with no code when it lies more than 0.15 dB away
 since the charge equations put it between -0.02 and +0.07 dB for every part and
 code.
 
+### Drift between the tester and the field
+
+A part keeps its code from 27 C and 1.8 V into the field, so the trim budget
+has a line for the drift between those conditions. GFB's transconductance is
+set by its res_high_po degeneration, so its drift carries the resistor's. The
+block bench `gm_fb_range` at code 8 (`signoff sim benches/blocks/blocks.toml
+gm_fb_range --corner tt,ss,ss_tester,ff,ff_tester --at code=8 --samples 0`,
+schematic, 2026-12-21) gives, per side:
+
+| Process | GFB at 27 C, 1.8 V (uA/V) | GFB at the corner's own conditions (uA/V) | Drift | In code steps | Ratio and peaking drift (charge equations) |
+|---|---|---|---|---|---|
+| tt | 21.14 | 21.14 (27 C, 1.8 V) | 0 | 0 | 0 |
+| ss | 19.41 | 19.19 (-20 C, 1.62 V) | -1.1 % | 0.26 | -0.05 dB and -0.02 dB |
+| ff | 23.98 | 23.24 (85 C, 1.98 V) | -3.1 % | 0.72 | -0.14 dB and -0.05 dB |
+
+A code step moves GFB by about 4.3 % near code 8, and the last column takes the
+drift through hayrot/charge.py at code 8. The drift of the transconductors'
+output conductance is not separated here; the response bench's judged run
+holds all of it, and its peaking after trim stays within 0 to 1 dB at every
+corner (Results).
+
 ## Status
 
 This is the second circuit. Every analog block is transistors, the capacitor array
@@ -186,8 +207,8 @@ gain, peaking, bandwidth, rejection and power, and plot it to doc/response_tt.pn
     make sim
 
 `make sim` builds the sequencer's Icarus image and the array's GDS first, then
-runs benches/response.sp at the default code: the tone set on -50 mV DC from
-power-up, then power-down, +50 mV DC and the wake-up. That is 12.5 us of the
+runs benches/response.sp at the default code: the tone set on +50 mV DC from
+power-up, then power-down, -50 mV DC and the wake-up. That is 12.5 us of the
 whole filter, about 17 CPU minutes on an idle machine. It also prints the
 wake-up time. `make signoff` runs every check at every corner, as CI does
 (`.ci/run`). The open items are listed in signoff/pending.

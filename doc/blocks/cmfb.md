@@ -66,7 +66,18 @@ step's size.
 | Overshoot of the step (%) | 2.5 | 4.4 |
 | NMOS / PMOS steering per side before the step (uA) | 7.46 / 6.34 | 7.29 / 6.08 |
 
-The step was not run again at ss and ff.
+With the matched sizes at ss and ff (`signoff sim benches/blocks/blocks.toml
+cmfb_step --corner ss,ff --samples 0`, schematic, 2026-12-21):
+
+| Figure, matched sizes | ss | ff |
+|---|---|---|
+| Common mode before the step (mV) | -1.4 | +22.1 |
+| Common mode with 5 uA more per side (mV) | +27.3 | +57.7 |
+| Loop transconductance (uA/V per side) | 174 | 140 |
+| Overshoot of the step (%) | 6.2 | 4.9 |
+| NMOS / PMOS steering per side before the step (uA) | 6.01 / 5.95 | 8.23 / 5.83 |
+
+The loop is stable at all three corners with at most 6.2 % overshoot.
 
 The loop leaves the differential response alone: at tt the function bench's
 gain at 200 kHz reads 11.14 dB with the loop and 11.10 dB with the loop
