@@ -239,3 +239,22 @@ def test_post_prints_what_it_can_and_fails(tmp_path, monkeypatch, capsys):
     assert "gain_db = " in captured.out
     assert "startup_us" not in captured.out
     assert "settled" in captured.err
+
+
+def test_cpu_table_reads_deck_and_command_bench_logs(tmp_path, capsys):
+    from hayrot import cputime
+    deck = tmp_path / "spec" / "function" / "tt"
+    command = tmp_path / "spec" / "response" / "tt"
+    deck.mkdir(parents=True)
+    command.mkdir(parents=True)
+    (deck / "run.sp").write_text(".tran 1n 8u 0 2n\n")
+    (deck / "run.log").write_text("Total analysis time (seconds) = 400\n")
+    (command / "trim_run.sp").write_text(".tran 1n {trim_stop} 0 2n\n")
+    (command / "trim_run.log").write_text("Total analysis time (seconds) = 160\n")
+    (command / "command.log").write_text("not a simulation\n")
+    assert cputime.main([str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.split()[:2] == ["spec/function/tt", "400"] for line in lines)
+    trim_us = 1e6 * plan.TIMING["trim_stop"]
+    assert any(line.split()[0] == "spec/response/tt/trim_run" and float(line.split()[2]) == trim_us for line in lines)
+    assert lines[-1].split()[:3] == ["total", "560", f"{8 + trim_us:.1f}"]
