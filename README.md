@@ -60,48 +60,60 @@ near a rail and power-down switches stay standard or high-threshold.
 
 ## Results
 
-All figures below come from the CI run of a clean clone of this version on
+All figures below come from the CI run of a clean clone of commit b5d5eb2 on
 2026-12-21 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
-else running). They are simulated on the schematic with the drawn capacitor
-array extracted (capacitance only); no other block is drawn. The response rows
-come from the response bench, which trims each process corner at 27 C and 1.8 V
-and then runs at the corner's own temperature and supply with that code.
+else running; the later commits change only documents, the reasons in
+signoff/pending and one message of the Makefile). They are simulated on the
+schematic with the drawn capacitor array extracted (capacitance only); no other
+block is drawn. The response rows come from the response bench, which trims
+each process corner at 27 C and 1.8 V and then runs at the corner's own
+temperature and supply with that code.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Gain at 200 kHz, half full scale (function) | 9 to 15 dB | 10.77 | 11.09 | 10.78 |
 | Start-up, end of supply ramp to reference within 2 % (startup) | at most 3 us | 0.58 | 1.11 | 0.45 |
-| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.029 | 0.017 | 0.040 |
+| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.026 | 0.018 | 0.039 |
 | Trim code chosen at 27 C and 1.8 V | 0 to 15 | 9 | 12 | 4 |
-| DC gain after trim (gain_dc) | 9 to 15 dB | 10.61 | 10.59 | 11.10 |
-| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.18 | 0.06 | 0.10 |
-| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.029 | 0.973 | 1.044 |
-| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 60.6 | 60.2 | 63.8 |
+| DC gain after trim (gain_dc) | 9 to 15 dB | 10.62 | 10.61 | 11.10 |
+| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.16 | 0.05 | 0.10 |
+| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.028 | 0.971 | 1.043 |
+| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 63.1 | 59.2 | 62.5 |
 | Wake-up from power-down (wakeup) | at most 3 us | 1.70 | 1.83 | 1.70 |
 | Active power (power, tt only) | at most 0.8 mW | 0.395 | 0.328 | 0.459 |
 | Peaking before trim, default code (stretch, reported) | none | 0.12 | 0.02 | 0.39 |
+| Power-down current (stretch, ff only) | at most 1 uA | | | 0.90 |
 
 Every binding transistor row is met at tt, ss and ff; power binds at tt only.
-That CI run ended with SIGNOFF FAIL for one reason: signoff/pending still named
-the stretch IM3 row, under which nothing fails, and that row has since been
-removed. Every other failing item is a part that is not built yet and is listed
-in signoff/pending.
+The run ended with SIGNOFF OPEN: every failing item is a part that is not built
+yet (the model's three rows and the sequencer's five) and is listed in
+signoff/pending. The capacitor array's own configuration ended with SIGNOFF
+PASS.
+
+The rejection figure depends on small things at its -60 dB level: the same tt
+part read 63.9 dB with the tones on -50 mV DC in a trial run and 63.1 dB with
+them on +50 mV DC, and the mismatch samples spread it over 5 dB. Every reading
+so far lies 8 dB or more above the limit.
+
+The power-down current is read 1 to 2 us after power-down is entered from a
+running filter, and it is still falling at the end of that window (0.97 to
+0.88 uA in quarter-microsecond steps, doc/design_review.rst).
 
 The six mismatch samples of the untrimmed bench at tt (default code, before
 trim) give:
 
 | Sample | DC gain (dB) | Peaking (dB) | -3 dB (MHz) | Rejection (dB) | Common mode less RST (mV) | Offset (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 11.1 | 0.13 | 1.02 | 60.1 | 18.8 | -0.487 |
-| 2 | 10.1 | 0.153 | 1.01 | 61.3 | 1.08 | -1.55 |
-| 3 | 10.7 | 0.15 | 1.01 | 57.5 | -9.57 | -0.266 |
-| 4 | 10.1 | 0.153 | 1.01 | 61.1 | 0.189 | -13.4 |
-| 5 | 10.3 | 0.162 | 1.02 | 58.8 | 3 | -33.4 |
-| 6 | 11.4 | 0.146 | 1.01 | 60.1 | 6.1 | -20.1 |
+| 1 | 11.08 | 0.108 | 1.015 | 63.6 | 18.5 | -0.7 |
+| 2 | 10.14 | 0.133 | 1.014 | 60.0 | 0.4 | -1.8 |
+| 3 | 10.70 | 0.135 | 1.013 | 59.4 | -10.4 | -0.5 |
+| 4 | 10.16 | 0.133 | 1.011 | 61.4 | -0.6 | -13.6 |
+| 5 | 10.34 | 0.142 | 1.016 | 58.5 | 2.5 | -33.6 |
+| 6 | 11.41 | 0.130 | 1.013 | 60.8 | 5.7 | -20.4 |
 
-The stretch rows gate nothing. The power-down current at ff and 85 C reads
-3.22 uA against the 1 uA stretch limit. IM3 has no figure yet, since the
-model is not built.
+All six lie within the project's rows: common mode within plus or minus 30 mV
+of RST, DC gain 9 to 15 dB, offset within plus or minus 40 mV. IM3 has no figure
+yet, since the model is not built.
 
 ## Trim
 
@@ -185,7 +197,7 @@ agreement), the sequencer's own bench, reset test and OpenROAD flow, two of the
 four planted faults, and the datasheet. signoff/pending lists these with every
 figure that is not met, among them the matching of the transconductors'
 currents, GFB's linear range, the wake-up of each stage from empty level
-shifters and the CI time.
+shifters, the buffer of GIN's input midpoint and the CI time.
 
 ## Running it
 
@@ -209,8 +221,8 @@ gain, peaking, bandwidth, rejection and power, and plot it to doc/response_tt.pn
 `make sim` builds the sequencer's Icarus image and the array's GDS first, then
 runs benches/response.sp at the default code: the tone set on +50 mV DC from
 power-up, then power-down, -50 mV DC and the wake-up. That is 12.5 us of the
-whole filter, about 17 CPU minutes on an idle machine. It also prints the
-wake-up time. `make signoff` runs every check at every corner, as CI does
+whole filter, 1095 CPU s (18 minutes) in a new user's run on a clean clone. It
+also prints the wake-up time. `make signoff` runs every check at every corner, as CI does
 (`.ci/run`). The open items are listed in signoff/pending.
 
 Block benches and the crossed corners run under `benches/blocks/blocks.toml`, for
@@ -219,39 +231,47 @@ example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --sample
 
 ## Simulation time
 
-The table gives the analysis time of each bench run in the same CI run, from
-the table that CI prints (`python3 -m hayrot.cputime build/signoff`). The whole
-run took 62 minutes and 348 CPU minutes in all, against the aim of 30 minutes
-and 3 CPU hours (listed as pending). The response bench's two simulations a corner
-are read from their own logs, since CI's table reads run.log only.
+The table is the one that CI printed in the same run (`python3 -m
+hayrot.cputime build/signoff`): the analysis time of each simulation,
+the response bench's two a corner included. The whole CI run took 46.5
+minutes and 272 CPU minutes (user and system time of all its processes),
+against the aim of 30 minutes and 3 CPU hours, so ci_time stays listed in
+signoff/pending with the three attempts of doc/failures.md. The run before the
+benches were shortened took 62.7 minutes and 348 CPU minutes for 251.5 us of
+simulated circuit; this one simulates 218 us.
 
 | Run | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|
-| caparray/faults/caparray_ch1_unit | none (no analysis time in run.log) | | |
-| caparray/spec/caparray/ff | 30 | 2.0 | 15.0 |
-| caparray/spec/caparray/ss | 25 | 2.0 | 12.6 |
-| caparray/spec/caparray/tt | 29 | 2.0 | 14.4 |
-| hayrot/faults/gfb_crossed/run/spec/function/tt | 626 | 8.0 | 78.3 |
-| hayrot/faults/gfb_crossed | none (no analysis time in run.log) | | |
-| hayrot/spec/function/ff | 725 | 8.0 | 90.6 |
-| hayrot/spec/function/ss | 695 | 8.0 | 86.9 |
-| hayrot/spec/function/tt | 685 | 8.0 | 85.7 |
-| hayrot/spec/powerdown/ff | 59 | 2.0 | 29.5 |
-| hayrot/spec/response/tt, trim_run | 1489 | 16.5 | 90.2 |
-| hayrot/spec/response/tt, response_run | 1388 | 17.0 | 81.7 |
-| hayrot/spec/response/ss, trim_run | 1464 | 16.5 | 88.7 |
-| hayrot/spec/response/ss, response_run | 1384 | 17.0 | 81.4 |
-| hayrot/spec/response/ff, trim_run | 1540 | 16.5 | 93.4 |
-| hayrot/spec/response/ff, response_run | 1334 | 17.0 | 78.5 |
-| hayrot/spec/stability/ff | 735 | 9.0 | 81.7 |
-| hayrot/spec/stability/ss | 831 | 9.0 | 92.3 |
-| hayrot/spec/stability/tt | 835 | 9.0 | 92.8 |
-| hayrot/spec/untrimmed/tt_sample_1 | 1185 | 14.0 | 84.7 |
-| hayrot/spec/untrimmed/tt_sample_2 | 1169 | 14.0 | 83.5 |
-| hayrot/spec/untrimmed/tt_sample_3 | 1179 | 14.0 | 84.2 |
-| hayrot/spec/untrimmed/tt_sample_4 | 1156 | 14.0 | 82.6 |
-| hayrot/spec/untrimmed/tt_sample_5 | 1223 | 14.0 | 87.4 |
-| hayrot/spec/untrimmed/tt_sample_6 | 1139 | 14.0 | 81.4 |
+| caparray/faults/caparray_ch1_unit | none (no analysis time in its log) | | |
+| caparray/spec/caparray/ff | 23 | 2.0 | 11.4 |
+| caparray/spec/caparray/ss | 21 | 2.0 | 10.4 |
+| caparray/spec/caparray/tt | 22 | 2.0 | 10.8 |
+| hayrot/faults/gfb_crossed/run/spec/function/tt | 429 | 8.0 | 53.6 |
+| hayrot/faults/gfb_crossed | none (no analysis time in its log) | | |
+| hayrot/spec/function/ff | 602 | 8.0 | 75.2 |
+| hayrot/spec/function/ss | 599 | 8.0 | 74.9 |
+| hayrot/spec/function/tt | 596 | 8.0 | 74.5 |
+| hayrot/spec/powerdown/ff | 207 | 4.5 | 46.0 |
+| hayrot/spec/response/ff/response_run | 849 | 12.5 | 67.9 |
+| hayrot/spec/response/ff/trim_run | 1410 | 16.0 | 88.1 |
+| hayrot/spec/response/ss/response_run | 855 | 12.5 | 68.4 |
+| hayrot/spec/response/ss/trim_run | 1343 | 16.0 | 84.0 |
+| hayrot/spec/response/tt/response_run | 876 | 12.5 | 70.0 |
+| hayrot/spec/response/tt/trim_run | 1328 | 16.0 | 83.0 |
+| hayrot/spec/stability/ff | 672 | 8.0 | 84.0 |
+| hayrot/spec/stability/ss | 665 | 8.0 | 83.2 |
+| hayrot/spec/stability/tt | 662 | 8.0 | 82.8 |
+| hayrot/spec/untrimmed/tt_sample_1 | 881 | 11.0 | 80.1 |
+| hayrot/spec/untrimmed/tt_sample_2 | 875 | 11.0 | 79.6 |
+| hayrot/spec/untrimmed/tt_sample_3 | 859 | 11.0 | 78.1 |
+| hayrot/spec/untrimmed/tt_sample_4 | 861 | 11.0 | 78.2 |
+| hayrot/spec/untrimmed/tt_sample_5 | 836 | 11.0 | 76.0 |
+| hayrot/spec/untrimmed/tt_sample_6 | 785 | 11.0 | 71.3 |
+| total | 16256 | 218.0 | 74.6 |
+
+No single run reaches the 15 CPU minutes of the budget except the trim runs
+(22 to 23.5 minutes); the whole filter runs at 68 to 88 CPU s per microsecond
+in this table against 60.
 
 ## Files
 

@@ -207,15 +207,19 @@ power-down from there, as a duty-cycled receiver does, and reads the current
 
 The CI run of commit b147cbd took 62.7 minutes and 348 CPU minutes against
 30 minutes and 3 CPU hours. The whole filter ran at 78 to 93 CPU s per
-simulated microsecond in CI's table, and the benches simulated 247.5 us of it.
+simulated microsecond in CI's table, and the CI run simulated 251.5 us of circuit.
 Three attempts are recorded:
 
 | Attempt | Change | Result |
 |---|---|---|
 | 1 | The sequencer as RTL through d_cosim, and xtrtol kept at 7 (previous landing) | 78 to 93 CPU s per us in CI against 112 to 158 for the first circuit |
 | 2 | Solver settings on 3 us of the function bench at tt, four runs at once: KLU with a 2 ns step limit, no step limit, the default solver, gear | KLU 230 CPU s, no step limit 234 s; the default solver and gear were slower (2.74 and 2.58 us simulated when KLU finished). Device evaluation took 151 s of the 230 and factoring 36 s. About half of the time points lie within 2.5 ns after a rising clock edge, with a median step of 21 ps, so the step is set by the switching itself. |
-| 3 | Shorter benches: the response and untrimmed tones ride on one DC level from power-up, so the tone window's mean is that level and one DC window follows; the response bench enters power-down after its tone window and reads the wake-up into the +DC window; the stability step at 3 us; the trim run's -DC window halved | 209.5 us of whole filter per CI run instead of 247.5 us |
+| 3 | Shorter benches: the response and untrimmed tones ride on +DC from power-up, so the tone window's mean is that level and one -DC window follows; the response bench enters power-down after its tone window and reads the wake-up into the -DC window; the stability step at 3 us; the trim run's -DC window halved | 215.5 us of circuit per CI run for the same benches instead of 251.5 us |
 
-Attempt 3's CI figures are in the README. The budget is not met, and ci_time
-stays listed. What remains is the whole filter's cost per microsecond, which
-only a smaller circuit or fewer whole-filter runs would cut.
+After attempt 3 the CI run of commit b5d5eb2 took 46.5 minutes and 272 CPU
+minutes for 218 us of circuit (the power-down bench grew to 4.5 us in the
+same change), at 68 to 88 CPU s per microsecond. The budget is not met, and
+ci_time stays listed. What remains is the whole filter's cost per microsecond,
+which only a smaller circuit or fewer whole-filter runs would cut, and the
+response bench's chain of a 16 us trim run and a 12.5 us judged run, which sets
+the wall time on 8 cores.
