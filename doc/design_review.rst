@@ -339,11 +339,22 @@ GFB reverse isolation
 
 T3 and T8, wake-up from empty level shifters
     ``wakeup_block`` at tt ramps the supply with PD high, so every level-shifter
-    capacitor is empty, and releases PD at 1.5 us (first sizes, before the
-    matching sizes). From the release: reference within 2 % after 0.41 us, RST
-    within 1 % after 1.27 us, GIN's gates after 2.13 to 2.29 us, GFB's after
-    2.68 to 3.93 us, CH1's common mode after 2.68 us, and the held output within
-    1 % after 2.45 us. The per-stage budget of 0.25 us is missed, and listed.
+    capacitor is empty, and releases PD at 1.5 us (schematic array). The run of
+    this version, from the release: reference within 2 % after 0.41 us, RST
+    within 1 % after 1.12 us, GIN's gates after 2.29 and 2.13 us, GFB's after
+    2.68 and 3.30 us, CH1's common mode after 2.60 us, and the held output
+    within 1 % after 2.45 us. The per-stage budget of 0.25 us is missed, and
+    listed (wakeup_from_empty).
+
+    ``wakeup_block_bypass`` is the same run with an ideal copy of the input
+    common mode driving GIN's midpoint through 200 ohm for 0.5 us after the
+    release, to size what a midpoint bypass would give. GIN's gates then settle
+    after 1.04 and 1.20 us, RST after 0.34 us, the common mode after 1.66 us and
+    the output after 1.95 us; GFB's PMOS gate still takes 3.30 us. So a bypass
+    of the midpoint would take about 0.5 us off the first power-up, and GIN's
+    gate plates (charged from the followers) and GFB's gate-bias stacks would
+    still miss the per-stage budget. No bypass is built (midpoint_buffer,
+    pending).
 
 R3, function bench at two input common modes, ss and ff
     ``signoff sim benches/review/review.toml function --corner ss,ff --at
