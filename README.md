@@ -63,7 +63,8 @@ near a rail and power-down switches stay standard or high-threshold.
 All figures below come from the CI run of a clean clone of commit b5d5eb2 on
 2026-12-21 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
 else running; the later commits change only documents, the reasons in
-signoff/pending and one message of the Makefile). They are simulated on the
+signoff/pending, one message of the Makefile and a review bench that CI does
+not run). They are simulated on the
 schematic with the drawn capacitor array extracted (capacitance only); no other
 block is drawn. The response rows come from the response bench, which trims
 each process corner at 27 C and 1.8 V and then runs at the corner's own
