@@ -338,17 +338,17 @@ GFB reverse isolation
     -70.1 and -69.9 dB at 10 MHz at tt, ss and ff, below the -55 dB budget.
 
 T3 and T8, wake-up from empty level shifters
-    ``wakeup_block`` at tt ramps the supply with PD high, so every level-shifter
-    capacitor is empty, and releases PD at 1.5 us (schematic array). The run of
-    this version, from the release: reference within 2 % after 0.41 us, RST
+    ``signoff sim benches/review/review.toml wakeup_block --corner tt --at
+    bypass_time=0,0.5u`` ramps the supply with PD high, so every level-shifter
+    capacitor is empty, and releases PD at 1.5 us (schematic array). Without
+    the bypass, from the release: reference within 2 % after 0.41 us, RST
     within 1 % after 1.12 us, GIN's gates after 2.29 and 2.13 us, GFB's after
     2.68 and 3.30 us, CH1's common mode after 2.60 us, and the held output
     within 1 % after 2.45 us. The per-stage budget of 0.25 us is missed, and
     listed (wakeup_from_empty).
 
-    ``wakeup_block_bypass`` is the same run with an ideal copy of the input
-    common mode driving GIN's midpoint through 200 ohm for 0.5 us after the
-    release, to size what a midpoint bypass would give. GIN's gates then settle
+    With ``bypass_time=0.5u`` an ideal copy of the input common mode drives
+    GIN's midpoint through 200 ohm for 0.5 us after the release, to size what a midpoint bypass would give. GIN's gates then settle
     after 1.04 and 1.20 us, RST after 0.34 us, the common mode after 1.66 us and
     the output after 1.95 us; GFB's PMOS gate still takes 3.30 us. So a bypass
     of the midpoint would take about 0.5 us off the first power-up, and GIN's

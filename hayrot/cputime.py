@@ -15,8 +15,8 @@ STOP = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
 def runs(root):
     """Each simulation's log: run.log of a deck bench, NAME_run.log of a command bench."""
-    logs = sorted(pathlib.Path(root).glob("**/run.log")) + sorted(pathlib.Path(root).glob("**/*_run.log"))
-    for log in sorted(logs):
+    root = pathlib.Path(root)
+    for log in sorted([*root.glob("**/run.log"), *root.glob("**/*_run.log")]):
         deck = log.with_suffix(".sp")
         analysis = ANALYSIS.findall(log.read_text(errors="replace"))
         stop = STOP.findall(deck.read_text(errors="replace")) if deck.exists() else []
