@@ -54,7 +54,7 @@ Findings
      - Every phase is on in power-down, so all capacitors join the reset
        node, which a keeper holds at VDD/2.
      - wakeup row at every corner (met, 1.70 to 1.83 us in the CI run of
-       commit b5d5eb2); a run that enters power-down from negative full scale
+       commit bac3f4f); a run that enters power-down from negative full scale
        and stays there 50 us (recorded below, first circuit)
    * - R5
      - Power-down left bias charge on the transconductor gates, so about 25
@@ -190,10 +190,10 @@ Findings
      - The product's main job fails
      - Both install .venv themselves, check their tools and kit, and make sim
        prints and plots the response deck at tt and the default code.
-     - A clean clone with an empty HOME, 2026-12-21: make test passed (62
-       tests) and make sim printed the response and wrote its plot; it took
-       1095 CPU s for 12.5 us of the whole filter, well over a few minutes,
-       listed (make_sim_time)
+     - A fresh clone of commit bac3f4f with an empty HOME, 2026-12-21: make
+       test passed (62 tests) and make sim printed the response and wrote its
+       plot; it took 842 CPU s for 12.5 us of the whole filter, well over a
+       few minutes, listed (make_sim_time)
    * - T6
      - The response bench's +DC window lay on the wake-up tail, and bench times
        were written twice.

@@ -60,13 +60,12 @@ near a rail and power-down switches stay standard or high-threshold.
 
 ## Results
 
-All figures below come from the CI run of a clean clone of commit b5d5eb2 on
+All figures below come from the CI run of a clean clone of commit bac3f4f on
 2026-12-21 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
-else running; the later commits change only documents, the reasons in
-signoff/pending, one message of the Makefile and a review bench that CI does
-not run). They are simulated on the
-schematic with the drawn capacitor array extracted (capacitance only); no other
-block is drawn. The response rows come from the response bench, which trims
+else running; the later commits change only documents). An earlier CI run of
+commit b5d5eb2 gave the same figures to the last digit. They are simulated on
+the schematic with the drawn capacitor array extracted (capacitance only); no
+other block is drawn. The response rows come from the response bench, which trims
 each process corner at 27 C and 1.8 V and then runs at the corner's own
 temperature and supply with that code.
 
@@ -222,8 +221,9 @@ gain, peaking, bandwidth, rejection and power, and plot it to doc/response_tt.pn
 `make sim` builds the sequencer's Icarus image and the array's GDS first, then
 runs benches/response.sp at the default code: the tone set on +50 mV DC from
 power-up, then power-down, -50 mV DC and the wake-up. That is 12.5 us of the
-whole filter, 1095 CPU s (18 minutes) in a new user's run on a clean clone. It
-also prints the wake-up time. `make signoff` runs every check at every corner, as CI does
+whole filter: 842 CPU s (14 minutes) in a new user's run on a fresh clone of
+commit bac3f4f with nothing else running, 1095 CPU s in an earlier one that
+shared the machine. It also prints the wake-up time. `make signoff` runs every check at every corner, as CI does
 (`.ci/run`). The open items are listed in signoff/pending.
 
 Block benches and the crossed corners run under `benches/blocks/blocks.toml`, for
@@ -234,8 +234,8 @@ example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --sample
 
 The table is the one that CI printed in the same run (`python3 -m
 hayrot.cputime build/signoff`): the analysis time of each simulation,
-the response bench's two a corner included. The whole CI run took 46.5
-minutes and 272 CPU minutes (user and system time of all its processes),
+the response bench's two a corner included. The whole CI run took 48.7
+minutes and 281 CPU minutes (user and system time of all its processes),
 against the aim of 30 minutes and 3 CPU hours, so ci_time stays listed in
 signoff/pending with the three attempts of doc/failures.md. The run before the
 benches were shortened took 62.7 minutes and 348 CPU minutes for 251.5 us of
@@ -244,34 +244,34 @@ simulated circuit; this one simulates 218 us.
 | Run | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|
 | caparray/faults/caparray_ch1_unit | none (no analysis time in its log) | | |
-| caparray/spec/caparray/ff | 23 | 2.0 | 11.4 |
+| caparray/spec/caparray/ff | 23 | 2.0 | 11.3 |
 | caparray/spec/caparray/ss | 21 | 2.0 | 10.4 |
-| caparray/spec/caparray/tt | 22 | 2.0 | 10.8 |
-| hayrot/faults/gfb_crossed/run/spec/function/tt | 429 | 8.0 | 53.6 |
+| caparray/spec/caparray/tt | 31 | 2.0 | 15.5 |
+| hayrot/faults/gfb_crossed/run/spec/function/tt | 386 | 8.0 | 48.3 |
 | hayrot/faults/gfb_crossed | none (no analysis time in its log) | | |
-| hayrot/spec/function/ff | 602 | 8.0 | 75.2 |
-| hayrot/spec/function/ss | 599 | 8.0 | 74.9 |
-| hayrot/spec/function/tt | 596 | 8.0 | 74.5 |
-| hayrot/spec/powerdown/ff | 207 | 4.5 | 46.0 |
-| hayrot/spec/response/ff/response_run | 849 | 12.5 | 67.9 |
-| hayrot/spec/response/ff/trim_run | 1410 | 16.0 | 88.1 |
-| hayrot/spec/response/ss/response_run | 855 | 12.5 | 68.4 |
-| hayrot/spec/response/ss/trim_run | 1343 | 16.0 | 84.0 |
-| hayrot/spec/response/tt/response_run | 876 | 12.5 | 70.0 |
-| hayrot/spec/response/tt/trim_run | 1328 | 16.0 | 83.0 |
-| hayrot/spec/stability/ff | 672 | 8.0 | 84.0 |
-| hayrot/spec/stability/ss | 665 | 8.0 | 83.2 |
-| hayrot/spec/stability/tt | 662 | 8.0 | 82.8 |
-| hayrot/spec/untrimmed/tt_sample_1 | 881 | 11.0 | 80.1 |
-| hayrot/spec/untrimmed/tt_sample_2 | 875 | 11.0 | 79.6 |
-| hayrot/spec/untrimmed/tt_sample_3 | 859 | 11.0 | 78.1 |
-| hayrot/spec/untrimmed/tt_sample_4 | 861 | 11.0 | 78.2 |
-| hayrot/spec/untrimmed/tt_sample_5 | 836 | 11.0 | 76.0 |
-| hayrot/spec/untrimmed/tt_sample_6 | 785 | 11.0 | 71.3 |
-| total | 16256 | 218.0 | 74.6 |
+| hayrot/spec/function/ff | 628 | 8.0 | 78.5 |
+| hayrot/spec/function/ss | 615 | 8.0 | 76.8 |
+| hayrot/spec/function/tt | 614 | 8.0 | 76.7 |
+| hayrot/spec/powerdown/ff | 266 | 4.5 | 59.1 |
+| hayrot/spec/response/ff/response_run | 1022 | 12.5 | 81.7 |
+| hayrot/spec/response/ff/trim_run | 1304 | 16.0 | 81.5 |
+| hayrot/spec/response/ss/response_run | 1020 | 12.5 | 81.6 |
+| hayrot/spec/response/ss/trim_run | 1300 | 16.0 | 81.3 |
+| hayrot/spec/response/tt/response_run | 1011 | 12.5 | 80.9 |
+| hayrot/spec/response/tt/trim_run | 1294 | 16.0 | 80.9 |
+| hayrot/spec/stability/ff | 601 | 8.0 | 75.1 |
+| hayrot/spec/stability/ss | 625 | 8.0 | 78.1 |
+| hayrot/spec/stability/tt | 664 | 8.0 | 83.0 |
+| hayrot/spec/untrimmed/tt_sample_1 | 868 | 11.0 | 78.9 |
+| hayrot/spec/untrimmed/tt_sample_2 | 884 | 11.0 | 80.4 |
+| hayrot/spec/untrimmed/tt_sample_3 | 870 | 11.0 | 79.1 |
+| hayrot/spec/untrimmed/tt_sample_4 | 850 | 11.0 | 77.3 |
+| hayrot/spec/untrimmed/tt_sample_5 | 933 | 11.0 | 84.8 |
+| hayrot/spec/untrimmed/tt_sample_6 | 934 | 11.0 | 84.9 |
+| total | 16764 | 218.0 | 76.9 |
 
 No single run reaches the 15 CPU minutes of the budget except the trim runs
-(22 to 23.5 minutes); the whole filter runs at 68 to 88 CPU s per microsecond
+(21.6 to 21.7 minutes); the whole filter runs at 75 to 85 CPU s per microsecond
 in this table against 60.
 
 ## Files

@@ -216,9 +216,9 @@ Three attempts are recorded:
 | 2 | Solver settings on 3 us of the function bench at tt, four runs at once: KLU with a 2 ns step limit, no step limit, the default solver, gear | KLU 230 CPU s, no step limit 234 s; the default solver and gear were slower (2.74 and 2.58 us simulated when KLU finished). Device evaluation took 151 s of the 230 and factoring 36 s. About half of the time points lie within 2.5 ns after a rising clock edge, with a median step of 21 ps, so the step is set by the switching itself. |
 | 3 | Shorter benches: the response and untrimmed tones ride on +DC from power-up, so the tone window's mean is that level and one -DC window follows; the response bench enters power-down after its tone window and reads the wake-up into the -DC window; the stability step at 3 us; the trim run's -DC window halved | 215.5 us of circuit per CI run for the same benches instead of 251.5 us |
 
-After attempt 3 the CI run of commit b5d5eb2 took 46.5 minutes and 272 CPU
-minutes for 218 us of circuit (the power-down bench grew to 4.5 us in the
-same change), at 68 to 88 CPU s per microsecond. The budget is not met, and
+After attempt 3 the CI runs of commits b5d5eb2 and bac3f4f took 46.5 and 48.7
+minutes and 272 and 281 CPU minutes for 218 us of circuit (the power-down bench grew to 4.5 us in the
+same change), at 68 to 88 CPU s per microsecond in the first of them. The budget is not met, and
 ci_time stays listed. What remains is the whole filter's cost per microsecond,
 which only a smaller circuit or fewer whole-filter runs would cut, and the
 response bench's chain of a 16 us trim run and a 12.5 us judged run, which sets
