@@ -63,10 +63,9 @@ near a rail and power-down switches stay standard or high-threshold.
 All figures below come from the CI run of a clean clone of commit bac3f4f on
 2026-12-21 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
 else running; the later commits change only documents and the reasons in
-signoff/pending). An earlier CI run of
-commit b5d5eb2 gave the same figures to the last digit. They are simulated on
-the schematic with the drawn capacitor array extracted (capacitance only); no
-other block is drawn. The response rows come from the response bench, which trims
+signoff/pending). An earlier CI run of commit b5d5eb2 gave the same figures
+to the last digit. They are simulated on the schematic with the drawn
+capacitor array extracted (capacitance only); no other block is drawn. The response rows come from the response bench, which trims
 each process corner at 27 C and 1.8 V and then runs at the corner's own
 temperature and supply with that code.
 
