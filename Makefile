@@ -16,13 +16,14 @@ SYSTEM_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: help all test sim trim rtl layout signoff tools clean
+.PHONY: help all test sim trim flow rtl layout signoff tools clean
 
 help:
 	@echo "make test              unit tests of the measurement code and the trim (installs $(VENV))"
 	@echo "make sim               whole filter at tt, default code: prints the response, plots doc/response_tt.png"
 	@echo "make trim MEAS=F.csv   trim code from a tester file (columns code, frequency_hz, gain_db)"
-	@echo "make rtl               build the sequencer's Icarus image for the co-simulation"
+	@echo "make flow              run the sequencer through the stock OpenROAD flow into build/flow/"
+	@echo "make rtl               build the sequencer's Icarus images, the routed netlist's for the co-simulation"
 	@echo "make layout            draw the capacitor array to build/layout/caparray.gds"
 	@echo "make signoff           every check at every corner, as CI runs it"
 	@echo "make clean             remove build/"
@@ -43,10 +44,24 @@ tools:
 	@test ! -f rtl/sequencer.sv || command -v iverilog >/dev/null || { echo "error: iverilog is not on PATH; the sequencer runs in Icarus"; exit 1; }
 	@test -d "$(PDK_ROOT)/$(PDK)/libs.tech/combined" || { echo "error: no $(PDK) kit under PDK_ROOT=$(PDK_ROOT) (looked for $(PDK_ROOT)/$(PDK)/libs.tech/combined); set PDK_ROOT to the folder that holds $(PDK)"; exit 1; }
 
-# Sequencer image for d_cosim
-rtl: $(if $(wildcard rtl/sequencer.sv),build/sequencer.vvp)
+# Sequencer through the stock flow on sky130hd
+FLOW_NETLIST := build/flow/results/sky130hd/sequencer/base/6_final.v
+CELL_MODELS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 
-build/sequencer.vvp: rtl/sequencer.sv
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/run.sh
+	flow/run.sh build/flow || { rm -f $@; exit 1; }
+
+# Sequencer images for d_cosim, the routed netlist and the RTL
+# A 1 ps register delay orders the zero-delay gates; the bridges add the real one.
+rtl: $(if $(wildcard rtl/sequencer.sv),build/sequencer.vvp build/sequencer_rtl.vvp)
+
+build/sequencer.vvp: flow/sequencer_cosim.v $(FLOW_NETLIST)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.001 -s sequencer_cosim -o $@ \
+		flow/sequencer_cosim.v $(FLOW_NETLIST) $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
+build/sequencer_rtl.vvp: rtl/sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 

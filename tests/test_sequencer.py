@@ -1,5 +1,6 @@
-"""Sequencer RTL against the standard-cell netlist."""
+"""Sequencer RTL and routed netlist against the standard-cell netlist."""
 
+import os
 import pathlib
 import shutil
 import subprocess
@@ -11,6 +12,14 @@ RTL = ROOT / "rtl" / "sequencer.sv"
 TABLE = ROOT / "tests" / "cases" / "sequencer_cells_tt.txt"
 COSIM_DECK = ROOT / "benches" / "blocks" / "sequencer_cosim.sp"
 CELL = ROOT / "spice" / "sequencer.spice"
+WRAPPER = ROOT / "flow" / "sequencer_cosim.v"
+ROUTED = ROOT / "build" / "flow" / "results" / "sky130hd" / "sequencer" / "base" / "6_final.v"
+ROUTED_IMAGE = ROOT / "build" / "sequencer.vvp"
+CELL_MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+
+# Compilation of the routed netlist, as make rtl does it
+ROUTED_FLAGS = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.001"]
+ROUTED_SOURCES = [WRAPPER, ROUTED, CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v"]
 
 LINES = ["pd", "q1", "q2", "q3", "q4", "q5", "qa", "clamp", "clampb"]
 
@@ -29,7 +38,7 @@ module sequencer_stimulus;
     logic clk = 0, pd = 1, por = 1;
     logic q1, q2, q3, q4, q5, qa, clamp, clampb;
 
-    sequencer dut (.*);
+    {top} dut (.*);
 
     initial begin
         #{first_edge};
@@ -95,6 +104,15 @@ def need_tool(name):
     return path
 
 
+def need_routed():
+    for path in (ROUTED, ROUTED_IMAGE):
+        if not path.exists():
+            pytest.fail(f"{path.relative_to(ROOT)} is missing; run make rtl first")
+    for path in ROUTED_SOURCES[2:]:
+        if not path.exists():
+            pytest.fail(f"{path} is missing; set PDK_ROOT to the folder that holds sky130A")
+
+
 def compile_rtl(folder):
     need_tool("iverilog")
     model = folder / "sequencer.vvp"
@@ -102,13 +120,22 @@ def compile_rtl(folder):
     return model
 
 
-def test_rtl_matches_cell_table(tmp_path):
+def routed_image(folder):
+    need_routed()
+    image = folder / "sequencer.vvp"
+    shutil.copyfile(ROUTED_IMAGE, image)
+    return image
+
+
+@pytest.mark.parametrize("source", ["RTL", "routed"])
+def test_icarus_matches_cell_table(tmp_path, source):
     table = read_table(TABLE)
     print(f"table: {len(table)} edges from {TABLE.name}")
 
-    # Compile the RTL with the table's stimulus
+    # Compile the design with the table's stimulus
     bench = tmp_path / "stimulus.sv"
     bench.write_text(BENCH.format(
+        top="sequencer" if source == "RTL" else "sequencer_cosim",
         first_edge=FIRST_EDGE,
         half_period=PERIOD / 2,
         period=PERIOD,
@@ -123,10 +150,16 @@ def test_rtl_matches_cell_table(tmp_path):
     need_tool("iverilog")
     need_tool("vvp")
     model = tmp_path / "stimulus.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(model), str(RTL), str(bench)], check=True)
+    if source == "RTL":
+        command = ["iverilog", "-g2012", "-o", str(model), str(RTL), str(bench)]
+    else:
+        need_routed()
+        command = ["iverilog", "-g2012", *ROUTED_FLAGS, "-s", "sequencer_stimulus", "-o", str(model),
+                   *map(str, ROUTED_SOURCES), str(bench)]
+    subprocess.run(command, check=True)
 
     # Run it and read one row an edge
-    print("running the RTL in Icarus")
+    print(f"running the {source} in Icarus")
     result = subprocess.run(["vvp", "-n", str(model)], check=True, capture_output=True, text=True)
     rows = {}
     for line in result.stdout.splitlines():
@@ -136,14 +169,15 @@ def test_rtl_matches_cell_table(tmp_path):
     unknown = [edge for edge, row in rows.items() if any(value not in "01" for value in row.values())]
     assert not unknown, f"unknown outputs at edges {unknown}"
 
-    compare(rows, table, "RTL")
-    print(f"RTL matches the cell table at all {len(rows)} edges")
+    compare(rows, table, source)
+    print(f"{source} matches the cell table at all {len(rows)} edges")
 
 
-def test_cosim_matches_cell_table(tmp_path):
+@pytest.mark.parametrize("source", ["RTL", "routed"])
+def test_cosim_matches_cell_table(tmp_path, source):
     table = read_table(TABLE)
     need_tool("ngspice")
-    model = compile_rtl(tmp_path)
+    model = compile_rtl(tmp_path) if source == "RTL" else routed_image(tmp_path)
 
     # Inline the cell with the model's path, as signoff does with $ROOT
     # The path is relative to the run folder because ngspice lowercases it.
@@ -153,7 +187,7 @@ def test_cosim_matches_cell_table(tmp_path):
     (tmp_path / "run.sp").write_text(deck.replace(".include ../../spice/sequencer.spice\n", cell))
 
     # Run the block deck through d_cosim
-    print("running the block deck through d_cosim")
+    print(f"running the block deck through d_cosim with the {source} image")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
     (tmp_path / "run.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, f"ngspice failed, see {tmp_path / 'run.log'}"
@@ -165,5 +199,5 @@ def test_cosim_matches_cell_table(tmp_path):
     for line in lines[2:]:
         fields = line.split()
         rows[int(fields[0])] = dict(zip(LINES, fields[2:]))
-    compare(rows, table, "d_cosim")
-    print(f"d_cosim matches the cell table at all {len(rows)} edges")
+    compare(rows, table, f"d_cosim {source}")
+    print(f"d_cosim with the {source} image matches the cell table at all {len(rows)} edges")

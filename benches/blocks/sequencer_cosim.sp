@@ -1,4 +1,4 @@
-* HAYROT sequencer phase table from the RTL through d_cosim
+* HAYROT sequencer phase table from the routed netlist through d_cosim
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 * The cell names its Icarus image under $ROOT, which ngspice does not expand.
 * tests/test_sequencer.py runs this deck with the cell inlined and the path
@@ -50,7 +50,7 @@ meas tran q1_slew trig v(q1) val=0.18 rise=1 targ v(q1) val=1.62 rise=1
 * One row a clock edge, from the last edge before the first release, each
 * line sampled 10 ns after the edge and read against half supply.
 set table = sequencer_cosim_tt.txt
-echo "# made by benches/blocks/sequencer_cosim.sp (RTL through d_cosim, tt, 1.8 V, 27 C)" > $table
+echo "# made by benches/blocks/sequencer_cosim.sp (sequencer image through d_cosim, tt, 1.8 V, 27 C)" > $table
 echo "edge time_ns pd q1 q2 q3 q4 q5 qa clamp clampb" >> $table
 let edge = 6
 while edge <= 63
