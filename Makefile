@@ -16,7 +16,7 @@ SYSTEM_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: help all test sim trim flow rtl layout signoff tools clean
+.PHONY: help all test sim trim flow rtl layout signoff datasheet tools clean
 
 help:
 	@echo "make test              unit tests of the measurement code and the trim (installs $(VENV))"
@@ -26,6 +26,7 @@ help:
 	@echo "make rtl               build the sequencer's Icarus images, the routed netlist's for the co-simulation"
 	@echo "make layout            draw the capacitor array to build/layout/caparray.gds"
 	@echo "make signoff           every check at every corner, as CI runs it"
+	@echo "make datasheet         datasheet plots from build/signoff/hayrot into doc/ (after make signoff)"
 	@echo "make clean             remove build/"
 
 all: test
@@ -89,6 +90,10 @@ trim: $(VENV)/installed
 signoff: $(VENV)/installed tools rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/caparray.toml
+
+# Datasheet plots from a sign-off run, LABEL names the run in their titles
+datasheet: $(VENV)/installed
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m hayrot.datasheet_plots build/signoff/hayrot doc $(if $(LABEL),--label "$(LABEL)")
 
 clean:
 	rm -rf build

@@ -74,3 +74,9 @@
 .param wakeup_block_release=1.5u
 .param wakeup_block_final_start=5u
 .param wakeup_block_stop=6u
+
+* Model bench's whole-filter run, one tone at half full scale
+.param model_tone=1meg
+.param model_amplitude=50m
+.param model_start=3.5u
+.param model_stop=5.5u

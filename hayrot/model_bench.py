@@ -1,0 +1,313 @@
+"""Model command bench.
+
+Run by signoff with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
+SIGNOFF_TEMP and SIGNOFF_VDD set:
+    python3 -m hayrot.model_bench
+"""
+
+import os
+import subprocess
+import pathlib
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+from . import charge, model, plan
+from .response_bench import BenchError, deck_text, simulate
+from .tones import gains, to_db
+from .waves import at, held, read_waves
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+LIMITS = ROOT / "signoff" / "hayrot.limits.toml"
+
+SPICEINIT = """* ngspice start-up of the model bench's own runs
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set xtrtol=7
+"""
+
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
+
+# Steps of the operating deck
+INPUT_STEP = 0.1
+CH4_STEP = 0.2
+
+OPERATING = ("rst_v", "vcm_v", "icm_v", "iginn_v", "iginp_v", "ifbn_v", "ifbp_v", "ifbn2_v", "ifbp2_v", "icmn_v",
+             "icmp_v")
+GIN_GATES = ("gin_gn_p", "gin_gp_p", "gin_gn_n", "gin_gp_n")
+GFB_GATES = ("gfb_gn1", "gfb_gn2", "gfb_gp1", "gfb_gp2")
+
+# Noise bands of the lone resistor check: its density must be within this of 4kTR
+RESISTOR_NOISE_TOLERANCE = 0.1
+
+
+def block_deck(name, header, netlist):
+    """One of the model's block decks behind signoff's header and cells."""
+    lines = (DECKS / name).read_text().splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    print(f"model: running {deck.name}, log in {log.name}", flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    match = FAILED.search(output)
+    if result.returncode != 0 or match:
+        reason = match.group(0).strip() if match else f"exit status {result.returncode}"
+        raise BenchError(f"{deck.name} failed ({reason}); see {log}")
+    return output
+
+
+def printed(output, name):
+    """The one value a deck printed as 'name = number'."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BenchError(f"the deck printed {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"the deck printed {name} = {found[0]}, not a number") from None
+    if not np.isfinite(value):
+        raise BenchError(f"the deck printed {name} = {found[0]}")
+    return value
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file by name, with its scale first."""
+    try:
+        with open(path) as handle:
+            header = [name.lower() for name in handle.readline().split()]
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    if not header or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise BenchError(f"{path.name}: {data.shape[1]} columns for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: a value is not finite")
+    table = {"scale": data[:, 0]}
+    for column in columns:
+        if column not in header:
+            raise BenchError(f"{path.name} has no column {column}; it has {', '.join(header)}")
+        table[column] = data[:, header.index(column)]
+    return table
+
+
+def header_without_klu(header, folder):
+    """The header with KLU off, which .noise needs."""
+    lines = pathlib.Path(header).read_text().splitlines()
+    fixed = [re.sub(r"\bklu\b", "", line, flags=re.IGNORECASE) if line.lower().startswith(".option") else line
+             for line in lines]
+    path = folder / "header_noise.spice"
+    path.write_text("\n".join(fixed) + "\n")
+    return path
+
+
+def run_operating(folder, header, netlist):
+    """Operating point of the running blocks and the level shifters' gains."""
+    output = run_ngspice(folder, "operating", block_deck("operating.sp", header, netlist))
+    values = {name: printed(output, name) for name in OPERATING + GIN_GATES + GFB_GATES}
+    for gate in GIN_GATES:
+        values[f"gain_{gate}"] = (printed(output, f"{gate}_step") - values[gate]) / INPUT_STEP
+    for gate in GFB_GATES:
+        values[f"gain_{gate}"] = (printed(output, f"{gate}_step") - values[gate]) / CH4_STEP
+    loads = [(printed(output, f"load_{side}_step") - printed(output, f"load_{side}")) / (CH4_STEP / 2)
+             for side in ("p", "n")]
+    # the N side steps down, so both give current drawn per volt
+    values["ch4_load"] = 0.5 * (loads[0] - loads[1])
+    return values
+
+
+def run_transconductors(folder, header, netlist, operating):
+    """DC sweeps, CH1 loads and noise of GIN and GFB at the operating point."""
+    forced = ["* Operating point of the model bench's operating deck"]
+    forced += [f".param {name}={value:.9g}" for name, value in operating.items() if name != "ch4_load"]
+    (folder / "forced.spice").write_text("\n".join(forced) + "\n")
+    noise_header = header_without_klu(header, folder)
+    output = run_ngspice(folder, "transconductors", block_deck("transconductors.sp", noise_header, netlist))
+
+    gin = read_table(folder / "gin_sweep.dat", ("i(vginp)", "i(vginn)", "v(x)", "v(y)"))
+    gfb = read_table(folder / "gfb_sweep.dat", ("i(vgfbp)", "i(vgfbn)", "v(z)", "v(y)"))
+    fits = {}
+    for name, table, drive, meters in (("gin", gin, "v(x)", ("i(vginp)", "i(vginn)")),
+                                       ("gfb", gfb, "v(z)", ("i(vgfbp)", "i(vgfbn)"))):
+        sides = []
+        for side, meter in zip((1.0, -1.0), meters):
+            try:
+                polynomial, residual = model.fit(table[drive], side * table["v(y)"], table[meter])
+            except ValueError as error:
+                raise BenchError(f"{name} fit: {error}") from None
+            print(f"model: {name} side {'PN'[side < 0]} fit residual {residual * 1e9:.3g} nA", flush=True)
+            sides.append(polynomial)
+        fits[name] = tuple(sides)
+
+    loads = {name: printed(output, f"ch1_load_{name}") for name in ("gin", "gfb", "cm")}
+    for name, value in loads.items():
+        if not 0 < value < 1e-12:
+            raise BenchError(f"CH1 load of {name} is {value:.3g} F, outside 0 to 1 pF")
+
+    # Resistor check: res_high_po must make thermal noise
+    resistance = printed(output, "rcheck_ohm")
+    measured = printed(output, "rcheck_density")**2
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    expected = 4 * model.BOLTZMANN * (temperature + 273.15) * resistance
+    ratio = measured / expected
+
+    densities = {}
+    for name in ("gin", "gfb"):
+        table = read_table(folder / f"{name}_noise.dat", ("onoise_spectrum",))
+        densities[name] = table["onoise_spectrum"]**2
+        densities["frequency"] = table["scale"]
+    return fits, loads, densities, ratio
+
+
+def capacitance(output, source, phase):
+    """Capacitance and real part printed for one node of the array deck."""
+    block = re.search(rf"node {source} phase {phase}\s*\n(.*?)(?=\nnode |\Z)", output, re.DOTALL)
+    if not block:
+        raise BenchError(f"the array deck printed nothing for {source} in phase {phase}")
+    values = dict(re.findall(r"^(c|g)\s*=\s*(\S+)", block.group(1), re.MULTILINE))
+    try:
+        return float(values["c"]), float(values["g"])
+    except (KeyError, ValueError):
+        raise BenchError(f"the array deck's figures for {source} in phase {phase} are unreadable") from None
+
+
+def run_array(folder, header, netlist):
+    """Node capacitances of the array, the switch resistance and the loads' capacitors."""
+    output = run_ngspice(folder, "array", block_deck("array.sp", header, netlist))
+    loads = {}
+    for source in ("vadc", "vgin"):
+        found = re.search(rf"load {source}\s*\n\s*c\s*=\s*(\S+)", output)
+        if not found:
+            raise BenchError(f"the array deck printed no capacitance for {source}")
+        loads[source] = float(found.group(1))
+
+    history, sampling, resistance = [], [], []
+    omega = 2 * np.pi * 100e6
+    for side in ("p", "n"):
+        for node in range(1, 5):
+            alone, _ = capacitance(output, f"vch{node}{side}", 0)
+            joined, real = capacitance(output, f"vch{node}{side}", 1)
+            history.append(alone)
+            sampling.append(joined - alone)
+            # a series R and C seen at 100 MHz: real part w^2 R C^2 / (1 + (w R C)^2)
+            cs = joined - alone
+            a, b = real * (omega * cs)**2, -(omega * cs)**2
+            root = b * b - 4 * a * real
+            resistance.append((-b - np.sqrt(max(root, 0.0))) / (2 * a) if real > 0 else 0.0)
+    history = np.array(history).reshape(2, 4).mean(axis=0)
+    for value in list(history) + sampling:
+        if not 0.1e-12 < value < 10e-12:
+            raise BenchError(f"an array capacitance of {value:.3g} F is out of range")
+    return {"history": tuple(float(c) for c in history), "sampling": float(np.mean(sampling)),
+            "switch": float(np.median(resistance)), "adc": loads["vadc"], "gin_shifter": loads["vgin"]}
+
+
+def parameters(operating, fits, loads, densities, array, temperature):
+    """The model of the corner from its block runs."""
+    return model.Parameters(
+        history=array["history"], sampling=array["sampling"], adc=array["adc"],
+        ch1_load=loads["gin"] + loads["gfb"] + loads["cm"], ch4_load=operating["ch4_load"],
+        switch=array["switch"], gin=fits["gin"], gfb=fits["gfb"], temperature=temperature,
+        gin_shifter=array["gin_shifter"], gfb_shifter=array["adc"],
+        noise_frequencies=tuple(densities["frequency"]), gin_noise=tuple(densities["gin"]),
+        gfb_noise=tuple(densities["gfb"]))
+
+
+def agreement_run(folder, header, netlist):
+    """Gain at the model tone from a whole-filter transistor run."""
+    text = deck_text("benches/model/agreement.sp", header, netlist, charge.DEFAULT_CODE, folder)
+    print(f"model: whole-filter run at {plan.TIMING['model_tone'] / 1e6:g} MHz, code {charge.DEFAULT_CODE}", flush=True)
+    waves, _ = simulate(folder, "agreement", text, "agreement.dat")
+    window = plan.window("model")
+    times, outputs = held(waves, "v(holdp)", "v(holdn)", *window)
+    inputs = at(waves, "v(sigp)", "v(sign)", times)
+    tone = plan.TIMING["model_tone"]
+    try:
+        gain = gains(times, inputs, outputs, [tone])[tone]
+    except ValueError as error:
+        raise BenchError(f"agreement run: {error}") from None
+    return float(to_db(gain))
+
+
+def judged_conditions(corner):
+    """The corner's own temperature and supply from the locked limits."""
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    for entry in limits.get("corner", []):
+        if entry["name"] == corner:
+            return float(entry["temp"]), float(entry["vdd"])
+    raise BenchError(f"corner {corner} is not in {LIMITS.name}")
+
+
+def run(environment):
+    folder = pathlib.Path(environment["SIGNOFF_DIR"])
+    header = environment["SIGNOFF_HEADER"]
+    netlist = environment["SIGNOFF_NETLIST"]
+    corner = environment["SIGNOFF_CORNER"]
+    temperature = float(environment["SIGNOFF_TEMP"])
+    vdd = float(environment["SIGNOFF_VDD"])
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # Block runs
+    operating = run_operating(folder, header, netlist)
+    fits, loads, densities, resistor_ratio = run_transconductors(folder, header, netlist, operating)
+    array = run_array(folder, header, netlist)
+    params = parameters(operating, fits, loads, densities, array, temperature)
+    filt = model.linearise(params)
+    print(f"model: GIN {filt.gin * 1e6:.1f} uA/V, GFB {-filt.gfb * 1e6:.2f} uA/V, output {filt.output * 1e6:.2f} uA/V "
+          f"differential; CH1 {params.history[0] * 1e12 + params.sampling * 1e12 + params.ch1_load * 1e12:.3f} pF, "
+          f"CS {params.sampling * 1e12:.3f} pF, CH4 load {params.ch4_load * 1e6:.2f} uA/V", flush=True)
+
+    # Poly resistors make noise, or the GFB estimate would lack its degeneration's share
+    print(f"resistor_noise_ratio = {resistor_ratio:.4g}", flush=True)
+    if abs(resistor_ratio - 1) > RESISTOR_NOISE_TOLERANCE:
+        raise BenchError(f"res_high_po gives {resistor_ratio:.3g} times 4kTR in .noise, so the noise estimate "
+                         "would miss the poly resistors")
+
+    # Noise, IM3 and the response on the model
+    total, shares = model.noise(params)
+    print(f"noise_nv = {total * 1e9:.4g}", flush=True)
+    for name, value in shares.items():
+        print(f"noise_{name}_nv = {value * 1e9:.4g}", flush=True)
+    print(f"im3_dbc = {model.im3_dbc(params):.4g}", flush=True)
+    tone = plan.TIMING["model_tone"]
+    modelled = model.gain_at(params, tone, plan.TIMING["model_amplitude"], *plan.window("model"))
+    print(f"model_gain_1m_db = {modelled:.4g}", flush=True)
+    print(f"model_gain_dc_db = {20 * np.log10(abs(model.signal_gain(filt, 0.0))):.4g}", flush=True)
+
+    # Agreement with the transistors, at the corner's own conditions only
+    own_temp, own_vdd = judged_conditions(corner)
+    if (temperature, vdd) != (own_temp, own_vdd):
+        print(f"model: {temperature:g} C and {vdd:g} V are not corner {corner}'s own conditions, where the agreement "
+              "is judged; no whole-filter run here", flush=True)
+        return 0
+    measured = agreement_run(folder, header, netlist)
+    print(f"transistor_gain_1m_db = {measured:.4g}", flush=True)
+    print(f"gain_1m_error_db = {abs(modelled - measured):.4g}", flush=True)
+    return 0
+
+
+def main():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"model: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
+        return 2
+    try:
+        return run(os.environ)
+    except (BenchError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr, flush=True)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
