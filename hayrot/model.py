@@ -25,8 +25,9 @@ BOLTZMANN = 1.380649e-23
 NODES = 4
 SAMPLING = 5
 
-# Terms of the transconductor polynomials, as powers of (input, CH1), to fourth order
-TERMS = tuple((i, total - i) for total in range(5) for i in range(total, -1, -1))
+# Terms of the transconductor polynomials, as powers of (input, CH1): fifth order
+# in the input and third in CH1
+TERMS = tuple((i, j) for j in range(4) for i in range(6))
 
 
 @dataclass(frozen=True)
@@ -53,14 +54,40 @@ def linear(transconductance, conductance=0.0):
     return Polynomial(tuple(coefficients))
 
 
+def central_slopes(drive, ch1, current):
+    """Slopes at the operating point from the sweep points next to it."""
+    def slope(along, across):
+        on_axis = np.isclose(across, 0.0)
+        levels = np.unique(np.round(along[on_axis], 9))
+        step = np.min(np.abs(levels[levels != 0]))
+        above = on_axis & np.isclose(along, step)
+        below = on_axis & np.isclose(along, -step)
+        if not (above.any() and below.any()):
+            raise ValueError("the sweep has no points either side of the operating point")
+        return float((current[above].mean() - current[below].mean()) / (2 * step))
+    return slope(drive, ch1), slope(ch1, drive)
+
+
 def fit(drive, ch1, current):
-    """Least-squares polynomial of a transconductor."""
-    columns = np.column_stack([drive**i * ch1**j for i, j in TERMS])
-    if np.linalg.matrix_rank(columns) < len(TERMS):
+    """Polynomial of a transconductor.
+
+    The linear terms are the slopes at the operating point, so the small-signal
+    response is exact there; the other terms are fitted by least squares to
+    what is left over the sweep.
+    """
+    drive, ch1, current = (np.asarray(a, dtype=float) for a in (drive, ch1, current))
+    transconductance, conductance = central_slopes(drive, ch1, current)
+    rest = [term for term in TERMS if term not in ((1, 0), (0, 1))]
+    columns = np.column_stack([drive**i * ch1**j for i, j in rest])
+    if np.linalg.matrix_rank(columns) < len(rest):
         raise ValueError("the sweep does not span the polynomial's terms")
-    coefficients, *_ = np.linalg.lstsq(columns, current, rcond=None)
-    residual = current - columns @ coefficients
-    return Polynomial(tuple(float(c) for c in coefficients)), float(np.sqrt(np.mean(residual**2)))
+    remainder = current - transconductance * drive - conductance * ch1
+    solution, *_ = np.linalg.lstsq(columns, remainder, rcond=None)
+    fitted = dict(zip(rest, solution))
+    fitted[(1, 0)], fitted[(0, 1)] = transconductance, conductance
+    coefficients = tuple(float(fitted[term]) for term in TERMS)
+    residual = current - sum(c * drive**i * ch1**j for (i, j), c in zip(TERMS, coefficients))
+    return Polynomial(coefficients), float(np.sqrt(np.mean(residual**2)))
 
 
 @dataclass(frozen=True)

@@ -90,9 +90,10 @@ def test_fit_recovers_a_polynomial():
     drive, ch1 = np.meshgrid(np.linspace(-0.2, 0.2, 9), np.linspace(-0.4, 0.4, 5))
     current = 1e-4 * drive + 3e-5 * drive**3 - 2e-6 * ch1 + 1e-6 * drive * ch1
     polynomial, residual = model.fit(drive.ravel(), ch1.ravel(), current.ravel())
-    assert residual < 1e-15
-    assert polynomial.slope(0) == pytest.approx(1e-4)
-    assert polynomial.slope(1) == pytest.approx(-2e-6)
+    # the linear terms are central differences, exact to the cubic's share over one step
+    assert residual < 1e-8
+    assert polynomial.slope(0) == pytest.approx(1e-4, rel=1e-3)
+    assert polynomial.slope(1) == pytest.approx(-2e-6, rel=1e-6)
 
 
 def test_fit_refuses_a_sweep_that_misses_terms():

@@ -102,9 +102,9 @@ let rcheck_ohm = v(rcheck)/1u
 print rcheck_ohm
 
 * GIN over the input and CH1, GFB over CH4 and CH1
-dc vx -0.2 0.2 0.05 vy -0.4 0.4 0.2
+dc vx -0.2 0.2 0.025 vy -0.45 0.45 0.15
 wrdata gin_sweep.dat i(vginp) i(vginn) v(x) v(y)
-dc vz -0.6 0.6 0.15 vy -0.4 0.4 0.2
+dc vz -0.5 0.5 0.05 vy -0.45 0.45 0.15
 wrdata gfb_sweep.dat i(vgfbp) i(vgfbn) v(z) v(y)
 
 * Capacitance on CH1 from GIN, GFB and the loop, driven differentially
