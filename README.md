@@ -18,7 +18,7 @@ the poles complex, and a 4-bit code on pins trims it after production test.
                            |            +--------+   TRIM[3:0]
                            |                ^ tails
                            |   CMFB --------+  (CH1 against RST)
- CLK, PD --> clock generator and sequencer (RTL) --> P1..P5, LA/LB, CLAMP
+ CLK, PD --> clock generator and sequencer (routed netlist) --> P1..P5, LA/LB, CLAMP
          --> bias (constant-gm, switched-capacitor resistor, power-on reset)
              --> currents, VCM, RST
 ```
@@ -29,9 +29,10 @@ Five sampling capacitors per side rotate through CH1 to CH4 and a reset, one ste
 per clock period. The feedback transconductor (GFB) is a pair of complementary
 degenerated differential pairs whose res_high_po degeneration is selected by TRIM.
 A common-mode loop (CMFB) holds CH1 at the reset level RST by steering GFB's tails.
-The sequencer is SystemVerilog that runs in every simulation through ngspice's
-d_cosim with Icarus, behind transistor clock drivers, and a power-on detector in
-the bias block clears it while the supply ramps.
+The sequencer is SystemVerilog, taken through the stock OpenROAD flow on
+sky130hd, and its routed netlist runs in every simulation through ngspice's
+d_cosim with Icarus, behind transistor clock drivers. A power-on detector in the
+bias block clears it while the supply ramps.
 
 ## Pins
 
@@ -201,10 +202,12 @@ shifters, the buffer of GIN's input midpoint and the CI time.
 
 ## Running it
 
-You need ngspice 45 built with its Icarus support (d_cosim), Icarus Verilog
-(iverilog, vvp), the sky130A kit under `$PDK_ROOT`, Magic and netgen, a Python
-with KLayout's klayout module in `$PYTHON_EXE` to draw the array, Python 3 for
-the project's virtual environment, and the project's sign-off tool, `signoff`.
+You need ngspice 45 built with its Icarus support (d_cosim), Icarus Verilog 13
+or later (iverilog, vvp), the sky130A kit under `$PDK_ROOT`, OpenROAD, Yosys with
+read_slang and OpenROAD-flow-scripts in `$FLOW_HOME` for the sequencer's flow,
+Magic and netgen, a Python with KLayout's klayout module in `$PYTHON_EXE` to draw
+the array, Python 3 for the project's virtual environment, and the project's
+sign-off tool, `signoff`.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `make help` lists the
 targets, and each target says clearly which tool or kit is missing.
 
@@ -225,6 +228,62 @@ whole filter: 842 CPU s (14 minutes) in a new user's run on a fresh clone of
 commit bac3f4f with nothing else running, 1095 CPU s in an earlier one that
 shared the machine. It also prints the wake-up time. `make signoff` runs every check at every corner, as CI does
 (`.ci/run`). The open items are listed in signoff/pending.
+
+`make rtl` runs the sequencer through the flow into build/flow/ (about 2 minutes
+on 8 cores) and compiles its routed netlist with the kit's functional cell models
+into the co-simulation's image, build/sequencer.vvp.
+
+### Logic bench
+
+The sequencer's RTL has its own self-checking testbench and reset test in
+Icarus, in rtl/tb/. To run both from the project's root, type:
+
+    python3 -m hayrot.logic_bench
+
+It compiles each testbench with rtl/sequencer.sv in build/logic/run (in
+$SIGNOFF_DIR under signoff), prints every failed check as it runs, and ends with
+the two figures that the rows logic_bench and logic_reset judge, `failures = N`
+and `unknown_outputs = N`. Icarus 12 cannot elaborate the testbenches. A missing
+tool, a compile error, a crash, a time-out or a missing summary line stops it
+with an error and no figures.
+
+| Testbench | What it checks |
+|---|---|
+| rtl/tb/sequencer_tb.sv | Every output against the testbench's own model of the phases. Q1 to Q5 and QA go low and CLAMP goes high as soon as PD or POR rises, and stay so through power-down with the clock running or stopped. State 1 comes on the second clock edge after the release, and the five states follow in order. QA toggles from the third edge, and CLAMPB rises on the fourth and holds. Power-down is entered at each of the first twelve edges. Each of the 27 illegal ring values, with QA low and high, must return to the one-hot sequence within five clocks |
+| rtl/tb/sequencer_reset_tb.sv | Two copies of the sequencer start unknown. One gets a PD pulse, and the other gets only a POR pulse with PD low from time zero. Every output is sampled at every clock edge from the reset on, and each output that is ever X or Z counts once |
+
+The bridges of the co-simulation pass an unknown value on as 0, so unknown
+outputs can be caught only here. Note that Icarus makes no edge of a PD or POR
+that is already high at time zero, so the testbenches raise both after time
+zero.
+
+### Flow bench
+
+`python3 -m hayrot.flow_bench` (signoff's bench `flow`) runs flow/run.sh in its
+folder, reads the worst setup and hold slack at the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty corners with a 5 % derate from the final database, and
+counts the routing DRC, antenna, KLayout DRC, electrical-limit and unconstrained
+endpoints as violations. It also checks that its routed netlist is the one in
+build/flow/ from which build/sequencer.vvp was compiled, so the logic simulated
+with the transistors is the one that was timed. The SDC (flow/sequencer.sdc)
+asks for the outputs within 3 ns of the clock edge and bounds PD and POR to
+3 ns with no hold check, since both are asynchronous.
+
+### Model bench
+
+`signoff sim signoff/hayrot.toml model --corner tt` runs the model at one
+corner. hayrot/model_bench.py simulates the blocks at that corner: a 3.5 us
+transient of the bias, GIN, GFB and the common-mode loop for the operating
+point and each level shifter's gain (benches/model/operating.sp), DC sweeps,
+CH1 loads and .noise of GIN and GFB with their gates forced to that operating
+point (benches/model/transconductors.sp, with KLU off), and AC runs of the
+array for its node capacitances (benches/model/array.sp). hayrot/model.py then
+steps the charge equations period by period with those polynomials and
+capacitances for IM3 and the gain at 1 MHz, and runs the same equations,
+linearised, for the noise estimate. At the corner's own conditions the bench
+also runs the whole filter at 1 MHz (benches/model/agreement.sp) and prints the
+difference as `gain_1m_error_db`. It writes no cache and stops on any failed
+simulation or unreadable output.
 
 Block benches and the crossed corners run under `benches/blocks/blocks.toml`, for
 example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --samples
@@ -279,12 +338,14 @@ in this table against 60.
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file, and the top level hayrot.spice |
-| rtl/ | The sequencer in SystemVerilog |
+| rtl/ | The sequencer in SystemVerilog, and its testbenches in rtl/tb/ |
+| flow/ | The sequencer's OpenROAD flow: configuration, SDC, run and report scripts, the co-simulation wrapper |
 | layout/ | The array's klayout.db script and its picture |
 | benches/ | The sign-off decks, the ADC load, the shared harness and the timing file that decks and measurements both read |
 | benches/blocks/ | Block benches and their configuration with the crossed corners |
 | benches/review/ | Review runs, recorded in doc/design_review.rst |
-| hayrot/ | Tone fitting, figures, charge equations, trim procedure, response command bench and plotting |
+| benches/model/ | The model bench's block decks and its whole-filter run |
+| hayrot/ | Tone fitting, figures, charge equations and the model, trim procedure, the command benches (response, model, logic, flow) and plotting |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | Unit tests, their cases and the planted faults |
 | doc/ | Block notes, design review, design failures, plots |

@@ -223,3 +223,87 @@ ci_time stays listed. What remains is the whole filter's cost per microsecond,
 which only a smaller circuit or fewer whole-filter runs would cut, and the
 response bench's chain of a 16 us trim run and a 12.5 us judged run, which sets
 the wall time on 8 cores.
+
+## Model sweep as a stepped transient
+
+The first model bench stepped the input, CH1 and CH4 through 45 levels in one
+transient of bias, GIN, GFB and the common-mode loop with their level shifters
+switching, 12 us with a 0.5 ns step limit. It ran at about 100 CPU s per
+simulated microsecond, as slow as the whole filter, and was stopped after 20
+CPU minutes. The switched level shifters have no DC operating point, so a .dc
+sweep of the blocks as they stand cannot converge to the running state. The
+bench now runs one 3.5 us transient (benches/model/operating.sp, about 60 CPU s
+at tt) for the operating point and for each level shifter's gain from a step,
+then forces the gates and bias lines to those values in
+benches/model/transconductors.sp, where the DC sweeps, the CH1 loads and .noise
+take seconds.
+
+## Model polynomial fitted beyond the swing
+
+The first fit spanned CH4 from -0.6 to +0.6 V differential and CH1 from -0.4 to
++0.4 V per side with every term to fourth order. GFB's slope grows by half
+between 0.45 and 0.6 V at ss, beyond the full-scale swing, and the global
+polynomial carried that into its cubic term and into its linear one: IM3 read
+-54.9 dBc at tt and GFB 16.0 uA/V at ss, where its slope at rest is 19.2 uA/V.
+The model then missed the transistors at 1 MHz by 0.98 dB at ss. The sweeps now
+span the full-scale node swing (CH4 -0.5 to +0.5 V differential, CH1 -0.45 to
++0.45 V, the input -0.2 to +0.2 V), the polynomial runs to fifth order in the
+input and third in CH1, and its linear terms are the slopes at the operating
+point from the points either side of it. IM3 on the same block runs then read
+-66.9 dBc at tt, -59.6 dBc at ss and -63.8 dBc at ff (build/explore runs of
+2026-12-21, schematic blocks with the extracted array).
+
+## Noise estimate over its limit
+
+The first model runs put the input-referred noise at 48.8 nV/rtHz at ss and
+85 C against 25 (45.0 at tt). GFB gave 33.7, GIN's flicker noise 25.8 and GIN's
+white noise 22.0; the kT/C of the resets and level shifters gave 7.8 and 6.0.
+The check in benches/model/transconductors.sp found res_high_po's .noise within
+0.01 % of 4kTR, so the poly resistors do make noise. Three attempts on copies of
+the blocks (build/explore, model bench's block runs at ss and 85 C, 2026-12-21):
+
+| Attempt | Change | Noise (nV/rtHz) | GFB | GIN flicker | GIN white |
+|---|---|---|---|---|---|
+| 1 | GFB's tails, replicas and steering copies at four times the channel length and width | 42.2 | 23.1 | 25.8 | 22.0 |
+| 2 | Attempt 1 and GIN's fingers and replicas at W=2 L=2 (four times the area) | 32.5 | 22.3 | 12.1 | 17.9 |
+| 3 | Attempt 2 with GFB's tails at eight times the first length | 32.0 | 21.6 | 12.1 | 17.9 |
+
+GIN's part of attempt 2 is in the product (40.1 nV/rtHz at ss and 85 C on the
+same block runs). GFB's longer devices are not: they put about 6.5 pF on each
+tail bias line and sixteen times the area on the common-mode loop's steering
+diodes, and no whole-filter row has run with them. Even attempt 3 misses the
+limit: what is left is GIN's white noise, set by its transconductance and the
+kit's noise model, and the thermal noise of GFB's four tail sources, which
+carry the current that GFB's linear range needs. The noise row stays listed.
+
+## Model against the transistors
+
+With the first model bench, the model's gain at 1 MHz read 0.36, 0.98 and
+0.29 dB below the whole-filter transistor run at tt, ss and ff (default code,
+2026-12-21), against 0.5 dB. Three attempts:
+
+| Attempt | Change | Gap at ss (dB) |
+|---|---|---|
+| 1 | Sweeps over the full-scale node swing, not beyond it (above) | 0.75 at ss with attempt 2, 0.33 at tt and 0.35 at ff |
+| 2 | Linear terms taken as the slopes at the operating point, not from the global fit | as attempt 1 |
+| 3 | Output conductance measured in the running blocks by a CH1 step, with the level shifters switching, in place of the forced sweep's | no change: GIN's read -2.46 and -3.37 uA/V on the two sides against -2.92 forced, the same on average |
+
+The model reads low at every corner, by about 0.35 dB at DC at tt (10.26 dB
+against 10.73 dB in make sim at code 8). The output conductance and the load of
+GFB's level shifters on CH4 cost the model 0.46 and 0.25 dB at DC, and both were
+measured twice. One effect that the model leaves out is the channel charge of
+the array's 50 gates: the AC run counts the channel as part of each sampling
+capacitor (0.616 pF at tt for a 0.5 pF unit and its wiring), while at turn-off
+that charge splits between the two sides. This has not been checked. The
+agreement row stays listed where it is unmet.
+
+## IM3 at the slow corner
+
+With the fit over the full-scale swing, IM3 on the model read -66.9 dBc at tt,
+-59.6 at ss and -63.8 at ff against -60. Turning terms off in the model showed
+GIN's cubic term to be the cause at ss (-66.6 dBc with GIN linear) and GFB's at
+ff (-72.4 with GFB linear). GIN at two and four times its current, with fingers
+of twice and four times the length, raised the gain by 2.5 and 5 dB and gave
+-54.7 and -42.2 dBc at tt. GIN's fingers at W=2 L=2, four times the area at the
+same W/L and current, gave -69.0, -61.8 and -62.6 dBc at tt, ss and ff, and are
+in the product (block runs of 2026-12-21).

@@ -24,9 +24,9 @@ is therefore differenced away at every refresh. The subcircuit is `gm_in` in
 
 | Item | Size | Reason |
 |---|---|---|
-| Inverter NMOS | 5 fingers of W=1 L=1 | Each finger equals the replica, so the NMOS and PMOS currents match within 0.3 uA at tt |
-| Inverter PMOS | 5 fingers of pfet_01v8_lvt W=4 L=1 | Same current density as its replica. Low threshold, so that VBP sits near 0.9 V at ss, -20 C and its follower leaves the bias sink in saturation |
-| Current | 10 uA a side | About 263 uA/V a side at tt, from a DC sweep of one side with ideal gate drive |
+| Inverter NMOS | 5 fingers of W=2 L=2 | Each finger equals the replica. Four times the area of the first W=1 L=1 fingers at the same W/L, for flicker noise and IM3 (below) |
+| Inverter PMOS | 5 fingers of pfet_01v8_lvt W=8 L=2 | Same current density as its replica, and four times the first area. Low threshold, so that VBP sits near 0.9 V at ss, -20 C and its follower leaves the bias sink in saturation |
+| Current | 10 uA a side | About 256 uA/V at tt in the model bench's DC sweep (differential current per differential volt at the source, through the 1 kOhm source and the midpoint) |
 | Level-shifter capacitors | 4 pF | Gate attenuation near 1 % and small refresh kT/C |
 | Midpoint resistors | 2 x 20 kOhm | Recharges the level shifters within about 1 us of power-up. It costs 0.4 dB from a 1 kOhm source |
 | References | replica diode, level device and follower on each of VBN and VBP, with a diode load | A diode alone moves its node fast in one direction only, and about 11 pC must flow after power-up. With a follower and a diode load each reference moves fast both ways |
@@ -43,6 +43,17 @@ The whole-filter figures are in the README. The inverter's transconductance and
 balance come from a DC sweep with ideal gate drive at tt (schematic): 316 uA/V
 and 0.3 uA of imbalance for six fingers at 12 uA, which set the five-finger
 choice. `benches/blocks/balance.sp` reads GIN's NMOS and PMOS currents with CH1 held at VDD/2: 8.23 and 8.34 uA at ss (first sizes of the references, before the matching sizes), and within about 2 uA of each other at the crossed corners (doc/design_review.rst).
+
+The model bench (hayrot/model_bench.py) sweeps GIN with its gates forced to
+the running operating point. With the first fingers of W=1 L=1, GIN's flicker
+noise was the second largest source of the noise estimate (25.8 nV/rtHz of
+48.8 at ss and 85 C) and its cubic term set IM3 at ss (-59.6 dBc against
+-60). Fingers of W=2 L=2 at the same current bring these to 12.1 nV/rtHz and
+-61.8 dBc, and the output conductance at CH1 falls from 3.3 to 2.0 uA/V at tt, which
+lifts the DC gain by about 0.4 dB (block runs of 2026-12-21, schematic with the
+extracted array). Raising GIN's current instead, at two and four times with
+longer fingers, raised the gain and made IM3 worse (-54.7 and -42.2 dBc at
+tt). doc/failures.md records the attempts.
 
 The spread of GIN's currents under mismatch and its share of the NMOS-PMOS
 imbalance are in the Matching section of the common-mode loop notes. GIN's

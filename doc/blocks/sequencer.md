@@ -48,7 +48,7 @@ Build the Icarus image before any simulation:
 
     make rtl
 
-which runs `iverilog -g2012 -o build/sequencer.vvp rtl/sequencer.sv`. ngspice needs its Icarus support (`ivlng.so` and `ivlng.vpi` in its library folder), and the module must keep its `timescale 1ns/1ps` line, since without one the co-simulation never advances.
+This runs the sequencer through the stock OpenROAD flow for sky130hd into build/flow/ (flow/run.sh, flow/config.mk and flow/sequencer.sdc) and compiles the routed netlist 6_final.v with the kit's functional cell models into build/sequencer.vvp. flow/sequencer_cosim.v puts the netlist's ports, which the flow writes in alphabetical order, back into the order of the bridges. The cell models switch 1 ps after the clock, so the bridges carry the real delay. The RTL's own image is build/sequencer_rtl.vvp, which the phase tests compare with the routed one. ngspice needs its Icarus support (`ivlng.so` and `ivlng.vpi` in its library folder), and the module must keep its `timescale 1ns/1ps` line, since without one the co-simulation never advances.
 
 The subcircuit names the image as `$ROOT/build/sequencer.vvp`. signoff substitutes `$ROOT` in every file that a deck includes, links the image into each run folder and names it there (the run.sp of a run shows `sim_args=["./cosim1618"]` or similar). It does not substitute `$ROOT` in the schematic of a `[library]` cell or in a `[[cell]]` netlist, so the sequencer is not a library cell: `spice/hayrot.spice` includes it. ngspice lowercases the path, so a path that you write out yourself must be in lower case or relative to the run folder.
 
@@ -56,7 +56,7 @@ If the image is missing, ngspice prints `Unable to open input file` and `mismatc
 
 Any XSPICE device makes ngspice cut the transient tolerance trtol from 7 to 1 for the whole circuit, which nearly doubles the time points and eats the whole gain. Set `set xtrtol=7` in the `.spiceinit` (signoff's `[spice] init`) or in the deck's `.control` section, which keeps the tolerance that the standard-cell runs used.
 
-The clock-to-output delay is split between the d_cosim output delay (100 ps), the output bridge's edges (170 ps rising and 60 ps falling at the inverter's gate, to make both output edges equal) and the inverter. The input bridges add 10 ps. These values are fixed at the tt figures of the standard-cell netlist, so at ss the sequencer is somewhat faster than the cells would be and at ff somewhat slower. The output bridge's high level is 1.98 V, the top of the supply range, so every output pfet is fully off at every corner and adds no power-down current.
+The clock-to-output delay is split between the d_cosim output delay (690 ps), the output bridge's edges (170 ps rising and 60 ps falling at the output stage's gate) and the output stage, which is sized as the routed netlist's buf_2. The input bridges add 10 ps. The routed netlist's timing report gives 0.81 ns from the clock pin to Q1 at tt (0.27 ns of clock tree, 0.40 ns in dfrtp_1 and 0.14 ns in the output buffer), and benches/blocks/sequencer_cosim.sp through the routed image at tt reads 0.81 ns rising and 0.85 ns falling. These values are fixed at tt, so at ss the sequencer is somewhat faster than the cells would be and at ff somewhat slower. The output bridge's high level is 1.98 V, the top of the supply range, so every output pfet is fully off at every corner and adds no power-down current.
 
 `benches/blocks/sequencer_cells.sp` is the standard-cell netlist in a deck of its own. It made the phase table `tests/cases/sequencer_cells_tt.txt`, and you rerun it from `benches/blocks` to remake the table. `benches/blocks/sequencer_cosim.sp` runs the subcircuit with the same stimulus. It cannot run by hand as it stands, because ngspice does not expand `$ROOT`. `tests/test_sequencer.py` runs it with the cell inlined and the image's path written out, and compiles and runs the RTL alone in Icarus. Both compare Q1 to Q5, QA, CLAMP and CLAMPB with the table at every edge from the first PD release, and the test fails when iverilog, vvp or ngspice is missing.
 
