@@ -37,8 +37,9 @@ Findings
      - Blocks im3
      - Tails of 20 uA, more than 4 times the peak feedback current at code
        15 and full scale.
-     - im3 row (model, not built yet, pending); GFB sweep at code 15 at tt,
-       ss and ff (recorded below): 2.9 times, not 4, so listed as pending
+     - im3 row on the model at tt, ss and ff (CI run); GFB sweep at code 15
+       at tt, ss and ff (recorded below): 2.9 times, not 4, so listed as
+       pending (gfb_linear_range)
    * - R3
      - Level shifters referenced to VCM pass input common-mode error at the
        full DC gain and can latch the array to a rail.
@@ -77,7 +78,10 @@ Findings
        tails, which make 23 to 26 nV/rtHz.
      - Risks noise
      - 4 pF level-shifter capacitors and long, low-gm/I feedback tails.
-     - noise row (model, not built yet, pending)
+     - noise row on the model at ss and 85 C (CI run): the estimate misses
+       25 nV/rtHz after three recorded attempts (doc/failures.md), listed;
+       the level shifters' kT/C is about 6 nV/rtHz of it and GFB with its
+       tails the largest share
    * - R8
      - The first bench plan simulated 358 us per CI run, about 2 hours on 2
        cores.
@@ -182,8 +186,13 @@ Findings
    * - T4
      - The standard-cell sequencer is about 40 % of the simulation cost.
      - Risks the CI time
-     - rtl/sequencer.sv through d_cosim, with xtrtol kept at 7.
-     - CPU table in the README (CI run); ci_time stays pending
+     - rtl/sequencer.sv through d_cosim, with xtrtol kept at 7; its routed
+       netlist from the stock OpenROAD flow runs there now.
+     - CPU table in the README (CI run); ci_time stays pending.
+       tests/test_sequencer.py compares the RTL and the routed images, alone
+       and through d_cosim, with the old cell netlist's phase table edge for
+       edge; the flow bench checks that the image is built from the routed
+       netlist
    * - T5
      - make test fails without an install step, make sim runs 19 minutes and
        prints nothing.
@@ -208,7 +217,9 @@ Findings
      - Blocks function, startup, stability
      - A power-on detector in the bias block clears the sequencer with PD.
      - function row at every corner (the ring rotates after the ramp); the
-       Icarus reset test is not built (pending)
+       Icarus reset test (logic_reset row) runs one copy with PD pulsed and
+       one with PD low from time zero and POR alone, and finds no unknown
+       output (CI run)
    * - T8
      - The wake-up budget summed to 2.9 us, and the level shifters restore at
        8 % a refresh through the midpoint.

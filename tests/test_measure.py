@@ -252,9 +252,14 @@ def test_cpu_table_reads_deck_and_command_bench_logs(tmp_path, capsys):
     (command / "trim_run.sp").write_text(".tran 1n {trim_stop} 0 2n\n")
     (command / "trim_run.log").write_text("Total analysis time (seconds) = 160\n")
     (command / "command.log").write_text("not a simulation\n")
+    model = tmp_path / "spec" / "model" / "tt"
+    model.mkdir(parents=True)
+    (model / "transconductors.sp").write_text(".dc vx -0.2 0.2 0.05\n")
+    (model / "transconductors.log").write_text("Total analysis time (seconds) = 40\n")
     assert cputime.main([str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert any(line.split()[:2] == ["spec/function/tt", "400"] for line in lines)
     trim_us = 1e6 * plan.TIMING["trim_stop"]
     assert any(line.split()[0] == "spec/response/tt/trim_run" and float(line.split()[2]) == trim_us for line in lines)
-    assert lines[-1].split()[:3] == ["total", "560", f"{8 + trim_us:.1f}"]
+    assert any(line.split()[:4] == ["spec/model/tt/transconductors", "40", "-", "-"] for line in lines)
+    assert lines[-1].split()[:4] == ["total", "600", f"{8 + trim_us:.1f}", f"{560 / (8 + trim_us):.1f}"]

@@ -187,18 +187,20 @@ corner (Results).
 
 ## Status
 
-This is the second circuit. Every analog block is transistors, the capacitor array
-is drawn by layout/caparray.py and signed off on its own in signoff/caparray.toml
-(DRC, LVS, extraction and the rotation row at three corners), and every
-whole-filter bench simulates its extraction. The sequencer is SystemVerilog run
-through d_cosim. The common-mode loop, the power-on detector, the trim procedure
-and the response bench that trims each corner at the tester's conditions are
-built. Not built yet: the Python model of errors and noise (noise, IM3 and model
-agreement), the sequencer's own bench, reset test and OpenROAD flow, two of the
-four planted faults, and the datasheet. signoff/pending lists these with every
-figure that is not met, among them the matching of the transconductors'
-currents, GFB's linear range, the wake-up of each stage from empty level
-shifters, the buffer of GIN's input midpoint and the CI time.
+Every part of the specification is built. Every
+analog block is transistors, and the capacitor array is drawn by
+layout/caparray.py and signed off on its own in signoff/caparray.toml (DRC, LVS,
+extraction and the rotation row at three corners). Every whole-filter bench
+simulates that extraction with the sequencer's routed netlist in d_cosim. The
+model (hayrot/model.py) runs from block simulations at each corner, the
+sequencer has its own testbench, reset test and OpenROAD flow, the four planted
+faults are in tests/faults/, and doc/datasheet.md is the user's guide.
+signoff/pending lists what is not met, each with its figure and reason: the
+noise estimate and, at ss, the model's agreement with the transistors (both
+after three recorded attempts), the matching of the transconductors' currents,
+GFB's linear range, the wake-up of each stage from empty level shifters, the
+buffer of GIN's input midpoint, the drift budget's output-conductance share,
+and the CI and make sim times.
 
 ## Running it
 
