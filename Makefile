@@ -79,7 +79,7 @@ sim: $(VENV)/installed tools rtl layout
 	@mkdir -p build/sim
 	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "hayrot-sim"' '' '[[bench]]' 'name = "tt_response"' \
 		'deck = "benches/response.sp"' 'minutes = 60' > $(SIM_CONFIG)
-	@echo "Simulating the whole filter at tt for 12.5 us, about 18 CPU minutes"
+	@echo "Simulating the whole filter at tt for 12.5 us, about 11 CPU minutes"
 	signoff sim $(SIM_CONFIG) tt_response --corner tt
 	$(PYTHON) -m hayrot.plot $(SIM_RUN) doc/response_tt.png
 

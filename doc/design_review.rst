@@ -54,8 +54,8 @@ Findings
      - Risks wakeup
      - Every phase is on in power-down, so all capacitors join the reset
        node, which a keeper holds at VDD/2.
-     - wakeup row at every corner (met, 1.70 to 1.83 us in the CI run of
-       commit bac3f4f); a run that enters power-down from negative full scale
+     - wakeup row at every corner (met, 1.70 to 1.95 us in the CI run of
+       commit b622e46); a run that enters power-down from negative full scale
        and stays there 50 us (recorded below, first circuit)
    * - R5
      - Power-down left bias charge on the transconductor gates, so about 25
@@ -199,9 +199,9 @@ Findings
      - The product's main job fails
      - Both install .venv themselves, check their tools and kit, and make sim
        prints and plots the response deck at tt and the default code.
-     - A fresh clone of commit bac3f4f with an empty HOME, 2026-12-21: make
-       test passed (62 tests) and make sim printed the response and wrote its
-       plot; it took 842 CPU s for 12.5 us of the whole filter, well over a
+     - A fresh clone of commit 35f5840 with an empty HOME, 2026-12-21: make
+       test passed (96 tests) and make sim printed the response and wrote its
+       plot; it took 650 CPU s for 12.5 us of the whole filter, well over a
        few minutes, listed (make_sim_time)
    * - T6
      - The response bench's +DC window lay on the wake-up tail, and bench times
@@ -239,6 +239,32 @@ Findings
        sizes.
      - benches/blocks/balance.sp at every corner and 16 mismatch samples
        (recorded below); the 0.7 uA sigma is missed and listed
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy
+of the project. In the CI run of commit b622e46 every one was caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Fault
+     - Caught by
+     - Figure with the fault
+   * - GFB's outputs crossed to the other side (gfb_crossed.patch)
+     - function row at tt
+     - 16.71 dB against 9 to 15
+   * - GIN's inverter devices at minimum length (gin_min_length.patch)
+     - im3 row on the model
+     - -40.5, -35.9 and -37.9 dBc at tt, ss and ff against -60
+   * - The ring reset to two hot states (ring_two_hot.patch)
+     - logic_bench row
+     - 333 failed checks
+   * - One CH1 unit wired to CH2 in the array (caparray_ch1_unit.patch)
+     - LVS of the caparray configuration
+     - netgen mismatch
 
 Recorded runs
 -------------

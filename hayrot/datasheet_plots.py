@@ -300,19 +300,19 @@ def noise_breakdown(run, target):
         raise ValueError(f"{log}: the sources' squares add to {100 * squares / total**2:.1f} % of noise_nv squared")
     shares = sorted(((100 * value**2 / squares, name, value) for name, value in sources.items()), reverse=True)
     for share, name, value in shares:
-        report(f"noise {name}: {value:.4g} nV, {share:.1f} %")
+        report(f"noise {name}: {value:.4g} nV/rtHz, {share:.1f} %")
 
     # Draw the shares
     figure, axes = new_figure()
     places = np.arange(len(shares))[::-1]
     bars = axes.barh(places, [share for share, _, _ in shares], color="tab:blue")
-    axes.bar_label(bars, [f"{share:.1f} % ({value:.3g} nV)" for share, _, value in shares], fontsize=7, padding=2)
+    axes.bar_label(bars, [f"{share:.1f} % ({value:.3g} nV/rtHz)" for share, _, value in shares], fontsize=7, padding=2)
     axes.set_yticks(places, [name for _, name, _ in shares])
     axes.set_xlim(0, max(share for share, _, _ in shares) * 1.35)
     axes.set_xlabel("Share of the output noise power (%)", fontsize=7)
     axes.tick_params(labelsize=7)
     axes.grid(True, axis="x", linewidth=0.3)
-    axes.set_title(f"Noise sources at ss, 85 C: {total:.4g} nV in all, {run.label}", fontsize=8)
+    axes.set_title(f"Noise sources at ss, 85 C: {total:.4g} nV/rtHz in all, {run.label}", fontsize=8)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     save(figure, target, f"Python model, run spec/model/{NOISE_RUN}, parameters from block runs on the "
                          f"{array_source([folder])}")

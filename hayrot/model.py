@@ -14,7 +14,7 @@ kT/C of every reset, transfer and level-shifter refresh, each carried to the
 held samples and divided by the signal's gain.
 """
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 
 import numpy as np
 

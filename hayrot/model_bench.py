@@ -6,7 +6,6 @@ SIGNOFF_TEMP and SIGNOFF_VDD set:
 """
 
 import os
-import subprocess
 import pathlib
 import re
 import sys
@@ -14,10 +13,10 @@ import tomllib
 
 import numpy as np
 
-from . import charge, model, plan
+from . import charge, model, plan, response_bench
 from .response_bench import BenchError, deck_text, simulate
 from .tones import gains, to_db
-from .waves import at, held, read_waves
+from .waves import at, held
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -30,7 +29,6 @@ set num_threads=1
 set xtrtol=7
 """
 
-FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE | re.MULTILINE)
 
 # Steps of the operating deck
 INPUT_STEP = 0.1
@@ -41,7 +39,7 @@ OPERATING = ("rst_v", "vcm_v", "icm_v", "iginn_v", "iginp_v", "ifbn_v", "ifbp_v"
 GIN_GATES = ("gin_gn_p", "gin_gp_p", "gin_gn_n", "gin_gp_n")
 GFB_GATES = ("gfb_gn1", "gfb_gn2", "gfb_gp1", "gfb_gp2")
 
-# Noise bands of the lone resistor check: its density must be within this of 4kTR
+# Largest relative error of the lone resistor's .noise against 4kTR
 RESISTOR_NOISE_TOLERANCE = 0.1
 
 
@@ -52,18 +50,7 @@ def block_deck(name, header, netlist):
 
 
 def run_ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    print(f"model: running {deck.name}, log in {log.name}", flush=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    match = FAILED.search(output)
-    if result.returncode != 0 or match:
-        reason = match.group(0).strip() if match else f"exit status {result.returncode}"
-        raise BenchError(f"{deck.name} failed ({reason}); see {log}")
-    return output
+    return response_bench.run_ngspice(folder, name, text, bench="model")
 
 
 def printed(output, name):
@@ -226,7 +213,7 @@ def agreement_run(folder, header, netlist):
     """Gain at the model tone from a whole-filter transistor run."""
     text = deck_text("benches/model/agreement.sp", header, netlist, charge.DEFAULT_CODE, folder)
     print(f"model: whole-filter run at {plan.TIMING['model_tone'] / 1e6:g} MHz, code {charge.DEFAULT_CODE}", flush=True)
-    waves, _ = simulate(folder, "agreement", text, "agreement.dat")
+    waves, _ = simulate(folder, "agreement", text, "agreement.dat", bench="model")
     window = plan.window("model")
     times, outputs = held(waves, "v(holdp)", "v(holdn)", *window)
     inputs = at(waves, "v(sigp)", "v(sign)", times)

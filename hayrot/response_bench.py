@@ -135,13 +135,12 @@ def local_link(relative, folder):
     return f"./{link.name}"
 
 
-def simulate(folder, name, text, data):
-    """Run one deck in the bench's folder and read its waves."""
+def run_ngspice(folder, name, text, bench="response"):
+    """Run one deck in the bench's folder and return its log."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    (folder / data).unlink(missing_ok=True)
-    print(f"response: running {deck.name}, log in {log.name}", flush=True)
+    print(f"{bench}: running {deck.name}, log in {log.name}", flush=True)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
@@ -149,10 +148,17 @@ def simulate(folder, name, text, data):
     if result.returncode != 0 or match:
         reason = match.group(0).strip() if match else f"exit status {result.returncode}"
         raise BenchError(f"{deck.name} failed ({reason}); see {log}")
+    return output
+
+
+def simulate(folder, name, text, data, bench="response"):
+    """Run one deck in the bench's folder and read its waves."""
+    (folder / data).unlink(missing_ok=True)
+    output = run_ngspice(folder, name, text, bench)
     try:
         return read_waves(folder / data), output
     except (OSError, ValueError) as error:
-        raise BenchError(f"{deck.name}: {error}") from None
+        raise BenchError(f"{name}.sp: {error}") from None
 
 
 def printed(output, name):

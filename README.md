@@ -61,60 +61,81 @@ near a rail and power-down switches stay standard or high-threshold.
 
 ## Results
 
-All figures below come from the CI run of a clean clone of commit bac3f4f on
+All figures below come from the CI run of a clean clone of commit b622e46 on
 2026-12-21 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
-else running; the later commits change only documents and the reasons in
-signoff/pending). An earlier CI run of commit b5d5eb2 gave the same figures
-to the last digit. They are simulated on the schematic with the drawn
-capacitor array extracted (capacitance only); no other block is drawn. The response rows come from the response bench, which trims
-each process corner at 27 C and 1.8 V and then runs at the corner's own
-temperature and supply with that code.
+else running). The transistor rows are simulated on the schematic with the drawn
+capacitor array extracted (capacitance only) and the sequencer's routed netlist
+in d_cosim; no other block is drawn. The response rows come from the response
+bench, which trims each process corner at 27 C and 1.8 V and then runs at the
+corner's own temperature and supply with that code. The model rows come from
+the model bench at each corner (estimates, from block simulations of the
+schematic with the extracted array).
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Gain at 200 kHz, half full scale (function) | 9 to 15 dB | 10.77 | 11.09 | 10.78 |
-| Start-up, end of supply ramp to reference within 2 % (startup) | at most 3 us | 0.58 | 1.11 | 0.45 |
-| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.026 | 0.018 | 0.039 |
-| Trim code chosen at 27 C and 1.8 V | 0 to 15 | 9 | 12 | 4 |
-| DC gain after trim (gain_dc) | 9 to 15 dB | 10.62 | 10.61 | 11.10 |
-| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.16 | 0.05 | 0.10 |
-| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.028 | 0.971 | 1.043 |
-| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 63.1 | 59.2 | 62.5 |
-| Wake-up from power-down (wakeup) | at most 3 us | 1.70 | 1.83 | 1.70 |
-| Active power (power, tt only) | at most 0.8 mW | 0.395 | 0.328 | 0.459 |
-| Peaking before trim, default code (stretch, reported) | none | 0.12 | 0.02 | 0.39 |
-| Power-down current (stretch, ff only) | at most 1 uA | | | 0.90 |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Gain at 200 kHz, half full scale (function) | 9 to 15 dB | 11.26 | 11.60 | 11.09 | schematic |
+| Start-up, end of supply ramp to reference within 2 % (startup) | at most 3 us | 0.58 | 1.11 | 0.45 | schematic |
+| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.029 | 0.023 | 0.043 | schematic |
+| Trim code chosen at 27 C and 1.8 V | 0 to 15 | 8 | 12 | 3 | schematic |
+| DC gain after trim (gain_dc) | 9 to 15 dB | 11.20 | 11.11 | 11.52 | schematic |
+| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.16 | 0.04 | 0.11 | schematic |
+| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.016 | 0.970 | 1.033 | schematic |
+| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 62.5 | 60.3 | 63.9 | schematic |
+| Wake-up from power-down (wakeup) | at most 3 us | 1.70 | 1.95 | 1.70 | schematic |
+| Active power (power, tt only) | at most 0.8 mW | 0.392 | 0.327 | 0.457 | schematic |
+| IM3, 2 x 50 mV at 200 and 220 kHz (im3) | at most -60 dBc | -69.0 | -61.8 | -62.6 | model |
+| Input-referred noise, 100 kHz to 1 MHz (noise, ss at 85 C) | at most 25 nV/rtHz | | 40.1 | | model |
+| Model against transistors at 1 MHz (model_agreement) | at most 0.5 dB | 0.36 | 0.71 | 0.39 | model and schematic |
+| Peaking before trim, default code (stretch, reported) | none | 0.16 | 0.03 | 0.46 | schematic |
+| Power-down current (stretch, ff only) | at most 1 uA | | | 0.89 | schematic |
+| IM3 (stretch) | at most -70 dBc | -69.0 | -61.8 | -62.6 | model |
+
+| Logic and flow row | Limit | Figure |
+|---|---|---|
+| Failed checks of the Icarus testbench (logic_bench) | 0 | 0 |
+| Unknown outputs after reset (logic_reset) | 0 | 0 |
+| Worst setup slack, slow and fast Liberty, 5 % derate (flow_setup_slack) | at least 0 ns | 1.056 |
+| Worst hold slack (flow_hold_slack) | at least 0 ns | 0.195 |
+| Routing, DRC and antenna violations (flow_violations) | 0 | 0 |
 
 Every binding transistor row is met at tt, ss and ff; power binds at tt only.
-The run ended with SIGNOFF OPEN: every failing item is a part that is not built
-yet (the model's three rows and the sequencer's five) and is listed in
-signoff/pending. The capacitor array's own configuration ended with SIGNOFF
-PASS.
+The run ended with SIGNOFF OPEN: its only failing items are the noise estimate
+at ss and 85 C and the model's agreement at ss, both listed in signoff/pending
+with their attempts. All four planted faults were caught: GFB crossed by the
+function row (16.71 dB at tt), GIN at minimum length by IM3 on the model
+(-40.5, -35.9 and -37.9 dBc at tt, ss and ff), the ring reset to two hot states
+by the logic bench (333 failed checks), and one CH1
+unit wired to CH2 by the array's LVS. The capacitor array's own configuration
+ended with SIGNOFF PASS.
 
-The rejection figure depends on small things at its -60 dB level: the same tt
-part read 63.9 dB with the tones on -50 mV DC in a trial run and 63.1 dB with
-them on +50 mV DC, and the mismatch samples spread it over 5 dB. Every reading
-so far lies 8 dB or more above the limit.
+The rejection figure depends on small things at its -60 dB level: the 10 MHz
+tone folds to 2 MHz, where sums of the grid tones also land, and the mismatch
+samples spread it over 4 dB. Every reading so far lies 8 dB or more above the
+limit.
 
 The power-down current is read 1 to 2 us after power-down is entered from a
-running filter, and it is still falling at the end of that window (0.97 to
-0.88 uA in quarter-microsecond steps, doc/design_review.rst).
+running filter, and it is still falling at the end of that window
+(doc/design_review.rst).
 
 The six mismatch samples of the untrimmed bench at tt (default code, before
 trim) give:
 
 | Sample | DC gain (dB) | Peaking (dB) | -3 dB (MHz) | Rejection (dB) | Common mode less RST (mV) | Offset (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 11.08 | 0.108 | 1.015 | 63.6 | 18.5 | -0.7 |
-| 2 | 10.14 | 0.133 | 1.014 | 60.0 | 0.4 | -1.8 |
-| 3 | 10.70 | 0.135 | 1.013 | 59.4 | -10.4 | -0.5 |
-| 4 | 10.16 | 0.133 | 1.011 | 61.4 | -0.6 | -13.6 |
-| 5 | 10.34 | 0.142 | 1.016 | 58.5 | 2.5 | -33.6 |
-| 6 | 11.41 | 0.130 | 1.013 | 60.8 | 5.7 | -20.4 |
+| 1 | 11.41 | 0.150 | 1.018 | 61.8 | 15.5 | 6.8 |
+| 2 | 10.83 | 0.160 | 1.013 | 61.1 | -1.6 | -1.8 |
+| 3 | 11.21 | 0.164 | 1.013 | 58.7 | -13.9 | 4.4 |
+| 4 | 10.44 | 0.151 | 1.010 | 58.1 | -6.4 | -10.9 |
+| 5 | 10.88 | 0.170 | 1.017 | 60.2 | 1.5 | -35.5 |
+| 6 | 11.87 | 0.156 | 1.014 | 59.7 | 4.7 | -16.7 |
 
 All six lie within the project's rows: common mode within plus or minus 30 mV
-of RST, DC gain 9 to 15 dB, offset within plus or minus 40 mV. IM3 has no figure
-yet, since the model is not built.
+of RST, DC gain 9 to 15 dB, offset within plus or minus 40 mV.
+
+The noise estimate splits into GFB with its tails (32.5 nV/rtHz), GIN's white
+noise (17.9) and flicker noise (12.1), the kT/C of the resets and transfers
+(7.4) and of the level-shifter refreshes (6.0), whose squares add up to the
+total. The datasheet has the breakdown at every corner.
 
 ## Trim
 
@@ -226,10 +247,15 @@ gain, peaking, bandwidth, rejection and power, and plot it to doc/response_tt.pn
 `make sim` builds the sequencer's Icarus image and the array's GDS first, then
 runs benches/response.sp at the default code: the tone set on +50 mV DC from
 power-up, then power-down, -50 mV DC and the wake-up. That is 12.5 us of the
-whole filter: 842 CPU s (14 minutes) in a new user's run on a fresh clone of
-commit bac3f4f with nothing else running, 1095 CPU s in an earlier one that
-shared the machine. It also prints the wake-up time. `make signoff` runs every check at every corner, as CI does
+whole filter: 650 CPU s (10.8 minutes) in a new user's run on a fresh clone of
+commit 35f5840 with an empty HOME and nothing else running, after `make test`
+had built the flow (2.4 minutes, 96 tests passed). It also prints the wake-up
+time. `make signoff` runs every check at every corner, as CI does
 (`.ci/run`). The open items are listed in signoff/pending.
+
+After `make signoff`, `make datasheet LABEL="..."` draws the datasheet's plots
+from build/signoff/hayrot into doc/, with LABEL naming the run in their titles.
+It stops and names the file that is missing when a run is absent.
 
 `make rtl` runs the sequencer through the flow into build/flow/ (about 2 minutes
 on 8 cores) and compiles its routed netlist with the kit's functional cell models
@@ -293,47 +319,64 @@ example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --sample
 
 ## Simulation time
 
-The table is the one that CI printed in the same run (`python3 -m
-hayrot.cputime build/signoff`): the analysis time of each simulation,
-the response bench's two a corner included. The whole CI run took 48.7
-minutes and 281 CPU minutes (user and system time of all its processes),
-against the aim of 30 minutes and 3 CPU hours, so ci_time stays listed in
-signoff/pending with the three attempts of doc/failures.md. The run before the
-benches were shortened took 62.7 minutes and 348 CPU minutes for 251.5 us of
-simulated circuit; this one simulates 218 us.
+The CI run of commit b622e46 took 50.7 minutes and 284.6 CPU minutes (user and
+system time of all its processes), against the aim of 30 minutes and 3 CPU
+hours, so ci_time stays listed in signoff/pending with the three attempts of
+doc/failures.md. The table below is the analysis time of each simulation in
+that run. CI printed it without the model bench's simulations, which its
+version of hayrot/cputime.py did not look for; the table here was printed from
+the same run's folder by the corrected script of the next commit (`python3 -m
+hayrot.cputime build/signoff`). The model bench's DC, AC and noise runs print
+no analysis time and are not in it; each takes seconds.
 
 | Run | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|
 | caparray/faults/caparray_ch1_unit | none (no analysis time in its log) | | |
-| caparray/spec/caparray/ff | 23 | 2.0 | 11.3 |
-| caparray/spec/caparray/ss | 21 | 2.0 | 10.4 |
-| caparray/spec/caparray/tt | 31 | 2.0 | 15.5 |
-| hayrot/faults/gfb_crossed/run/spec/function/tt | 386 | 8.0 | 48.3 |
+| caparray/spec/caparray/ff | 24 | 2.0 | 11.9 |
+| caparray/spec/caparray/ss | 21 | 2.0 | 10.5 |
+| caparray/spec/caparray/tt | 26 | 2.0 | 12.9 |
+| hayrot/faults/gfb_crossed/run/spec/function/tt | 477 | 8.0 | 59.6 |
 | hayrot/faults/gfb_crossed | none (no analysis time in its log) | | |
-| hayrot/spec/function/ff | 628 | 8.0 | 78.5 |
-| hayrot/spec/function/ss | 615 | 8.0 | 76.8 |
-| hayrot/spec/function/tt | 614 | 8.0 | 76.7 |
-| hayrot/spec/powerdown/ff | 266 | 4.5 | 59.1 |
-| hayrot/spec/response/ff/response_run | 1022 | 12.5 | 81.7 |
-| hayrot/spec/response/ff/trim_run | 1304 | 16.0 | 81.5 |
-| hayrot/spec/response/ss/response_run | 1020 | 12.5 | 81.6 |
-| hayrot/spec/response/ss/trim_run | 1300 | 16.0 | 81.3 |
-| hayrot/spec/response/tt/response_run | 1011 | 12.5 | 80.9 |
-| hayrot/spec/response/tt/trim_run | 1294 | 16.0 | 80.9 |
-| hayrot/spec/stability/ff | 601 | 8.0 | 75.1 |
-| hayrot/spec/stability/ss | 625 | 8.0 | 78.1 |
-| hayrot/spec/stability/tt | 664 | 8.0 | 83.0 |
-| hayrot/spec/untrimmed/tt_sample_1 | 868 | 11.0 | 78.9 |
-| hayrot/spec/untrimmed/tt_sample_2 | 884 | 11.0 | 80.4 |
-| hayrot/spec/untrimmed/tt_sample_3 | 870 | 11.0 | 79.1 |
-| hayrot/spec/untrimmed/tt_sample_4 | 850 | 11.0 | 77.3 |
-| hayrot/spec/untrimmed/tt_sample_5 | 933 | 11.0 | 84.8 |
-| hayrot/spec/untrimmed/tt_sample_6 | 934 | 11.0 | 84.9 |
-| total | 16764 | 218.0 | 76.9 |
+| hayrot/faults/gin_min_length/run/spec/model/ff/agreement | 317 | 5.5 | 57.5 |
+| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 35 | 3.5 | 9.9 |
+| hayrot/faults/gin_min_length/run/spec/model/ss/agreement | 333 | 5.5 | 60.5 |
+| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 27 | 3.5 | 7.7 |
+| hayrot/faults/gin_min_length/run/spec/model/tt/agreement | 363 | 5.5 | 66.0 |
+| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 29 | 3.5 | 8.4 |
+| hayrot/faults/gin_min_length | none (no analysis time in its log) | | |
+| hayrot/faults/ring_two_hot | none (no analysis time in its log) | | |
+| hayrot/spec/function/ff | 540 | 8.0 | 67.5 |
+| hayrot/spec/function/ss | 501 | 8.0 | 62.7 |
+| hayrot/spec/function/tt | 569 | 8.0 | 71.2 |
+| hayrot/spec/model/ff/agreement | 340 | 5.5 | 61.7 |
+| hayrot/spec/model/ff/operating | 44 | 3.5 | 12.6 |
+| hayrot/spec/model/ss/agreement | 320 | 5.5 | 58.2 |
+| hayrot/spec/model/ss/operating | 38 | 3.5 | 10.9 |
+| hayrot/spec/model/ss_temp_85/operating | 38 | 3.5 | 11.0 |
+| hayrot/spec/model/tt/agreement | 361 | 5.5 | 65.6 |
+| hayrot/spec/model/tt/operating | 36 | 3.5 | 10.4 |
+| hayrot/spec/powerdown/ff | 205 | 4.5 | 45.7 |
+| hayrot/spec/response/ff/response_run | 793 | 12.5 | 63.5 |
+| hayrot/spec/response/ff/trim_run | 1110 | 16.0 | 69.4 |
+| hayrot/spec/response/ss/response_run | 767 | 12.5 | 61.4 |
+| hayrot/spec/response/ss/trim_run | 1134 | 16.0 | 70.9 |
+| hayrot/spec/response/tt/response_run | 825 | 12.5 | 66.0 |
+| hayrot/spec/response/tt/trim_run | 1148 | 16.0 | 71.8 |
+| hayrot/spec/stability/ff | 531 | 8.0 | 66.4 |
+| hayrot/spec/stability/ss | 538 | 8.0 | 67.2 |
+| hayrot/spec/stability/tt | 602 | 8.0 | 75.2 |
+| hayrot/spec/untrimmed/tt_sample_1 | 724 | 11.0 | 65.8 |
+| hayrot/spec/untrimmed/tt_sample_2 | 729 | 11.0 | 66.3 |
+| hayrot/spec/untrimmed/tt_sample_3 | 759 | 11.0 | 69.0 |
+| hayrot/spec/untrimmed/tt_sample_4 | 762 | 11.0 | 69.3 |
+| hayrot/spec/untrimmed/tt_sample_5 | 737 | 11.0 | 67.0 |
+| hayrot/spec/untrimmed/tt_sample_6 | 720 | 11.0 | 65.4 |
+| total | 16524 | 275.5 | 60.0 |
 
-No single run reaches the 15 CPU minutes of the budget except the trim runs
-(21.6 to 21.7 minutes); the whole filter runs at 75 to 85 CPU s per microsecond
-in this table against 60.
+The whole filter runs at 58 to 75 CPU s per microsecond in this table, against
+60, and the trim runs take 18.5 to 19.1 CPU minutes, against 15 for any one run.
+The sequencer's flow runs twice in a CI run, once in `make rtl` and once in the
+flow bench, for about 4 to 9 CPU minutes in all.
 
 ## Files
 

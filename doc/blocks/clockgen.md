@@ -61,7 +61,7 @@ The clock generator holds 110 transistors and the sequencer 250 (eight flip-flop
 
 ## What is not done
 
-The sequencer is above the target of about 200 transistors. Eight flip-flops with an asynchronous clear cost 224 on their own, and none of the eight can go without changing the function. The P window at ss is 0.33 ns shorter than with the earlier standard-cell drivers. That comparison ran the same window measurement on the previous netlists under the new loads, which gave 14.36 ns. The ss and ff rows used the plain model sections without resistor or MIM skew, which these blocks do not contain. Nothing here has been laid out, and the sequencer is not yet the OpenROAD netlist that the architecture asks for. Its RTL must now clear the ring, QA and the clamp flip-flop from the first synchroniser stage and hold the ring empty until the second edge.
+The sequencer is above the target of about 200 transistors. Eight flip-flops with an asynchronous clear cost 224 on their own, and none of the eight can go without changing the function. The P window at ss is 0.33 ns shorter than with the earlier standard-cell drivers. That comparison ran the same window measurement on the previous netlists under the new loads, which gave 14.36 ns. The ss and ff rows used the plain model sections without resistor or MIM skew, which these blocks do not contain. Nothing here has been laid out. The sequencer now runs as its routed OpenROAD netlist (doc/blocks/sequencer.md); the window figures above were measured before that change. Its RTL must now clear the ring, QA and the clamp flip-flop from the first synchroniser stage and hold the ring empty until the second edge.
 
 ## Runs with the RTL sequencer
 
