@@ -223,6 +223,12 @@ GFB's linear range, the wake-up of each stage from empty level shifters, the
 buffer of GIN's input midpoint, the drift budget's output-conductance share,
 and the CI and make sim times.
 
+`signoff run --release` was run on a fresh clone of commit 2f2009c on
+2026-12-21. signoff/caparray.toml ended with SIGNOFF PASS. signoff/hayrot.toml
+ended with SIGNOFF FAIL, since a release allows nothing open: its spec check
+failed on the noise estimate (40.14 nV/rtHz) and the model's agreement at ss
+(0.709 dB), the same figures as the CI run, and its faults check passed.
+
 ## Running it
 
 You need ngspice 45 built with its Icarus support (d_cosim), Icarus Verilog 13
