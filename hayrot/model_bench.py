@@ -14,21 +14,13 @@ import tomllib
 import numpy as np
 
 from . import charge, model, plan, response_bench
-from .response_bench import BenchError, deck_text, simulate
+from .response_bench import SPICEINIT, BenchError, deck_text, printed, simulate
 from .tones import gains, to_db
 from .waves import at, held
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 LIMITS = ROOT / "signoff" / "hayrot.limits.toml"
-
-SPICEINIT = """* ngspice start-up of the model bench's own runs
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-set xtrtol=7
-"""
-
 
 # Steps of the operating deck
 INPUT_STEP = 0.1
@@ -47,24 +39,6 @@ def block_deck(name, header, netlist):
     """One of the model's block decks behind signoff's header and cells."""
     lines = (DECKS / name).read_text().splitlines()
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
-
-
-def run_ngspice(folder, name, text):
-    return response_bench.run_ngspice(folder, name, text, bench="model")
-
-
-def printed(output, name):
-    """The one value a deck printed as 'name = number'."""
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise BenchError(f"the deck printed {name} {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"the deck printed {name} = {found[0]}, not a number") from None
-    if not np.isfinite(value):
-        raise BenchError(f"the deck printed {name} = {found[0]}")
-    return value
 
 
 def read_table(path, columns):
@@ -99,7 +73,7 @@ def header_without_klu(header, folder):
 
 def run_operating(folder, header, netlist):
     """Operating point of the running blocks and the level shifters' gains."""
-    output = run_ngspice(folder, "operating", block_deck("operating.sp", header, netlist))
+    output = response_bench.run_ngspice(folder, "operating", block_deck("operating.sp", header, netlist), "model")
     values = {name: printed(output, name) for name in OPERATING + GIN_GATES + GFB_GATES}
     for gate in GIN_GATES:
         values[f"gain_{gate}"] = (printed(output, f"{gate}_step") - values[gate]) / INPUT_STEP
@@ -118,7 +92,8 @@ def run_transconductors(folder, header, netlist, operating):
     forced += [f".param {name}={value:.9g}" for name, value in operating.items() if name != "ch4_load"]
     (folder / "forced.spice").write_text("\n".join(forced) + "\n")
     noise_header = header_without_klu(header, folder)
-    output = run_ngspice(folder, "transconductors", block_deck("transconductors.sp", noise_header, netlist))
+    deck = block_deck("transconductors.sp", noise_header, netlist)
+    output = response_bench.run_ngspice(folder, "transconductors", deck, "model")
 
     gin = read_table(folder / "gin_sweep.dat", ("i(vginp)", "i(vginn)", "v(x)", "v(y)"))
     gfb = read_table(folder / "gfb_sweep.dat", ("i(vgfbp)", "i(vgfbn)", "v(z)", "v(y)"))
@@ -169,7 +144,7 @@ def capacitance(output, source, phase):
 
 def run_array(folder, header, netlist):
     """Node capacitances of the array, the switch resistance and the loads' capacitors."""
-    output = run_ngspice(folder, "array", block_deck("array.sp", header, netlist))
+    output = response_bench.run_ngspice(folder, "array", block_deck("array.sp", header, netlist), "model")
     loads = {}
     for source in ("vadc", "vgin"):
         found = re.search(rf"load {source}\s*\n\s*c\s*=\s*(\S+)", output)

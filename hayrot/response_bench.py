@@ -5,6 +5,7 @@ and SIGNOFF_VDD set:
     python3 -m hayrot.response_bench
 """
 
+import math
 import os
 import pathlib
 import re
@@ -33,7 +34,7 @@ TRIM_SETTLED_DB = 0.15
 
 # The same start-up as signoff's own runs, with the configuration's xtrtol,
 # since the sequencer's XSPICE bridges otherwise cut trtol to 1
-SPICEINIT = """* ngspice start-up of the response bench's own runs
+SPICEINIT = """* ngspice start-up of the command benches' own runs
 set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -162,11 +163,17 @@ def simulate(folder, name, text, data, bench="response"):
 
 
 def printed(output, name):
-    """A value that a deck printed as 'name = number'."""
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+    """The one finite value that a deck printed as 'name = number'."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
         raise BenchError(f"the deck printed {name} {len(found)} times, not once")
-    return float(found[0])
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"the deck printed {name} = {found[0]}, not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"the deck printed {name} = {found[0]}")
+    return value
 
 
 def check_conditions(output, waves, temp, vdd, deck):
