@@ -307,3 +307,14 @@ of twice and four times the length, raised the gain by 2.5 and 5 dB and gave
 -54.7 and -42.2 dBc at tt. GIN's fingers at W=2 L=2, four times the area at the
 same W/L and current, gave -69.0, -61.8 and -62.6 dBc at tt, ss and ff, and are
 in the product (block runs of 2026-12-21).
+
+## Sequencer bridges timed for the old cells
+
+When the routed netlist replaced the RTL in d_cosim, the bridges still carried
+the clock-to-output of the standard-cell netlist (0.25 ns and d_cosim's 0.1 ns)
+and its pin loads (14 fF on the clock for eight flip-flops). The routed
+netlist's timing report gives 0.81 ns at tt (clock tree, dfrtp_1 and the buf_2
+on every port), and its clock pin drives one clkbuf_8. The co-simulation delay
+is now 0.69 ns, the pins and output stages are those of clkbuf_8 and buf_2, and
+benches/blocks/sequencer_cosim.sp through the routed image reads 0.81 ns rising
+and 0.85 ns falling at tt (doc/blocks/sequencer.md).
