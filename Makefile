@@ -84,8 +84,8 @@ sim: $(VENV)/installed tools rtl layout
 	$(PYTHON) -m hayrot.plot $(SIM_RUN) doc/response_tt.png
 
 trim: $(VENV)/installed
-	@test -n "$(MEAS)" || { echo "usage: make trim MEAS=FILE.csv"; exit 2; }
-	$(PYTHON) -m hayrot.trim $(MEAS)
+	@test -n "$(strip $(MEAS))" || { echo "usage: make trim MEAS=FILE.csv"; exit 2; }
+	@$(PYTHON) -m hayrot.trim "$(MEAS)"
 
 signoff: $(VENV)/installed tools rtl layout
 	signoff run $(CONFIG)

@@ -19,6 +19,19 @@ SLOPE_FACTOR = 3.0
 # Tester repeatability, added to each side of the corners' window
 WINDOW_MARGIN_DB = 0.05
 
+# Gain window at 100 and 800 kHz: the specification's 9 to 15 dB DC gain
+# widened by 3 dB. Real parts give 8.4 to 14.0 dB there: DC gain 10.44 to
+# 11.87 dB at tt, 0.8 dB more after the planned GIN increase, moved -2.0 to
+# +1.35 dB by the codes and the corners' GFB (charge equations). A gain written
+# in V/V, 2.8 to 5.6 for a part within the specification, falls below it.
+GAIN_WINDOW_DB = (6.0, 18.0)
+
+# A tester file holds a few dozen short lines; these bounds catch a wrong
+# file before much of it is read, and still fit a sweep of 16 codes by
+# hundreds of tones
+MAX_LINES = 10_000
+MAX_LINE_CHARS = 1_000
+
 
 class TrimError(Exception):
     pass
@@ -27,19 +40,43 @@ class TrimError(Exception):
 def read_gains(path):
     """Gains in dB at the two trim frequencies, by code."""
     try:
-        with open(path, newline="") as handle:
-            lines = handle.read().splitlines()
+        # utf-8-sig drops the byte-order mark that spreadsheets write
+        with open(path, newline="", encoding="utf-8-sig") as handle:
+            return parse_lines(path, numbered_lines(path, handle))
     except OSError as error:
         raise TrimError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise TrimError(f"{path} is not UTF-8 text; save it as a plain CSV file") from None
 
-    # Drop comments and blank lines, keep line numbers
-    rows = [(number, line) for number, line in enumerate(lines, 1)
-            if line.strip() and not line.lstrip().startswith("#")]
-    if not rows:
-        raise TrimError(f"{path} holds no measurements")
+
+def numbered_lines(path, handle):
+    """Lines with their numbers, read one at a time within the bounds."""
+    number = 0
+    while True:
+        # Room for the line ending, so that a long line shows as one
+        line = handle.readline(MAX_LINE_CHARS + 2)
+        if not line:
+            return
+        number += 1
+        line = line.rstrip("\r\n")
+        if len(line) > MAX_LINE_CHARS:
+            raise TrimError(f"{path}:{number}: line longer than {MAX_LINE_CHARS} characters; "
+                            "is this the tester's gain file?")
+        if number > MAX_LINES:
+            raise TrimError(f"{path} has more than {MAX_LINES} lines; is this the tester's gain file?")
+        yield number, line
+
+
+def parse_lines(path, lines):
+    """Gains by code from numbered lines, stopping at the first bad one."""
+    # Drop comments and blank lines
+    rows = ((number, line) for number, line in lines
+            if line.strip() and not line.lstrip().startswith("#"))
 
     # Header by name, so the columns may come in any order
-    header_number, header_line = rows[0]
+    header_number, header_line = next(rows, (None, None))
+    if header_number is None:
+        raise TrimError(f"{path} holds no measurements")
     header = [name.strip().lower() for name in next(csv.reader([header_line]))]
     missing = [name for name in COLUMNS if name not in header]
     if missing:
@@ -49,7 +86,7 @@ def read_gains(path):
     index = {name: header.index(name) for name in COLUMNS}
 
     gains = {}
-    for number, line in rows[1:]:
+    for number, line in rows:
         fields = [field.strip() for field in next(csv.reader([line]))]
         if len(fields) != len(header):
             raise TrimError(f"{path}:{number}: {len(fields)} fields for {len(header)} columns")
@@ -60,14 +97,20 @@ def read_gains(path):
         except ValueError:
             raise TrimError(f"{path}:{number}: a field is not a number: {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in (code_value, frequency, gain)):
-            raise TrimError(f"{path}:{number}: a field is not finite")
+            raise TrimError(f"{path}:{number}: a field is not finite: {line.strip()!r}")
         if code_value != int(code_value) or int(code_value) not in charge.CODES:
             raise TrimError(f"{path}:{number}: code {fields[index['code']]} is not an integer from 0 to 15")
+        if frequency <= 0:
+            raise TrimError(f"{path}:{number}: frequency {fields[index['frequency_hz']]} Hz is not positive")
 
         # Rows at other frequencies are the tester's own
         label = label_of(frequency)
         if label is None:
             continue
+        low, high = GAIN_WINDOW_DB
+        if not low <= gain <= high:
+            raise TrimError(f"{path}:{number}: gain {fields[index['gain_db']]} at {label / 1e3:g} kHz is outside "
+                            f"{low:g} to {high:g} dB, the range of every part; write gains in dB, not V/V")
         code = int(code_value)
         if label in gains.setdefault(code, {}):
             raise TrimError(f"{path}:{number}: a second {label / 1e3:g} kHz gain at code {code}")

@@ -4,6 +4,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tracemalloc
 
 import numpy as np
 import pytest
@@ -12,6 +13,7 @@ from hayrot import charge, plan, response_bench, trim
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 ROOT = CASES.parent.parent
+EXAMPLE = CASES / "tester_example.csv"
 
 
 def case(name):
@@ -110,6 +112,9 @@ def test_the_command_prints_the_code():
     ("code_16", "not an integer from 0 to 15"),
     ("header_only", "no row"),
     ("missing", "cannot read"),
+    ("volts_per_volt", "write gains in dB, not V/V"),
+    ("negative_frequency", "frequency -800000 Hz is not positive"),
+    ("not_finite", "not finite"),
 ])
 def test_faults_stop_without_a_code(name, words):
     with pytest.raises(trim.TrimError, match=words):
@@ -119,6 +124,101 @@ def test_faults_stop_without_a_code(name, words):
     assert result.returncode != 0
     assert "trim_code" not in result.stdout
     assert words in result.stderr
+
+
+@pytest.mark.parametrize("name, line", [("volts_per_volt", 4), ("negative_frequency", 6), ("not_finite", 5)])
+def test_faults_name_their_line(name, line):
+    with pytest.raises(trim.TrimError, match=f"trim_{name}.csv:{line}: "):
+        trim.trim(case(name))
+
+
+def test_the_gain_window_holds_every_part_and_no_gain_in_v_per_v():
+    low, high = trim.GAIN_WINDOW_DB
+    # Every code and corner, with today's GIN and one 0.8 dB higher
+    for gin in (245e-6, 245e-6 * 10 ** (0.8 / 20)):
+        for scale in (0.77, 1.0, 1.25):
+            for code in (0, 8, 15):
+                for frequency in (trim.LOW_HZ, trim.HIGH_HZ):
+                    assert low + 1.5 < charge.gain_db(charge.part(scale, code, gin=gin), frequency) < high - 3
+    # The specification's highest DC gain, written in V/V
+    assert 10 ** (15 / 20) < low
+
+
+@pytest.mark.parametrize("row", ["8,0,12.1", "8,-100000,12.1", "8,inf,12.1", "nan,100000,12.1", "8,100000,-12.1"])
+def test_a_bad_row_is_refused_with_its_line(tmp_path, row):
+    path = tmp_path / "tester.csv"
+    path.write_text(f"code,frequency_hz,gain_db\n8,800000,11.156\n{row}\n8,100000,12.116\n")
+    with pytest.raises(trim.TrimError, match="tester.csv:3: "):
+        trim.trim(path)
+
+
+def test_a_byte_order_mark_is_accepted(tmp_path):
+    # As a spreadsheet saves it, with Windows line endings
+    path = tmp_path / "tester.csv"
+    path.write_bytes(b"\xef\xbb\xbf" + EXAMPLE.read_bytes().replace(b"\n", b"\r\n"))
+    assert trim.trim(path) == 9
+
+
+def test_a_text_that_is_not_utf8_is_refused(tmp_path):
+    path = tmp_path / "tester.csv"
+    path.write_text(EXAMPLE.read_text(), encoding="utf-16")
+    with pytest.raises(trim.TrimError, match="not UTF-8"):
+        trim.trim(path)
+
+
+def test_a_large_file_stops_at_its_first_bad_line(tmp_path):
+    path = tmp_path / "tester.csv"
+    with open(path, "w") as handle:
+        handle.write("code,frequency_hz,gain_db\n8,100000,12.116\n8,800000,11.156\n8,800000,x\n")
+        handle.write("8,200000,11.9\n" * 400_000)
+    assert path.stat().st_size > 5e6
+    tracemalloc.start()
+    try:
+        with pytest.raises(trim.TrimError, match="tester.csv:4: a field is not a number"):
+            trim.trim(path)
+        peak = tracemalloc.get_traced_memory()[1]
+    finally:
+        tracemalloc.stop()
+    print(f"peak {peak / 1e3:.0f} kB")
+    assert peak < 1e6
+
+
+@pytest.mark.parametrize("text, words", [
+    ("code,frequency_hz,gain_db\n" + "8,200000,11.9\n" * trim.MAX_LINES, f"more than {trim.MAX_LINES} lines"),
+    ("code,frequency_hz,gain_db\n8,100000,12." + "1" * trim.MAX_LINE_CHARS + "\n", "tester.csv:2: line longer than"),
+])
+def test_an_absurd_file_is_refused(tmp_path, text, words):
+    path = tmp_path / "tester.csv"
+    path.write_text(text)
+    with pytest.raises(trim.TrimError, match=words):
+        trim.trim(path)
+
+
+def test_the_readme_example_gives_its_code():
+    readme = (ROOT / "README.md").read_text()
+    assert "tests/cases/tester_example.csv" in readme
+    assert "".join(f"    {line}\n" for line in EXAMPLE.read_text().splitlines()) in readme
+    assert trim.trim(EXAMPLE) == 9
+
+
+def run_make_trim(meas):
+    # The test's own Python, and no venv build
+    return subprocess.run(["make", "-s", "-C", str(ROOT), "-o", ".venv/installed", "trim", f"MEAS={meas}",
+                           f"PYTHON={sys.executable}"], capture_output=True, text=True)
+
+
+def test_make_trim_takes_a_path_with_spaces(tmp_path):
+    path = tmp_path / "my run.csv"
+    path.write_bytes(EXAMPLE.read_bytes())
+    result = run_make_trim(path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "trim_code = 9\n"
+
+
+def test_make_trim_without_a_file_prints_its_usage():
+    result = run_make_trim("")
+    assert result.returncode != 0
+    assert result.stdout.startswith("usage: make trim MEAS=")
 
 
 def test_a_code_beyond_15_is_an_error_not_a_clamp():

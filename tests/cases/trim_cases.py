@@ -68,6 +68,13 @@ def main():
     write("code_16", "a code outside 0 to 15", [f"16,100000,{low:.4f}", f"16,800000,{high:.4f}"])
     write("header_only", "no measurements", [])
 
+    # Faults: gains in V/V, a negative frequency, a gain that is not finite
+    write("volts_per_volt", "GFB 1.0 times tt, gains in V/V", [f"8,100000,{10 ** (low / 20):.4f}",
+                                                             f"8,800000,{10 ** (high / 20):.4f}"])
+    write("negative_frequency", "GFB 1.0 times tt, a row at -800 kHz",
+          [f"8,100000,{low:.4f}", f"8,800000,{high:.4f}", f"8,-800000,{high:.4f}"])
+    write("not_finite", "GFB 1.0 times tt, a gain that is not a finite number", [f"8,100000,{low:.4f}", "8,800000,nan"])
+
 
 if __name__ == "__main__":
     main()

@@ -145,7 +145,8 @@ the part at the default code 8 and writes them to a CSV file. You then get the
 code with `make trim MEAS=run.csv`, which prints `trim_code = N` and nothing else
 on standard output. The file has a header line that names its columns, in any
 order, and one row for each gain. Lines that begin with `#` are comments, and
-rows at other frequencies are ignored.
+rows at other frequencies are ignored. A byte-order mark, as spreadsheets write
+it, is accepted, and a path with spaces works in quotes: `make trim MEAS="my run.csv"`.
 
 | Column | Unit | Description |
 |---|---|---|
@@ -156,6 +157,8 @@ rows at other frequencies are ignored.
     code,frequency_hz,gain_db
     8,100000,12.116
     8,800000,11.156
+
+This example is tests/cases/tester_example.csv, and it gives code 9.
 
 The procedure takes the ratio G(800k)/G(100k) at code 8 and picks the code whose
 predicted ratio lies closest to the target of -0.82 dB, the ratio of the nominal
@@ -172,6 +175,16 @@ measured slope is more than three times away from the model's, or the best code
 lies outside 0 to 15. It never clamps a code. Swapped gains, an inverted ratio or
 a doubled 800 kHz gain fall outside the window, and a file whose gain and
 frequency columns are swapped under the header has no row at 100 or 800 kHz.
+
+The procedure reads the file line by line and stops at the first bad line, which
+it names: a value that is not finite, a frequency at or below 0 Hz, or a gain at
+100 or 800 kHz outside 6 to 18 dB. That gain window is the specification's 9 to
+15 dB DC gain widened by 3 dB. The charge equations put every part at 8.4 to
+14.0 dB there over the codes and corners, with GIN up to 0.8 dB stronger than
+today's, while gains written in V/V (2.8 to 5.6 for a part within the
+specification) fall below it.
+A file of more than 10,000 lines, or with a line longer than 1,000 characters,
+is not a tester file and is refused when the reading reaches that bound.
 
 The response bench applies the same procedure to the transistor netlist. For each
 process corner it simulates benches/trim.sp at 27 C and 1.8 V at code 8, writes
