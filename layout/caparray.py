@@ -27,24 +27,31 @@ STRIPE = 2.0
 SHEET_MARGIN = 2.5
 STRAP = 1.0
 
-# Placement, top row first, columns -1 to 10. Ring and columns 0 and 9 are
-# dummies. Each side's history rows sit in two diagonal quadrants, so every
-# history capacitor of both sides has its centroid at the array centre.
+# Placement, top row first, columns -1 to 11. The ring, columns 0 and 10 and
+# the centre column are dummies. Each side's history rows sit in two diagonal
+# quadrants, so every history capacitor of both sides has its centroid at the
+# array centre. The sampling row interleaves the sides, each CS next to or
+# across the centre from its twin, and puts the centroid of each side's five
+# units on the centre column. Five and five units in a row of ten cannot share
+# a centroid, hence the centre dummy and the odd width.
 PLACEMENT = """
-D   D   D   D   D   D   D   D   D   D   D   D
-D   D   H1P H1P H1P H1P H1N H1N H1N H1N D   D
-D   D   H2P H2P H2P H2P H2N H2N H2N H2N D   D
-D   D   H3P H3P H3P H3P H3N H3N H3N H3N D   D
-D   D   H4P H4P H4P H4P H4N H4N H4N H4N D   D
-D   D   H4N H4N H4N H4N H4P H4P H4P H4P D   D
-D   D   H3N H3N H3N H3N H3P H3P H3P H3P D   D
-D   D   H2N H2N H2N H2N H2P H2P H2P H2P D   D
-D   D   H1N H1N H1N H1N H1P H1P H1P H1P D   D
-D   S1P S2P S3P S4P S5P S5N S4N S3N S2N S1N D
-D   D   D   D   D   D   D   D   D   D   D   D
+D   D   D   D   D   D   D   D   D   D   D   D   D
+D   D   H1P H1P H1P H1P D   H1N H1N H1N H1N D   D
+D   D   H2P H2P H2P H2P D   H2N H2N H2N H2N D   D
+D   D   H3P H3P H3P H3P D   H3N H3N H3N H3N D   D
+D   D   H4P H4P H4P H4P D   H4N H4N H4N H4N D   D
+D   D   H4N H4N H4N H4N D   H4P H4P H4P H4P D   D
+D   D   H3N H3N H3N H3N D   H3P H3P H3P H3P D   D
+D   D   H2N H2N H2N H2N D   H2P H2P H2P H2P D   D
+D   D   H1N H1N H1N H1N D   H1P H1P H1P H1P D   D
+D   S1P S1N S2N S2P S3N D   S3P S4P S4N S5P S5N D
+D   D   D   D   D   D   D   D   D   D   D   D   D
 """
 ROWS = [line.split() for line in PLACEMENT.strip().splitlines()]
 TOP_ROW = len(ROWS) - 2
+COLUMNS = len(ROWS[0]) - 2
+CENTRE = COLUMNS // 2
+HALVES = ((False, range(1, CENTRE)), (True, range(CENTRE + 1, COLUMNS - 1)))
 
 # Switch bank, x from the bank's left edge, y from its VSS rail
 TERMINAL_PITCH = 0.8
@@ -81,15 +88,13 @@ layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
 label_index = {name: layout.layer(*number) for name, number in LABELS.items()}
 
 
-def rect(layer, x1, y1, x2, y2, mirror=False):
-    if mirror:
-        x1, x2 = -x2, -x1
+def rect(layer, x1, y1, x2, y2):
     box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
     top.shapes(layer_index[layer]).insert(box)
 
 
-def centred(layer, x, y, width, height, mirror=False):
-    rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2, mirror)
+def centred(layer, x, y, width, height):
+    rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def label(layer, text, x, y):
@@ -97,7 +102,7 @@ def label(layer, text, x, y):
 
 
 def column_x(column):
-    return (column - 4.5) * PITCH
+    return (column - CENTRE) * PITCH
 
 
 def row_y(row):
@@ -112,29 +117,29 @@ def opposite(net):
     return net[:-1] + {"P": "N", "N": "P"}[net[-1]]
 
 
-def via_stack(x, y, lowest, highest, mirror=False):
+def via_stack(x, y, lowest, highest):
     """Stacked cuts from metal `lowest` up to metal `highest` (1 to 4)."""
     for level in range(lowest, highest):
         if level == 1:
-            centred("via1", x, y, 0.15, 0.15, mirror)
-            centred("met1", x, y, 0.26, 0.45, mirror)
-            centred("met2", x, y, 0.45, 0.45, mirror)
+            centred("via1", x, y, 0.15, 0.15)
+            centred("met1", x, y, 0.26, 0.45)
+            centred("met2", x, y, 0.45, 0.45)
         elif level == 2:
-            centred("via2", x, y, 0.2, 0.2, mirror)
-            centred("met2", x, y, 0.45, 0.45, mirror)
-            centred("met3", x, y, 0.6, 0.6, mirror)
+            centred("via2", x, y, 0.2, 0.2)
+            centred("met2", x, y, 0.45, 0.45)
+            centred("met3", x, y, 0.6, 0.6)
         else:
-            centred("via3", x, y, 0.2, 0.2, mirror)
-            centred("met3", x, y, 0.6, 0.6, mirror)
-            centred("met4", x, y, 0.6, 0.6, mirror)
+            centred("via3", x, y, 0.2, 0.2)
+            centred("met3", x, y, 0.6, 0.6)
+            centred("met4", x, y, 0.6, 0.6)
 
 
-def via3_landing(x, y, mirror=False):
+def via3_landing(x, y):
     for dx in (-0.2, 0.2):
         for dy in (-0.2, 0.2):
-            centred("via3", x + dx, y + dy, 0.2, 0.2, mirror)
-    centred("met4", x, y, 1.0, 1.0, mirror)
-    centred("met3", x, y, 1.0, 1.0, mirror)
+            centred("via3", x + dx, y + dy, 0.2, 0.2)
+    centred("met4", x, y, 1.0, 1.0)
+    centred("met3", x, y, 1.0, 1.0)
 
 
 def unit(x, y):
@@ -160,44 +165,41 @@ def dummy_tie(x, y, direction):
     via3_landing(tie_x, tie_y)
 
 
-def contact_column(x, y1, y2, mirror):
+def contact_column(x, y1, y2):
     """Licons, li, mcons and met1 along a diffusion or tap column."""
     count = int((y2 - y1 - 0.24 - 0.17) / 0.34) + 1
     first = (y1 + y2) / 2 - (count - 1) * 0.34 / 2
     last = first + 0.34 * (count - 1)
     for i in range(count):
-        centred("licon", x, first + 0.34 * i, 0.17, 0.17, mirror)
-    rect("li", x - 0.165, first - 0.165, x + 0.165, last + 0.165, mirror)
+        centred("licon", x, first + 0.34 * i, 0.17, 0.17)
+    rect("li", x - 0.165, first - 0.165, x + 0.165, last + 0.165)
     mcons = int((last - first) / 0.36) + 1
     for i in range(mcons):
-        centred("mcon", x, first + 0.36 * i, 0.17, 0.17, mirror)
+        centred("mcon", x, first + 0.36 * i, 0.17, 0.17)
     rect("met1", x - STRAP_WIDTH / 2, first - 0.145, x + STRAP_WIDTH / 2,
-         first + 0.36 * (mcons - 1) + 0.145, mirror)
+         first + 0.36 * (mcons - 1) + 0.145)
 
 
-def gate_contact(x, y, mirror):
-    centred("poly", x, y, 0.37, 0.37, mirror)
-    centred("npc", x, y, 0.37, 0.37, mirror)
-    centred("licon", x, y, 0.17, 0.17, mirror)
-    centred("li", x, y, 0.33, 0.33, mirror)
-    centred("mcon", x, y, 0.17, 0.17, mirror)
-    centred("met1", x, y, STRAP_WIDTH, 0.29, mirror)
+def gate_contact(x, y):
+    centred("poly", x, y, 0.37, 0.37)
+    centred("npc", x, y, 0.37, 0.37)
+    centred("licon", x, y, 0.17, 0.17)
+    centred("li", x, y, 0.33, 0.33)
+    centred("mcon", x, y, 0.17, 0.17)
+    centred("met1", x, y, STRAP_WIDTH, 0.29)
 
 
-def bank(x0, y0, sample, side, mirror):
-    """Five transmission gates of one sampling capacitor, drawn from layers.
-
-    Coordinates are those of the P side; the N side is its mirror image.
-    """
+def bank(x0, y0, sample, side):
+    """Five transmission gates of one sampling capacitor, drawn from layers."""
 
     def box(layer, x1, y1, x2, y2):
-        rect(layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2, mirror)
+        rect(layer, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
 
     def bar(layer, x, y1, y2, width):
         box(layer, x - width / 2, y1, x + width / 2, y2)
 
     def stack(x, y, lowest, highest):
-        via_stack(x0 + x, y0 + y, lowest, highest, mirror)
+        via_stack(x0 + x, y0 + y, lowest, highest)
 
     # Taps: substrate to VSS, well to VDD
     for tap_x in TAPS:
@@ -205,7 +207,7 @@ def bank(x0, y0, sample, side, mirror):
             bottom, w = fet["bottom"], fet["w"]
             bar("tap", tap_x, bottom, bottom + w, 0.5)
             bar(implant, tap_x, bottom - 0.125, bottom + w + 0.125, 0.75)
-            contact_column(x0 + tap_x, y0 + bottom, y0 + bottom + w, mirror)
+            contact_column(x0 + tap_x, y0 + bottom, y0 + bottom + w)
             rail_y = sum(rail) / 2
             if fet is NFET:
                 bar("met1", tap_x, rail_y - 0.2, bottom + 0.5, STRAP_WIDTH)
@@ -227,7 +229,7 @@ def bank(x0, y0, sample, side, mirror):
             for i, terminal in enumerate(terminals):
                 x = start + TERMINAL_PITCH * i
                 if isinstance(terminal, str):
-                    contact_column(x0 + x, y0 + bottom, y0 + bottom + w, mirror)
+                    contact_column(x0 + x, y0 + bottom, y0 + bottom + w)
                     continue
                 phase = (terminal + sample - 1) % 5
                 if fet is NFET:
@@ -238,7 +240,7 @@ def bank(x0, y0, sample, side, mirror):
                     bar("poly", x, bottom - 0.13, fet["pad"], length)
                     rail_y = sum(PHASEB_RAILS[phase]) / 2
                     bar("met1", x, fet["pad"], rail_y + 0.2, STRAP_WIDTH)
-                gate_contact(x0 + x, y0 + fet["pad"], mirror)
+                gate_contact(x0 + x, y0 + fet["pad"])
                 stack(x, rail_y, 1, 2)
 
     # Sampling terminals to their bar, history terminals to their buses
@@ -280,17 +282,20 @@ def main():
     BANK_Y = sheet_bottom - 2.0 - (BUS_BOTTOM + BUS_PITCH * (len(BUS_ORDER) - 1) + BUS_WIDTH)
     rect("met3", sheet_left, sheet_bottom, -sheet_left, sheet_top)
 
-    # Report the centroids
-    for net in sorted({n for row in ROWS for n in row if n != "D"}):
-        places = [(c, r) for r in range(-1, TOP_ROW + 1) for c in range(-1, 11)
-                  if unit_net(r, c) == net]
+    # Report the centroids, and those of each side's five sampling units
+    groups = {net: [net] for row in ROWS for net in row if net != "D"}
+    for side in "PN":
+        groups["S" + side] = [f"S{j}{side}" for j in range(1, 6)]
+    for group, nets in sorted(groups.items()):
+        places = [(c, r) for r in range(-1, TOP_ROW + 1) for c in range(-1, COLUMNS + 1)
+                  if unit_net(r, c) in nets]
         cx = sum(column_x(c) for c, _ in places) / len(places)
         cy = sum(row_y(r) for _, r in places) / len(places)
-        print(f"caparray: {net} {len(places)} units, centroid ({cx:.2f}, {cy:.2f}) um")
+        print(f"caparray: {group} {len(places)} units, centroid ({cx:.2f}, {cy:.2f}) um")
 
     # Units and dummy ties
     for row in range(-1, TOP_ROW + 1):
-        for column in range(-1, 11):
+        for column in range(-1, COLUMNS + 1):
             x, y = column_x(column), row_y(row)
             unit(x, y)
             if unit_net(row, column) != "D":
@@ -307,11 +312,11 @@ def main():
     print("caparray: routing history capacitors")
     straps = {}
     for row in range(1, TOP_ROW):
-        for mirror, columns in ((False, range(1, 5)), (True, range(5, 9))):
+        for mirror, columns in HALVES:
             nets = [unit_net(row, column) for column in columns]
             straps[(row, mirror)] = "C" + max(nets, key=nets.count)
     for row in range(1, TOP_ROW):
-        for mirror, columns in ((False, range(1, 5)), (True, range(5, 9))):
+        for mirror, columns in HALVES:
             for column in columns:
                 net = "C" + unit_net(row, column)
                 x, y = column_x(column), row_y(row)
@@ -331,7 +336,7 @@ def main():
     for (row, mirror), net in straps.items():
         y = row_y(row) + PITCH / 2
         x_trunk = trunk_x[(net, mirror)]
-        inner = column_x(4) + 1.0
+        inner = column_x(CENTRE - 1) + 1.0
         if mirror:
             rect("met4", -inner, y - STRAP / 2, x_trunk, y + STRAP / 2)
         else:
@@ -343,7 +348,7 @@ def main():
     for net in BUS_ORDER:
         y = bus_center(net)
         if net == "RST":
-            left, right = column_x(0) - PITCH / 2 - 1.0, column_x(9) + PITCH / 2 + 1.0
+            left, right = column_x(0) - PITCH / 2 - 1.0, column_x(COLUMNS - 1) + PITCH / 2 + 1.0
         else:
             left, right = trunk_x[(net, False)], trunk_x[(net, True)]
             for mirror in (False, True):
@@ -355,26 +360,27 @@ def main():
 
     # Switch banks below their sampling capacitors
     print("caparray: drawing switch banks")
-    for column in range(5):
-        for mirror in (False, True):
-            name = unit_net(0, column if not mirror else 9 - column)
-            sample, side = int(name[1]), name[2]
-            x = column_x(column) - BANK_WIDTH / 2
-            link_x, link_y = bank(x, BANK_Y, sample, side, mirror)
+    for column in range(COLUMNS):
+        name = unit_net(0, column)
+        if name == "D":
+            continue
+        sample, side = int(name[1]), name[2]
+        x = column_x(column) - BANK_WIDTH / 2
+        link_x, link_y = bank(x, BANK_Y, sample, side)
 
-            # Sampling node: stripe, channel, down between the ring dummies
-            cap_left = column_x(column) - CAP / 2
-            channel_x = cap_left - GAP / 2
-            channel_y = row_y(0) - CAP / 2 - GAP / 2
-            neck_x = column_x(column)
-            rect("met4", neck_x - 0.5, channel_y - 0.5, neck_x + 0.5, row_y(0), mirror)
-            rect("met4", channel_x - 0.5, channel_y - 0.5, neck_x + 0.5, channel_y + 0.5, mirror)
-            rect("met4", channel_x - 0.5, sheet_bottom - 1.5, channel_x + 0.5, channel_y + 0.5, mirror)
-            via3_landing(link_x, sheet_bottom - 1.0, mirror)
-            rect("met3", link_x - 0.3, link_y, link_x + 0.3, sheet_bottom - 1.0, mirror)
+        # Sampling node: stripe, channel, down between the ring dummies
+        cap_left = column_x(column) - CAP / 2
+        channel_x = cap_left - GAP / 2
+        channel_y = row_y(0) - CAP / 2 - GAP / 2
+        neck_x = column_x(column)
+        rect("met4", neck_x - 0.5, channel_y - 0.5, neck_x + 0.5, row_y(0))
+        rect("met4", channel_x - 0.5, channel_y - 0.5, neck_x + 0.5, channel_y + 0.5)
+        rect("met4", channel_x - 0.5, sheet_bottom - 1.5, channel_x + 0.5, channel_y + 0.5)
+        via3_landing(link_x, sheet_bottom - 1.0)
+        rect("met3", link_x - 0.3, link_y, link_x + 0.3, sheet_bottom - 1.0)
 
     # Rails across all banks
-    left, right = column_x(0) - PITCH / 2 - 1.0, column_x(9) + PITCH / 2 + 1.0
+    left, right = column_x(0) - PITCH / 2 - 1.0, column_x(COLUMNS - 1) + PITCH / 2 + 1.0
     rails = [("VSS", VSS_RAIL), ("VDD", VDD_RAIL)]
     rails += [(f"P{k + 1}", PHASE_RAILS[k]) for k in range(5)]
     rails += [(f"P{k + 1}B", PHASEB_RAILS[k]) for k in range(5)]

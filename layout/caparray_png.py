@@ -5,6 +5,7 @@ import struct
 import sys
 import zlib
 
+import klayout.db as db
 import klayout.lay as lay
 
 GDS = "build/layout/caparray.gds"
@@ -29,7 +30,26 @@ for node in view.each_layer():
     node.visible = (node.source_layer, node.source_datatype) in SHOWN
 
 view.max_hier()
-view.zoom_fit()
+
+# Width and height rulers in um, in a margin left and below
+box = view.active_cellview().layout().top_cell().dbbox()
+size = max(box.width(), box.height())
+offset = 0.03 * size
+view.set_config("ruler-color", "#ffffff")
+rulers = ((db.DPoint(box.left, box.bottom - offset), db.DPoint(box.right, box.bottom - offset),
+           lay.Annotation.AlignCenter, lay.Annotation.AlignTop),
+          (db.DPoint(box.left - offset, box.bottom), db.DPoint(box.left - offset, box.top),
+           lay.Annotation.AlignRight, lay.Annotation.AlignCenter))
+for p1, p2, xalign, yalign in rulers:
+    ruler = lay.Annotation()
+    ruler.p1, ruler.p2 = p1, p2
+    ruler.style = lay.Annotation.StyleArrowBoth
+    ruler.fmt = "$(sprintf('%.1f um', D))"
+    ruler.main_position = lay.Annotation.PositionCenter
+    ruler.main_xalign, ruler.main_yalign = xalign, yalign
+    view.insert_annotation(ruler)
+view.zoom_box(db.DBox(box.left - 0.16 * size, box.bottom - 0.1 * size,
+                      box.right + 0.02 * size, box.top + 0.02 * size))
 view.save_image(PNG, 800, 800)
 
 # Name the generator in a text chunk after the header

@@ -86,45 +86,77 @@ The extract command matches the layout in a few seconds and writes `build/extrac
 
 ![Capacitor array layout](../caparray.png)
 
-The 0.5 pF units sit on a grid of 12 by 11 at a pitch of 18.66 um. The outer ring, and the two columns beside the history block, are dummies whose top plates are tied to the bottom-plate sheet, so LVS drops them as shorted. The 64 history units fill an 8 by 8 block in four quadrants. The P side holds the top-left and bottom-right quadrants, the N side the other two, and each quadrant row is one history capacitor, so CH1 to CH4 of both sides have their centroid exactly at the centre of the array (the script prints every centroid). The ten sampling units fill the row below the block, P on the left and N mirrored on the right, and each one sits straight above its five gates. A single unit cannot share the centroid, so a vertical gradient shifts every CS against the CH by the same amount. The N half is the mirror image of the P half, routing included.
+The picture shows the GDS that the sign-off run below checked, with the size of its boundary in micrometres.
+
+The 0.5 pF units sit on a grid of 13 by 11 at a pitch of 18.66 um. The outer ring, the two columns beside the history block and the centre column are dummies whose top plates are tied to the bottom-plate sheet, so LVS drops them as shorted. The 64 history units fill an 8 by 8 block in four quadrants, split by the centre column. The P side holds the top-left and bottom-right quadrants, the N side the other two, and each quadrant row is one history capacitor, so CH1 to CH4 of both sides have their centroid exactly at the centre of the array (the script prints every centroid).
+
+The ten sampling units fill the row below the block, with the two sides interleaved, and each one sits straight above its five gates:
+
+| Column | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Unit | CS1P | CS1N | CS2N | CS2P | CS3N | dummy | CS3P | CS4P | CS4N | CS5P | CS5N |
+
+Each CS sits next to its twin of the other side, CS3 across the centre dummy, and the five columns of each side average to the centre column, so the five sampling units of either side have their centroid at the centre of the row (the script prints these as SP and SN). A linear gradient across the array therefore changes both sides' sampling capacitance alike. Five and five units in a row of ten cannot share a centroid, since each side's columns would have to add up to 22.5, which is why the grid has an odd width with a dummy in the middle. A gradient that curves across the row is not cancelled: no pattern of five and five in this row cancels it together with the linear one, and this pattern leaves the least (the squared distances from the centre add up to 50 pitches squared on P and 60 on N). The sampling row still lies below the history block, so a vertical gradient shifts every CS against the CH by the same amount, on both sides alike.
+
+Every switch bank is drawn the same way round, and each sampling node comes down the gap on the left of its unit, so the ten sampling nodes have the same wiring; a P bank and an N bank differ only in which buses their history terminals reach. The history straps and trunks of the N side are the mirror image of those of the P side.
 
 Each top plate is contacted by a 2 um met4 stripe, because Magic counts met4 over a capm as coupling to the bottom plate although the capm shields it. A full pad added 20 fF per unit to the extraction. Stripes join met4 straps in the channel above each row, the straps run out to met3 trunks on both sides of the array, and the trunks come down to met4 buses across the switch banks. Only the two sides of one stage or neighbouring stages of one side run next to each other, because at 10 MHz CH1 carries about 54 dB more signal than CH4. The bottom plates share one met3 sheet, which is tied to VSS at the centre. The gates use met2 rails for P1 to P5, P1B to P5B, VDD and VSS. Every port is labelled on its own metal in the top cell.
 
 | Figure, `signoff run signoff/caparray.toml`, extracted | Value |
 |---|---|
-| Size, prBoundary (um) | 248.5 x 249.1 |
-| Area (um2) | 61,896 |
-| Units | 74 active, 58 dummies |
+| Size, prBoundary (um) | 267.2 x 249.1 |
+| Area (um2) | 66,544 |
+| Units | 74 active, 69 dummies |
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
 | LVS, Magic and netgen | 174 devices and 21 ports match |
-| Wiring capacitance, whole array (fF) | 2012 |
-| Wiring on each history node (fF) | 188 to 203, of which 108 to 125 to VSS |
+| Wiring capacitance, whole array (fF) | 2045 |
+| Wiring on each history node (fF) | 190 to 206, of which 108 to 126 to VSS |
 | Coupling CH1 to CH4, either side (fF) | 0.3 to 0.5 |
-| Wiring on each sampling node (fF) | 28.9 |
-| Wiring on RST (fF) | 81 |
+| Wiring on each sampling node (fF) | 29.2 |
+| Wiring on RST (fF) | 84 |
 | Rotation row, tt, ss, ff (dB) | -5.34, -5.62, -5.25 |
 | Planted fault: one CH1 unit wired to CH2 | caught by LVS |
 
-The wiring figures come from the same run's extraction (`build/signoff/caparray/netlists/caparray.spice`).
+The table comes from `signoff run signoff/caparray.toml` on 2026-12-21 (SIGNOFF PASS), and its wiring figures from that run's extraction of the layout (`build/signoff/caparray/netlists/caparray.spice`, Magic, capacitance only).
+
+## Parasitics per side
+
+The table below reads the extracted layout node by node, from the same run of `signoff run signoff/caparray.toml` on 2026-12-21 and the same file, `build/signoff/caparray/netlists/caparray.spice`. Wiring is the sum of every extracted capacitor on the node; the MIM units (4 pF on each CH, 0.5 pF on each CS) and the transistors' own capacitances are not in it, since the device models carry them. Clock coupling is the part of the wiring that goes to the phase lines P1 to P5 and P1B to P5B.
+
+| Node | Wiring, P (fF) | Wiring, N (fF) | Clock coupling, P (fF) | Clock coupling, N (fF) |
+|---|---|---|---|---|
+| CH1 | 200.62 | 201.04 | 3.375 | 3.372 |
+| CH2 | 200.82 | 202.19 | 3.417 | 3.410 |
+| CH3 | 204.22 | 206.44 | 3.421 | 3.410 |
+| CH4 | 190.41 | 192.41 | 4.722 | 3.410 |
+| CS1 | 29.25 | 29.24 | 2.776 | 2.776 |
+| CS2 | 29.25 | 29.24 | 2.776 | 2.776 |
+| CS3 | 29.25 | 29.24 | 2.776 | 2.776 |
+| CS4 | 29.25 | 29.24 | 2.776 | 2.776 |
+| CS5 | 29.25 | 29.24 | 2.776 | 2.776 |
+| Sum over the side | 942.3 | 948.3 | 28.82 | 27.48 |
+
+The sampling nodes of the two sides agree within 0.02 fF, and the history nodes within 2.3 fF, the N side being the higher. The clock coupling differs by more than 0.02 fF only on CH4: CH4P couples 1.31 fF more than CH4N, mostly to the PkB lines (P5B 1.13 fF against 0.70 fF), because its bus is the lowest of the stack over the switch banks, next to the PkB rails. The sum over a side counts a coupling between two nodes of the same side twice.
 
 ## Loads on other blocks
 
 | Load | tt | ss | ff |
 |---|---|---|---|
 | One Pk line, 10 nfet gates, schematic (fF) | 43.2 | 40.3 | 46.2 |
-| The same, extracted (fF) | 83.1 | 80.2 | 86.4 |
+| The same, extracted (fF) | 86.0 | 83.1 | 89.3 |
 | One PkB line, 10 pfet gates, schematic (fF) | 92.1 | 70.7 | 119.0 |
-| The same, extracted (fF) | 143.4 | 122.3 | 170.0 |
+| The same, extracted (fF) | 147.0 | 125.9 | 173.6 |
 
-Each CH node carries its 4 pF of MIM, five gates and about 200 fF of wiring, and RST carries two sampling capacitors at a time, ten in turn, and 81 fF of wiring. The line loads come from the caparray bench, as the charge of the P1 and P1B rising edges over VDD, in the schematic runs and the sign-off run above. They are measured while the complement moves the other way, as the clock generator drives them. Note that the clock generator was sized for 64 fF on each Pk line and 70 fF on each PkB line, which the low-threshold gates and the drawn wiring now exceed.
+Each CH node carries its 4 pF of MIM, five gates and about 200 fF of wiring, and RST carries two sampling capacitors at a time, ten in turn, and 84 fF of wiring. The line loads come from the caparray bench, as the charge of the P1 and P1B rising edges over VDD, in the schematic runs and the sign-off run above. They are measured while the complement moves the other way, as the clock generator drives them. Note that the clock generator was sized for 64 fF on each Pk line and 70 fF on each PkB line, which the low-threshold gates and the drawn wiring now exceed.
 
 ## Simulation cost
 
-In the sign-off run the caparray bench took 39.5 s, 38.4 s and 34.1 s of transient time for 2 us on the extracted array at tt, ss and ff, with other runs sharing the machine. That whole run of `signoff/caparray.toml` (DRC, LVS, extraction, three corners and the planted fault, two cores) took about two minutes.
+The caparray bench takes 17 to 40 s of analysis time for 2 us on the extracted array at each corner: 16.8 s, 17.3 s and 19.2 s at tt, ss and ff in one sign-off run on 2026-12-21, and 37.4 s, 36.9 s and 39.8 s in a second one that day with more runs sharing the machine. The first whole run of `signoff/caparray.toml` (DRC, LVS, extraction, three corners and the planted fault) took 26 s of wall time and 69 CPU s. Both runs gave the same figures.
 
 ## Open items
 
 - The clock generator's Pk and PkB drivers are sized for lighter lines than the array now presents (table above).
-- The sampling units do not share the history capacitors' centroid.
+- The sampling units share the history capacitors' centroid across the array but not up it, since they sit in the row below the block.
+- CH4P couples 1.31 fF more to the phase lines than CH4N (Parasitics per side).
 - No mismatch runs of the drawn array have been made.
 - The charge injection of the switches was not measured separately.
