@@ -25,13 +25,13 @@ acore [clkg_in pd_in por_in] [~q1_b ~q2_b ~q3_b ~q4_b ~q5_b ~qa_b ~clamp_b ~clam
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=690p
 
 * output bridges
-* The high level is the top of the supply range, so an output stage's pfet
-* is fully off at every corner and adds no power-down current. The routed
-* netlist's clock-to-output at tt is 0.81 ns by its timing report (clock tree
-* 0.27, dfrtp_1 0.40, buf_2 0.14), which the co-simulation delay of 0.69 ns
-* and the edges below give with the output stage.
+* The high level is the deck's supply parameter vdd, and an unknown output
+* drives its gate high, so its line stays low. The delay of 0.69 ns and the
+* edges below give the routed netlist's 0.81 ns clock-to-output at tt (clock
+* tree 0.27, dfrtp_1 0.40, buf_2 0.14) at every corner, since a deck cannot
+* tell its process corner (doc/blocks/sequencer.md has the bound).
 aout [q1_b q2_b q3_b q4_b q5_b qa_b clamp_b clampb_b] [q1_gate q2_gate q3_gate q4_gate q5_gate qa_gate clamp_gate clampb_gate] sequencer_out
-.model sequencer_out dac_bridge out_low=0 out_high=1.98 out_undef=1.98 t_rise=170p t_fall=60p
+.model sequencer_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=170p t_fall=60p
 
 * output stages, sized as the buf_2 output of the routed netlist
 Xq1_p Q1 q1_gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2

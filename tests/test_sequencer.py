@@ -193,8 +193,13 @@ def test_cosim_matches_cell_table(tmp_path, source):
     assert result.returncode == 0, f"ngspice failed, see {tmp_path / 'run.log'}"
     assert "Unable to open input file" not in result.stdout + result.stderr, "d_cosim did not load the model"
 
+    # Output stage gates at the supply
+    above = [line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("gate_above_supply_mv =")]
+    assert len(above) == 1, "the deck printed no gate_above_supply_mv"
+    assert abs(float(above[0])) < 1.0, f"the output bridges drive the gates {above[0]} mV above the supply"
+
     # Read its table and compare
-    lines = (tmp_path / "sequencer_cosim_tt.txt").read_text().splitlines()
+    lines = (tmp_path / "sequencer_cosim_table.txt").read_text().splitlines()
     rows = {}
     for line in lines[2:]:
         fields = line.split()

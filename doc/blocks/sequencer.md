@@ -1,6 +1,6 @@
 # Sequencer
 
-The sequencer turns the gated clock CLKG into the state lines that the clock generator decodes into the switch phases: a one-hot five-state ring, a divide-by-two for the level-shifter phases and the clamp release. Its logic is the SystemVerilog module in `rtl/sequencer.sv`. In every simulation the module runs in Icarus through ngspice's d_cosim, inside the subcircuit `sequencer` in `spice/sequencer.spice`, behind the transistor-level clock drivers of `spice/clockgen.spice`. Only the pins are transistors: each output is an inverter fed from VDD and sized like the dfrtp_1 output stage, so the lines follow the real supply through the power-up ramp and at every corner. The routed netlist of the module will replace the RTL once the flow exists.
+The sequencer turns the gated clock CLKG into the state lines that the clock generator decodes into the switch phases: a one-hot five-state ring, a divide-by-two for the level-shifter phases and the clamp release. Its logic is the SystemVerilog module in `rtl/sequencer.sv`, taken through the stock OpenROAD flow on sky130hd. In every simulation the routed netlist runs in Icarus through ngspice's d_cosim, inside the subcircuit `sequencer` in `spice/sequencer.spice`, behind the transistor-level clock drivers of `spice/clockgen.spice`. Only the pins are transistors: each output is an inverter fed from VDD and sized like the routed netlist's buf_2 output buffer, so the lines follow the real supply through the power-up ramp and at every corner.
 
 The module replaces a hand-written netlist of sky130_fd_sc_hd cells, which took about 40% of the CPU time of every whole-filter simulation. It has exactly the function of that netlist, edge for edge, plus the POR input.
 
@@ -56,9 +56,62 @@ If the image is missing, ngspice prints `Unable to open input file` and `mismatc
 
 Any XSPICE device makes ngspice cut the transient tolerance trtol from 7 to 1 for the whole circuit, which nearly doubles the time points and eats the whole gain. Set `set xtrtol=7` in the `.spiceinit` (signoff's `[spice] init`) or in the deck's `.control` section, which keeps the tolerance that the standard-cell runs used.
 
-The clock-to-output delay is split between the d_cosim output delay (690 ps), the output bridge's edges (170 ps rising and 60 ps falling at the output stage's gate) and the output stage, which is sized as the routed netlist's buf_2. The input bridges add 10 ps. The routed netlist's timing report gives 0.81 ns from the clock pin to Q1 at tt (0.27 ns of clock tree, 0.40 ns in dfrtp_1 and 0.14 ns in the output buffer), and benches/blocks/sequencer_cosim.sp through the routed image at tt reads 0.81 ns rising and 0.85 ns falling. These values are fixed at tt, so at ss the sequencer is somewhat faster than the cells would be and at ff somewhat slower. The output bridge's high level is 1.98 V, the top of the supply range, so every output pfet is fully off at every corner and adds no power-down current.
+The clock-to-output delay is split between the d_cosim output delay (690 ps), the output bridge's edges (170 ps rising and 60 ps falling at the output stage's gate) and the output stage, which is sized as the routed netlist's buf_2. The input bridges add 10 ps. The routed netlist's timing gives 0.79 ns rising and 0.81 ns falling from the clock pin to Q1 with the tt Liberty (0.27 ns of clock tree, 0.40 ns in dfrtp_1 and 0.14 ns in the output buffer), and the co-simulation gives 0.80 and 0.85 ns at tt. The delay is the same at every corner; the next section gives the bound.
 
-`benches/blocks/sequencer_cells.sp` is the standard-cell netlist in a deck of its own. It made the phase table `tests/cases/sequencer_cells_tt.txt`, and you rerun it from `benches/blocks` to remake the table. `benches/blocks/sequencer_cosim.sp` runs the subcircuit with the same stimulus. It cannot run by hand as it stands, because ngspice does not expand `$ROOT`. `tests/test_sequencer.py` runs it with the cell inlined and the image's path written out, and compiles and runs the RTL alone in Icarus. Both compare Q1 to Q5, QA, CLAMP and CLAMPB with the table at every edge from the first PD release, and the test fails when iverilog, vvp or ngspice is missing.
+The output bridges drive the output stages' gates between 0 and the deck's supply parameter `vdd`, so a gate never sits above VDD. Every deck must therefore set `.param vdd`, as signoff's header does; a run that changes the supply after the header must change `vdd` with it, as the response bench does for its trim run at 1.8 V. An unknown output drives its gate high like a 0, so its line stays low.
+
+`benches/blocks/sequencer_cells.sp` is the standard-cell netlist in a deck of its own. It made the phase table `tests/cases/sequencer_cells_tt.txt`, and you rerun it from `benches/blocks` to remake the table. `benches/blocks/sequencer_cosim.sp` runs the subcircuit with the same stimulus at any corner, for example:
+
+    signoff sim benches/blocks/blocks.toml sequencer_cosim --corner ss
+
+It prints the clock-to-output delays, Q1's output levels and the level of its output stage's gate, and writes the phase table to sequencer_cosim_table.txt in its run folder. It does not run with ngspice alone, because ngspice does not expand `$ROOT`. `tests/test_sequencer.py` runs it at tt with the cell inlined and the image's path written out, and compiles and runs the RTL alone in Icarus. Both compare Q1 to Q5, QA, CLAMP and CLAMPB with the table at every edge from the first PD release, the deck's run also checks that no output stage's gate goes above the supply, and the test fails when iverilog, vvp or ngspice is missing.
+
+## Corners
+
+A deck cannot tell its process corner: signoff's header gives it the process only as model files, the temperature as `.temp`, and the supply as `.param vdd`, with no parameter that names the corner, and the supply alone does not name it (ss_tester and tt both run at 1.8 V). The co-simulation delay therefore stays at its tt value, and the table below bounds what that leaves out. The Liberty figures come from OpenSTA on the flow's final database and SPEF (build/flow of `make rtl` on 2026-12-21) with flow/sequencer.sdc, without the SDC's 5 % derate unless the row says so. The co-simulation figures come from `signoff sim benches/blocks/blocks.toml sequencer_cosim --corner tt,ss,ff` (schematic, 2026-12-21), CLKG to each output at half supply.
+
+| Clock to output | Q1 rise, fall | All eight outputs | Source |
+|---|---|---|---|
+| Slow Liberty, ss_100C_1v60 | 1.49 ns, 1.60 ns | 1.36 to 1.66 ns, 1.74 ns late with derate | routed netlist, OpenSTA |
+| ss_n40C_1v60, not timed by the flow | 1.58 ns, 1.63 ns | 1.41 to 1.76 ns | routed netlist, OpenSTA |
+| tt_025C_1v80 | 0.79 ns, 0.81 ns | 0.71 to 0.87 ns | routed netlist, OpenSTA |
+| Fast Liberty, ff_n40C_1v95 | 0.52 ns, 0.53 ns | 0.46 to 0.58 ns, 0.44 ns early with derate | routed netlist, OpenSTA |
+| Co-simulation at ss, 1.62 V, -20 C | 0.83 ns, 0.87 ns | | schematic |
+| Co-simulation at tt, 1.8 V, 27 C | 0.80 ns, 0.85 ns | | schematic |
+| Co-simulation at ff, 1.98 V, 85 C | 0.80 ns, 0.84 ns | | schematic |
+
+The real sequencer's outputs thus come up to 0.9 ns later than the co-simulation's at ss and up to 0.4 ns earlier at ff. The filter does not depend on that within the bound, for three reasons:
+
+- The clock generator decodes the phase lines from the Q lines alone, not from CLK, and each phase line rises only after the complement of the previous line is high. The non-overlap gap and the full-on window are therefore set by the clock generator, and a common delay only moves every phase edge by the same amount.
+- The skew between the line that leaves and the line that enters on one edge is at most 25 ps the wrong way in the Liberty figures (Q1 rises 24 ps after Q5 falls at ff_n40C_1v95), far less than the time from a line's fall to its complement's rise, on which the next line waits.
+- The benches' ADC holds its sample 0.9 ns before a CLK edge (benches/harness.spice), so the array settles for the period less the clock-to-output, the clock generator's delay and those 0.9 ns, about 13 ns. The extra 0.8 ns at ss takes about 6 % of that time, and the function run below shows no change in gain. The SDC bounds the outputs to 3 ns.
+
+Runs with the co-simulation delay moved to the Liberty figures confirm this: 1450 ps at ss (Q1 1.60 ns rising, 1.63 ns falling) and 400 ps at ff (0.51 and 0.55 ns), in scratch copies of the project, give:
+
+| Run (schematic, 2026-12-21) | Q1 rise, fall | Smallest gap | Full-on window P2, LA, LB | Gain, start-up (function) |
+|---|---|---|---|---|
+| ss, 690 ps, bridges at 1.98 V (before) | 0.83 ns, 0.85 ns | 0.504 ns | 13.65, 14.10, 13.88 ns | 11.601 dB, 1.110 us |
+| ss, 690 ps, bridges at vdd | 0.83 ns, 0.87 ns | 0.485 ns | 13.63, 14.11, 13.84 ns | 11.594 dB, 1.110 us |
+| ss, 1450 ps, bridges at vdd | 1.60 ns, 1.63 ns | 0.504 ns | 13.64, 14.12, 13.83 ns | 11.600 dB, 1.110 us |
+| ff, 690 ps, bridges at vdd | 0.80 ns, 0.84 ns | 0.268 ns | 14.48, 14.76, 14.64 ns | not run |
+| ff, 400 ps, bridges at vdd | 0.51 ns, 0.55 ns | 0.273 ns | 14.47, 14.74, 14.66 ns | not run |
+
+The delays come from sequencer_cosim, the gaps and windows from clock_function under benches/blocks/blocks.toml, and the gain and start-up from `signoff sim signoff/hayrot.toml function --corner ss` (schematic with the extracted array). The phase lines moved as a whole (the first rise of P2 by 0.75 ns at ss and by -0.28 ns at ff), while the gaps and windows stayed within 25 ps. The function run of the first row used the old sequencer.spice in a scratch copy; the runs were made while other changes were open in the working tree, so compare them with each other rather than with the README.
+
+The sequencer_cosim runs of the first table give at each corner, besides the same 58 rows as the cell table:
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Q1 rise, fall (q1_rise, q1_fall) | 0.805 ns, 0.852 ns | 0.828 ns, 0.873 ns | 0.798 ns, 0.840 ns | schematic |
+| QA rise (qa_rise) | 0.824 ns | 0.860 ns | 0.812 ns | schematic |
+| CLAMPB rise (clampb_rise) | 0.934 ns | 1.053 ns | 0.907 ns | schematic |
+| CLAMP fall (clamp_fall) | 0.921 ns | 0.950 ns | 0.902 ns | schematic |
+| Q1's gate, highest (gate_high_v) | 1.80 V | 1.62 V | 1.98 V | schematic |
+| Gate above the supply (gate_above_supply_mv) | 0 mV | 0 mV | 0 mV | schematic |
+| Q1, highest (q1_high_v) | 1.856 V | 1.707 V | 2.017 V | schematic |
+| Q1, lowest (q1_low_v) | -58 mV | -78 mV | -38 mV | schematic |
+
+Q1 swings 40 to 90 mV beyond the rails for a moment, because the bridge's edge couples through the output stage's gate-drain capacitance into Q1's 5 fF load. At ff the level is 1.98 V, as before, so the power-down current at ff and 85 C does not change; the powerdown bench was not rerun. Where the supply is lower than 1.98 V, an output pfet's gate is now at VDD instead of above it. An operating-point run in a scratch deck of one output stage's pfet_01v8_hvt (w=1, l=0.15, m=2) at ff and 85 C gives 0.10 nA from 1.62 V with the gate at VDD, against 0.011 nA with the gate at 1.98 V, and 0.19 nA at 1.98 V either way. Seven outputs are low in power-down, so the change adds under 1 nA at the crossed corner ff_low_hot, which has no power-down row.
 
 ## Results
 
