@@ -19,7 +19,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .charge import FRAME_PERIODS, PERIOD, RESET_PERIOD, TRACK_PERIODS
-from .tones import fit_tones
+from .tones import fit_tones, gains
 
 BOLTZMANN = 1.380649e-23
 NODES = 4
@@ -212,15 +212,18 @@ def tone_source(amplitudes, frequencies):
     return source
 
 
-def gain_at(params, frequency, amplitude, start, stop):
-    """Gain in dB of a tone, fitted on the held samples in [start, stop)."""
+def gains_in_window(params, source, frequencies, start, stop):
+    """Complex gains of the tones of source(t), fitted on the held samples in [start, stop)."""
     periods = int(np.ceil(stop / params.period)) + FRAME_PERIODS
-    source = tone_source([amplitude], [frequency])
     times, held = simulate(params, source, periods)
     inside = (times >= start) & (times < stop)
-    _, output = fit_tones(times[inside], held[inside], [frequency])
-    _, applied = fit_tones(times[inside], source(times[inside]), [frequency])
-    return float(20 * np.log10(abs(output[frequency]) / abs(applied[frequency])))
+    return gains(times[inside], source(times[inside]), held[inside], frequencies)
+
+
+def gain_at(params, frequency, amplitude, start, stop):
+    """Gain in dB of a tone, fitted on the held samples in [start, stop)."""
+    found = gains_in_window(params, tone_source([amplitude], [frequency]), [frequency], start, stop)
+    return float(20 * np.log10(abs(found[frequency])))
 
 
 def im3_dbc(params, low=200e3, high=220e3, amplitude=0.05, settle=4e-6):

@@ -1,7 +1,7 @@
 """Model command bench.
 
-Run by signoff with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
-SIGNOFF_TEMP and SIGNOFF_VDD set:
+Run by signoff with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_TEMP set:
     python3 -m hayrot.model_bench
 """
 
@@ -9,18 +9,14 @@ import os
 import pathlib
 import re
 import sys
-import tomllib
 
 import numpy as np
 
-from . import charge, model, plan, response_bench
-from .response_bench import SPICEINIT, BenchError, deck_text, printed, simulate
-from .tones import gains, to_db
-from .waves import at, held
+from . import charge, model
+from .runner import SPICEINIT, BenchError, printed, run_ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-LIMITS = ROOT / "signoff" / "hayrot.limits.toml"
 
 # Steps of the operating deck
 INPUT_STEP = 0.1
@@ -35,10 +31,12 @@ GFB_GATES = ("gfb_gn1", "gfb_gn2", "gfb_gp1", "gfb_gp2")
 RESISTOR_NOISE_TOLERANCE = 0.1
 
 
-def block_deck(name, header, netlist):
-    """One of the model's block decks behind signoff's header and cells."""
+def block_deck(name, header, netlist, code):
+    """One of the model's block decks behind signoff's header and cells, at a trim code."""
     lines = (DECKS / name).read_text().splitlines()
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    body = [f".param code={code}" if re.match(r"^\.param\s+code\s*=", line, re.IGNORECASE) else line
+            for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
 def read_table(path, columns):
@@ -71,9 +69,9 @@ def header_without_klu(header, folder):
     return path
 
 
-def run_operating(folder, header, netlist):
+def run_operating(folder, header, netlist, code):
     """Operating point of the running blocks and the level shifters' gains."""
-    output = response_bench.run_ngspice(folder, "operating", block_deck("operating.sp", header, netlist), "model")
+    output = run_ngspice(folder, "operating", block_deck("operating.sp", header, netlist, code), "model")
     values = {name: printed(output, name) for name in OPERATING + GIN_GATES + GFB_GATES}
     for gate in GIN_GATES:
         values[f"gain_{gate}"] = (printed(output, f"{gate}_step") - values[gate]) / INPUT_STEP
@@ -86,14 +84,14 @@ def run_operating(folder, header, netlist):
     return values
 
 
-def run_transconductors(folder, header, netlist, operating):
+def run_transconductors(folder, header, netlist, operating, code):
     """DC sweeps, CH1 loads and noise of GIN and GFB at the operating point."""
     forced = ["* Operating point of the model bench's operating deck"]
     forced += [f".param {name}={value:.9g}" for name, value in operating.items() if name != "ch4_load"]
     (folder / "forced.spice").write_text("\n".join(forced) + "\n")
     noise_header = header_without_klu(header, folder)
-    deck = block_deck("transconductors.sp", noise_header, netlist)
-    output = response_bench.run_ngspice(folder, "transconductors", deck, "model")
+    deck = block_deck("transconductors.sp", noise_header, netlist, code)
+    output = run_ngspice(folder, "transconductors", deck, "model")
 
     gin = read_table(folder / "gin_sweep.dat", ("i(vginp)", "i(vginn)", "v(x)", "v(y)"))
     gfb = read_table(folder / "gfb_sweep.dat", ("i(vgfbp)", "i(vgfbn)", "v(z)", "v(y)"))
@@ -144,7 +142,7 @@ def capacitance(output, source, phase):
 
 def run_array(folder, header, netlist):
     """Node capacitances of the array, the switch resistance and the loads' capacitors."""
-    output = response_bench.run_ngspice(folder, "array", block_deck("array.sp", header, netlist), "model")
+    output = run_ngspice(folder, "array", block_deck("array.sp", header, netlist, charge.DEFAULT_CODE), "model")
     loads = {}
     for source in ("vadc", "vgin"):
         found = re.search(rf"load {source}\s*\n\s*c\s*=\s*(\S+)", output)
@@ -184,82 +182,55 @@ def parameters(operating, fits, loads, densities, array, temperature):
         gfb_noise=tuple(densities["gfb"]))
 
 
-def agreement_run(folder, header, netlist):
-    """Gain at the model tone from a whole-filter transistor run."""
-    text = deck_text("benches/model/agreement.sp", header, netlist, charge.DEFAULT_CODE, folder)
-    print(f"model: whole-filter run at {plan.TIMING['model_tone'] / 1e6:g} MHz, code {charge.DEFAULT_CODE}", flush=True)
-    waves, _ = simulate(folder, "agreement", text, "agreement.dat", bench="model")
-    window = plan.window("model")
-    times, outputs = held(waves, "v(holdp)", "v(holdn)", *window)
-    inputs = at(waves, "v(sigp)", "v(sign)", times)
-    tone = plan.TIMING["model_tone"]
-    try:
-        gain = gains(times, inputs, outputs, [tone])[tone]
-    except ValueError as error:
-        raise BenchError(f"agreement run: {error}") from None
-    return float(to_db(gain))
+def corner_parameters(folder, header, netlist, temperature, code, report=None):
+    """Block runs at the header's corner and a code, and the model they give.
 
-
-def judged_conditions(corner):
-    """The corner's own temperature and supply from the locked limits."""
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    for entry in limits.get("corner", []):
-        if entry["name"] == corner:
-            return float(entry["temp"]), float(entry["vdd"])
-    raise BenchError(f"corner {corner} is not in {LIMITS.name}")
+    Returns the parameters, or with report a dict, also the resistor check's
+    ratio, which the noise estimate needs.
+    """
+    operating = run_operating(folder, header, netlist, code)
+    fits, loads, densities, resistor_ratio = run_transconductors(folder, header, netlist, operating, code)
+    array = run_array(folder, header, netlist)
+    params = parameters(operating, fits, loads, densities, array, temperature)
+    if report is not None:
+        report["resistor_ratio"] = resistor_ratio
+    return params
 
 
 def run(environment):
     folder = pathlib.Path(environment["SIGNOFF_DIR"])
     header = environment["SIGNOFF_HEADER"]
     netlist = environment["SIGNOFF_NETLIST"]
-    corner = environment["SIGNOFF_CORNER"]
     temperature = float(environment["SIGNOFF_TEMP"])
-    vdd = float(environment["SIGNOFF_VDD"])
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # Block runs
-    operating = run_operating(folder, header, netlist)
-    fits, loads, densities, resistor_ratio = run_transconductors(folder, header, netlist, operating)
-    array = run_array(folder, header, netlist)
-    params = parameters(operating, fits, loads, densities, array, temperature)
+    report = {}
+    params = corner_parameters(folder, header, netlist, temperature, charge.DEFAULT_CODE, report)
     filt = model.linearise(params)
     print(f"model: GIN {filt.gin * 1e6:.1f} uA/V, GFB {-filt.gfb * 1e6:.2f} uA/V, output {filt.output * 1e6:.2f} uA/V "
           f"differential; CH1 {params.history[0] * 1e12 + params.sampling * 1e12 + params.ch1_load * 1e12:.3f} pF, "
           f"CS {params.sampling * 1e12:.3f} pF, CH4 load {params.ch4_load * 1e6:.2f} uA/V", flush=True)
 
     # Poly resistors make noise, or the GFB estimate would lack its degeneration's share
+    resistor_ratio = report["resistor_ratio"]
     print(f"resistor_noise_ratio = {resistor_ratio:.4g}", flush=True)
     if abs(resistor_ratio - 1) > RESISTOR_NOISE_TOLERANCE:
         raise BenchError(f"res_high_po gives {resistor_ratio:.3g} times 4kTR in .noise, so the noise estimate "
                          "would miss the poly resistors")
 
-    # Noise, IM3 and the response on the model
+    # Noise and IM3 on the model
     total, shares = model.noise(params)
     print(f"noise_nv = {total * 1e9:.4g}", flush=True)
     for name, value in shares.items():
         print(f"noise_{name}_nv = {value * 1e9:.4g}", flush=True)
     print(f"im3_dbc = {model.im3_dbc(params):.4g}", flush=True)
-    tone = plan.TIMING["model_tone"]
-    modelled = model.gain_at(params, tone, plan.TIMING["model_amplitude"], *plan.window("model"))
-    print(f"model_gain_1m_db = {modelled:.4g}", flush=True)
     print(f"model_gain_dc_db = {20 * np.log10(abs(model.signal_gain(filt, 0.0))):.4g}", flush=True)
-
-    # Agreement with the transistors, at the corner's own conditions only
-    own_temp, own_vdd = judged_conditions(corner)
-    if (temperature, vdd) != (own_temp, own_vdd):
-        print(f"model: {temperature:g} C and {vdd:g} V are not corner {corner}'s own conditions, where the agreement "
-              "is judged; no whole-filter run here", flush=True)
-        return 0
-    measured = agreement_run(folder, header, netlist)
-    print(f"transistor_gain_1m_db = {measured:.4g}", flush=True)
-    print(f"gain_1m_error_db = {abs(modelled - measured):.4g}", flush=True)
     return 0
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         print(f"model: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)

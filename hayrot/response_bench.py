@@ -5,19 +5,18 @@ and SIGNOFF_VDD set:
     python3 -m hayrot.response_bench
 """
 
-import math
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
-from . import charge, figures, plan, trim
-from .response import bandwidth_mhz, peaking_db, response, shape
-from .tones import fit_tones, gains, to_db
-from .waves import at, held, read_waves
+import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from . import charge, figures, model, model_bench, plan, trim
+from .response import bandwidth_mhz, peaking_db, response, shape
+from .runner import SPICEINIT, BenchError, check_conditions, deck_text, printed, simulate
+from .tones import fit_tones, gains, to_db
+from .waves import at, held
+
 TESTER_TEMP = 27.0
 TESTER_VDD = 1.8
 
@@ -32,22 +31,8 @@ TRIM_MINUS_WINDOW = plan.window("trim", "minus_start", "stop")
 # further than this from its DC gain has not settled and is refused.
 TRIM_SETTLED_DB = 0.15
 
-# The same start-up as signoff's own runs, with the configuration's xtrtol,
-# since the sequencer's XSPICE bridges otherwise cut trtol to 1
-SPICEINIT = """* ngspice start-up of the command benches' own runs
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-set xtrtol=7
-"""
-
-# ngspice can stop on these and still exit 0
-FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|run simulation\(s\) aborted",
-                      re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(Exception):
-    pass
+# Tone of the model's agreement row
+AGREEMENT_TONE = 1e6
 
 
 def trim_run_figures(waves):
@@ -80,110 +65,24 @@ def trim_run_figures(waves):
     }, dc, tone_gains
 
 
-def deck_text(bench, header, netlist, code, folder, overrides=None):
-    """A run deck: signoff's header and cells around one of the project's decks."""
-    lines = pathlib.Path(ROOT / bench).read_text().splitlines()
-    title, body = lines[0], lines[1:]
-    code_lines = [index for index, line in enumerate(body) if re.match(r"^\.param\s+code\s*=", line, re.IGNORECASE)]
-    if len(code_lines) != 1:
-        raise BenchError(f"{bench} must set the code on exactly one .param line")
-    body[code_lines[0]] = f".param code={code}"
-    text = [title, f".include {header}"]
-    if overrides:
-        # Later .temp and .param lines win over the header's
-        temp, vdd = overrides
-        text += [f".temp {temp:g}", f".param vdd={vdd:g}"]
-    text.append(f".include {netlist}")
-    text += expanded(body, ROOT, folder)
-    return "\n".join(text) + "\n"
+def agreement(folder, header, netlist, temp, code, waves):
+    """The model at this corner and code against the judged run at 1 MHz.
 
-
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
-ROOT_PATH = re.compile(r"\$ROOT/([^\"\s\]]+)")
-
-
-def expanded(lines, base, folder):
-    """Lines with the project's includes inlined and $ROOT paths made local.
-
-    signoff does this for deck benches only. An included file's relative
-    includes count from its own folder. Any other $ROOT path, such as the
-    sequencer's Icarus image, is linked into the run folder under a lowercase
-    name, since ngspice lowercases model parameters.
+    The model's blocks are simulated at the judged run's conditions and code,
+    and the model is stepped with the run's own input, read from its waves.
     """
-    result = []
-    for line in lines:
-        match = INCLUDE.match(line)
-        if match:
-            target = match.group(1).replace("$ROOT", str(ROOT))
-            path = pathlib.Path(target) if pathlib.Path(target).is_absolute() else base / target
-            if not path.is_file():
-                raise BenchError(f"included file {path} is missing")
-            result += expanded(path.read_text().splitlines(), path.parent, folder)
-            continue
-        result.append(ROOT_PATH.sub(lambda found: local_link(found.group(1), folder), line))
-    return result
+    print(f"response: model's block runs at {temp:g} C, code {code}", flush=True)
+    params = model_bench.corner_parameters(folder, header, netlist, temp, code)
+    times, outputs = held(waves, "v(holdp)", "v(holdn)", *plan.RESPONSE_TONE_WINDOW)
+    inputs = at(waves, "v(sigp)", "v(sign)", times)
+    measured = gains(times, inputs, outputs, plan.RESPONSE_TONES)[AGREEMENT_TONE]
 
-
-def local_link(relative, folder):
-    """A link in the run folder to a file of the project, named in lowercase."""
-    target = ROOT / relative
-    if not target.is_file():
-        raise BenchError(f"{target} is missing; build it first (make rtl)")
-    link = folder / target.name.lower()
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(target)
-    return f"./{link.name}"
-
-
-def run_ngspice(folder, name, text, bench="response"):
-    """Run one deck in the bench's folder and return its log."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    print(f"{bench}: running {deck.name}, log in {log.name}", flush=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    match = FAILURES.search(output)
-    if result.returncode != 0 or match:
-        reason = match.group(0).strip() if match else f"exit status {result.returncode}"
-        raise BenchError(f"{deck.name} failed ({reason}); see {log}")
-    return output
-
-
-def simulate(folder, name, text, data, bench="response"):
-    """Run one deck in the bench's folder and read its waves."""
-    (folder / data).unlink(missing_ok=True)
-    output = run_ngspice(folder, name, text, bench)
-    try:
-        return read_waves(folder / data), output
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{name}.sp: {error}") from None
-
-
-def printed(output, name):
-    """The one finite value that a deck printed as 'name = number'."""
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise BenchError(f"the deck printed {name} {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"the deck printed {name} = {found[0]}, not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"the deck printed {name} = {found[0]}")
-    return value
-
-
-def check_conditions(output, waves, temp, vdd, deck):
-    """The run's temperature and supply are the ones asked for."""
-    temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", output)}
-    if temps != {float(temp)}:
-        raise BenchError(f"{deck} ran at {sorted(temps)} C, not {temp:g} C")
-    supply = waves["v(vdd)"][-1]
-    if abs(supply - vdd) > 1e-3:
-        raise BenchError(f"{deck} ran at {supply:.4g} V, not {vdd:g} V")
+    time = waves["time"]
+    stimulus = waves["v(sigp)"] - waves["v(sign)"]
+    modelled = model.gains_in_window(params, lambda t: np.interp(t, time, stimulus), plan.RESPONSE_TONES,
+                                     *plan.RESPONSE_TONE_WINDOW)[AGREEMENT_TONE]
+    return {"transistor_gain_1m_db": float(to_db(measured)), "model_gain_1m_db": float(to_db(modelled)),
+            "gain_1m_error_db": float(abs(to_db(modelled) - to_db(measured)))}
 
 
 def run(environment):
@@ -232,11 +131,12 @@ def run(environment):
         lambda: response(waves, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW, plan.RESPONSE_TONE_WINDOW),
         lambda: {"wakeup_us": figures.wakeup_us(waves, plan.RESPONSE_PD[1], plan.RESPONSE_FINAL_WINDOW)},
         lambda: {"power_mw": printed(output, "power_mw")},
+        lambda: agreement(folder, header, netlist, temp, code, waves),
     ]
     for group in groups:
         try:
             values = group()
-        except (ValueError, BenchError) as error:
+        except (ValueError, BenchError, np.linalg.LinAlgError) as error:
             print(f"response: {error}", file=sys.stderr, flush=True)
             failed = True
             continue

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from hayrot import charge, model, model_bench
-from hayrot.response_bench import BenchError
+from hayrot.runner import BenchError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 FREQUENCIES = (0.0, 200e3, 800e3, 1e6, 10e6)
@@ -28,6 +28,19 @@ def test_ideal_filter_is_the_charge_equations(frequency):
 def test_stepped_model_is_the_charge_equations_at_1mhz():
     stepped = model.gain_at(model.ideal(), 1e6, 0.01, 3.5e-6, 5.5e-6)
     assert stepped == pytest.approx(equations_db(charge.Filter(), 1e6), abs=0.01)
+
+
+def test_model_stepped_with_a_sampled_tone_set_is_the_charge_equations():
+    # The response bench steps the model with its run's input, read back at 2 ns
+    from hayrot import plan
+    times = np.arange(0, plan.RESPONSE_TONE_WINDOW[1] + 1e-6, 2e-9)
+    stimulus = plan.RESPONSE_DC + sum(plan.RESPONSE_TONE_AMPLITUDE * np.sin(2 * np.pi * f * times)
+                                      for f in plan.RESPONSE_TONES)
+    found = model.gains_in_window(model.ideal(), lambda t: np.interp(t, times, stimulus), plan.RESPONSE_TONES,
+                                  *plan.RESPONSE_TONE_WINDOW)
+    for frequency in (200e3, 1e6, 10e6):
+        assert 20 * np.log10(abs(found[frequency])) == pytest.approx(equations_db(charge.Filter(), frequency),
+                                                                     abs=0.05 if frequency < 10e6 else 0.5)
 
 
 def test_doubled_history_capacitor():
@@ -123,3 +136,64 @@ def test_unprinted_or_garbled_figure_fails():
         model_bench.printed("icm_v = nan\n", "icm_v")
     with pytest.raises(BenchError):
         model_bench.printed("icm_v = 0.6\nicm_v = 0.7\n", "icm_v")
+
+
+def synthetic_run(gain_scale=1.0, stop=9e-6):
+    """A judged run's waves whose held samples follow the charge equations."""
+    from hayrot import plan
+    time = np.arange(0, stop, 2e-9)
+    stimulus = plan.RESPONSE_DC + sum(plan.RESPONSE_TONE_AMPLITUDE * np.sin(2 * np.pi * f * time)
+                                      for f in plan.RESPONSE_TONES)
+    # held() reads the output a fixed time after each sample instant
+    delay = plan.ADC_READ - plan.ADC_TRACK_END
+    output = plan.RESPONSE_DC * abs(charge.held_gain(charge.Filter(), 0.0))
+    for f in plan.RESPONSE_TONES:
+        response = charge.held_gain(charge.Filter(), f) * plan.RESPONSE_TONE_AMPLITUDE
+        output = output + np.imag(response * np.exp(2j * np.pi * f * (time - delay)))
+    output = gain_scale * output
+    vdd = np.full_like(time, 1.8)
+    return {"time": time, "v(sigp)": 0.9 + stimulus / 2, "v(sign)": 0.9 - stimulus / 2,
+            "v(holdp)": 0.9 + output / 2, "v(holdn)": 0.9 - output / 2, "v(vdd)": vdd}
+
+
+@pytest.mark.parametrize("scale, error_db", [(1.0, 0.0), (2.0, 6.02), (0.5, 6.02)])
+def test_response_bench_agreement_reads_the_model_against_the_run(tmp_path, monkeypatch, capsys, scale, error_db):
+    from hayrot import response_bench
+    monkeypatch.setattr(model_bench, "corner_parameters", lambda *arguments: model.ideal())
+    values = response_bench.agreement(tmp_path, "header.spice", "cells.spice", 27.0, 8, synthetic_run(scale))
+    assert values["gain_1m_error_db"] == pytest.approx(error_db, abs=0.05)
+    assert values["model_gain_1m_db"] == pytest.approx(equations_db(charge.Filter(), 1e6), abs=0.05)
+
+
+def test_response_bench_agreement_needs_the_tone_window(tmp_path, monkeypatch):
+    from hayrot import response_bench
+    monkeypatch.setattr(model_bench, "corner_parameters", lambda *arguments: model.ideal())
+    with pytest.raises(ValueError):
+        response_bench.agreement(tmp_path, "header.spice", "cells.spice", 27.0, 8, synthetic_run(stop=3e-6))
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice on PATH that runs a shell body in the run folder."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{__import__('os').environ['PATH']}")
+
+
+def test_runner_reads_the_waves_a_run_wrote(tmp_path, monkeypatch):
+    from hayrot import runner
+    fake_ngspice(tmp_path, monkeypatch, "printf 'time v(a)\\n0 1\\n1e-9 2\\n' > run.dat; echo done")
+    waves, output = runner.simulate(tmp_path, "run", "title\n.end\n", "run.dat")
+    assert list(waves["v(a)"]) == [1.0, 2.0]
+    assert "done" in output
+
+
+@pytest.mark.parametrize("body", ["exit 1", "echo 'Error: no such vector'", "echo 'timestep too small'",
+                                  "echo ok"])
+def test_runner_refuses_a_failed_or_silent_run(tmp_path, monkeypatch, body):
+    from hayrot import runner
+    fake_ngspice(tmp_path, monkeypatch, body)
+    with pytest.raises(BenchError):
+        runner.simulate(tmp_path, "run", "title\n.end\n", "run.dat")
