@@ -1,6 +1,7 @@
 """Table the CPU time of every bench run under a sign-off build folder.
 
     python3 -m hayrot.cputime build/signoff
+    python3 -m hayrot.cputime --total TIMES_FILE
 """
 
 import pathlib
@@ -8,6 +9,11 @@ import re
 import sys
 
 from .plan import TIMING, spice_number
+
+# CPU budget of a whole CI run
+BUDGET_MINUTES = 180.0
+
+TIMES_LINE = re.compile(r"^\s*(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s\s*$")
 
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 STOP = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.MULTILINE | re.IGNORECASE)
@@ -39,8 +45,36 @@ def stop_us(text):
     return 1e6 * (TIMING[name] if text.startswith("{") else spice_number(text))
 
 
+def total_minutes(text):
+    """User and system time of a shell and its children, from the two lines of bash's times."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise ValueError(f"times printed {len(lines)} lines, not 2")
+    seconds = 0.0
+    for line in lines:
+        match = TIMES_LINE.match(line)
+        if not match:
+            raise ValueError(f"unreadable times line {line!r}")
+        minutes_user, seconds_user, minutes_system, seconds_system = match.groups()
+        seconds += 60 * (int(minutes_user) + int(minutes_system)) + float(seconds_user) + float(seconds_system)
+    return seconds / 60
+
+
+def report_total(path):
+    try:
+        minutes = total_minutes(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        print(f"cputime: {path}: {error}", file=sys.stderr)
+        return 1
+    verdict = "within" if minutes <= BUDGET_MINUTES else "over"
+    print(f"ci_cpu_minutes = {minutes:.1f} ({verdict} the budget of {BUDGET_MINUTES:g} CPU minutes)")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 2 and argv[0] == "--total":
+        return report_total(argv[1])
     if len(argv) != 1:
         print(__doc__.strip(), file=sys.stderr)
         return 2

@@ -4,10 +4,8 @@ import json
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
-import time
 import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -17,36 +15,33 @@ LOGS = pathlib.Path("logs/sky130hd/sequencer/base")
 REPORTS = pathlib.Path("reports/sky130hd/sequencer/base")
 BUILT_FOLDER = ROOT / "build" / "flow"
 IMAGE = ROOT / "build" / "sequencer.vvp"
-FLOW_MINUTES = 15
-STEP_LINE = re.compile(r"^\d_\d?_?\w+\s+\d+\s+\d+")
+
+# What make rtl runs the flow from, as in the Makefile's rule
+SOURCES = (ROOT / "rtl" / "sequencer.sv", FLOW / "config.mk", FLOW / "sequencer.sdc", FLOW / "run.sh")
 
 
 class BenchError(Exception):
     pass
 
 
-def run_flow(folder):
-    """Run flow/run.sh in the folder, echoing its own lines and each finished step."""
-    log_path = folder / "flow.log"
-    start = time.monotonic()
-    with open(log_path, "w") as log:
-        process = subprocess.Popen([str(FLOW / "run.sh"), str(folder)], cwd=ROOT, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            log.write(line)
-            if line.startswith("flow:") or STEP_LINE.match(line):
-                print(line.rstrip(), flush=True)
-            if time.monotonic() - start > FLOW_MINUTES * 60:
-                process.kill()
-                raise BenchError(f"the flow took over {FLOW_MINUTES} minutes, see {log_path}")
-        process.wait()
-    if process.returncode != 0:
-        raise BenchError(f"the flow failed with exit code {process.returncode}, see {log_path}")
+def check_built():
+    """make rtl's flow must be complete and newer than every file it was run from."""
+    netlist = BUILT_FOLDER / RESULTS / "6_final.v"
+    drc = BUILT_FOLDER / REPORTS / "6_drc.lyrdb"
+    for path in (netlist, drc):
+        if not path.exists():
+            raise BenchError(f"{path.relative_to(ROOT)} is missing; run make rtl first")
+    built = min(netlist.stat().st_mtime, drc.stat().st_mtime)
+    stale = [source.relative_to(ROOT) for source in SOURCES if source.stat().st_mtime > built]
+    if stale:
+        raise BenchError(f"{', '.join(map(str, stale))} changed after the flow in {BUILT_FOLDER.relative_to(ROOT)} "
+                         "ran; run make rtl again")
+    print(f"flow: judging the flow that make rtl ran in {BUILT_FOLDER.relative_to(ROOT)}", flush=True)
 
 
-def read_report(folder):
+def read_report(flow_folder, folder):
     """Timing, limits and antennas of the final database, from flow/report.tcl."""
-    environment = dict(os.environ, RESULTS_DIR=str(folder / RESULTS), FLOW_SDC=str(FLOW / "sequencer.sdc"))
+    environment = dict(os.environ, RESULTS_DIR=str(flow_folder / RESULTS), FLOW_SDC=str(FLOW / "sequencer.sdc"))
     environment.setdefault("PDK_ROOT", "/opt/pdk")
     log_path = folder / "report.log"
     try:
@@ -91,15 +86,9 @@ def klayout_drc_count(path):
     return len(database.findall("items/item"))
 
 
-def check_image(folder):
-    """The co-simulation image must come from a netlist equal to this run's."""
-    netlist = folder / RESULTS / "6_final.v"
+def check_image():
+    """The co-simulation image must be compiled from the judged netlist."""
     built = BUILT_FOLDER / RESULTS / "6_final.v"
-    if not built.exists():
-        raise BenchError(f"{built.relative_to(ROOT)} is missing; run make rtl first")
-    if netlist.read_bytes() != built.read_bytes():
-        raise BenchError(f"this run's routed netlist differs from {built.relative_to(ROOT)}, "
-                         "so the co-simulation image is not the signed-off netlist; run make rtl again")
     if not IMAGE.exists():
         raise BenchError(f"{IMAGE.relative_to(ROOT)} is missing; run make rtl first")
     image_text = IMAGE.read_text(errors="replace")
@@ -107,39 +96,32 @@ def check_image(folder):
         raise BenchError(f"{IMAGE.relative_to(ROOT)} was not compiled from {built.relative_to(ROOT)}")
     if IMAGE.stat().st_mtime < built.stat().st_mtime:
         raise BenchError(f"{IMAGE.relative_to(ROOT)} is older than {built.relative_to(ROOT)}; run make rtl again")
-    print(f"flow: the routed netlist equals {built.relative_to(ROOT)}, "
-          f"from which {IMAGE.relative_to(ROOT)} was compiled", flush=True)
+    print(f"flow: {IMAGE.relative_to(ROOT)} was compiled from the judged netlist {built.relative_to(ROOT)}", flush=True)
 
 
 def run(folder):
-    # Run the stock flow and time it
-    wall_start = time.monotonic()
-    usage_start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_flow(folder)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime - usage_start.ru_utime - usage_start.ru_stime
-    print(f"flow: took {time.monotonic() - wall_start:.0f} s wall and {cpu:.0f} CPU s", flush=True)
+    check_built()
 
     # Read timing, limits and antennas
-    report = read_report(folder)
+    report = read_report(BUILT_FOLDER, folder)
     for corner in ("slow", "fast"):
         print(f"flow: {corner} corner, setup slack {report['setup ' + corner]:.3f} ns, "
               f"hold slack {report['hold ' + corner]:.3f} ns", flush=True)
 
     # Count the violations
     counts = {
-        "routing DRC": read_metric(folder / LOGS / "5_2_route.json", "detailedroute__route__drc_errors"),
-        "antenna nets after routing": read_metric(folder / LOGS / "5_2_route.json",
+        "routing DRC": read_metric(BUILT_FOLDER / LOGS / "5_2_route.json", "detailedroute__route__drc_errors"),
+        "antenna nets after routing": read_metric(BUILT_FOLDER / LOGS / "5_2_route.json",
                                                   "detailedroute__antenna__violating__nets"),
         "antenna nets in the final database": int(report["antenna_nets"]),
-        "KLayout DRC": klayout_drc_count(folder / REPORTS / "6_drc.lyrdb"),
+        "KLayout DRC": klayout_drc_count(BUILT_FOLDER / REPORTS / "6_drc.lyrdb"),
         "slew, capacitance and fanout limits": int(report["limit_violations"]),
         "unconstrained or unclocked": int(report["setup_problems"]),
     }
     for name, count in counts.items():
         print(f"flow: {name}: {count}", flush=True)
 
-    check_image(folder)
+    check_image()
 
     print(f"setup_slack_ns = {min(report['setup slow'], report['setup fast']):.4f}")
     print(f"hold_slack_ns = {min(report['hold slow'], report['hold fast']):.4f}")

@@ -263,3 +263,24 @@ def test_cpu_table_reads_deck_and_command_bench_logs(tmp_path, capsys):
     assert any(line.split()[0] == "spec/response/tt/trim_run" and float(line.split()[2]) == trim_us for line in lines)
     assert any(line.split()[:4] == ["spec/model/tt/transconductors", "40", "-", "-"] for line in lines)
     assert lines[-1].split()[:4] == ["total", "600", f"{8 + trim_us:.1f}", f"{560 / (8 + trim_us):.1f}"]
+
+
+def test_the_run_total_adds_the_shell_and_its_children():
+    from hayrot import cputime
+    text = "0m1.500s 0m0.500s\n125m30.000s 4m30.000s\n"
+    assert cputime.total_minutes(text) == pytest.approx(2.0 / 60 + 130.0)
+
+
+@pytest.mark.parametrize("text", ["", "0m1.500s 0m0.500s\n", "0m1.5s 0m0.5s\n1.5 0.5\n"])
+def test_the_run_total_refuses_a_garbled_account(text, tmp_path, capsys):
+    from hayrot import cputime
+    (tmp_path / "times.txt").write_text(text)
+    assert cputime.main(["--total", str(tmp_path / "times.txt")]) == 1
+    assert cputime.main(["--total", str(tmp_path / "missing.txt")]) == 1
+
+
+def test_the_run_total_says_when_it_is_over_the_budget(tmp_path, capsys):
+    from hayrot import cputime
+    (tmp_path / "times.txt").write_text("0m0.000s 0m0.000s\n170m0.000s 20m0.000s\n")
+    assert cputime.main(["--total", str(tmp_path / "times.txt")]) == 0
+    assert "ci_cpu_minutes = 190.0 (over the budget of 180 CPU minutes)" in capsys.readouterr().out
