@@ -7,9 +7,9 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 CONFIG ?= signoff/hayrot.toml
 
-# make sim runs the response deck at tt through a scratch configuration
+# make sim runs its quick deck at tt through a scratch configuration
 SIM_CONFIG := build/sim/hayrot-sim.toml
-SIM_RUN := build/signoff/hayrot-sim.sim.tt_response/spec/tt_response/tt
+SIM_RUN := build/signoff/hayrot-sim.sim.quick/spec/quick/tt
 
 # The benches' post commands call python3, which is then the venv's
 SYSTEM_PATH := $(PATH)
@@ -20,7 +20,7 @@ export PDK_ROOT
 
 help:
 	@echo "make test              unit tests of the measurement code and the trim (installs $(VENV))"
-	@echo "make sim               whole filter at tt, default code: prints the response, plots doc/response_tt.png"
+	@echo "make sim               quick whole-filter run at tt, default code: prints the response, plots doc/response_tt.png"
 	@echo "make trim MEAS=F.csv   trim code from a tester file (columns code, frequency_hz, gain_db)"
 	@echo "make flow              run the sequencer through the stock OpenROAD flow into build/flow/"
 	@echo "make rtl               build the sequencer's Icarus images, the routed netlist's for the co-simulation"
@@ -77,11 +77,10 @@ test: $(VENV)/installed rtl
 
 sim: $(VENV)/installed tools rtl layout
 	@mkdir -p build/sim
-	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "hayrot-sim"' '' '[[bench]]' 'name = "tt_response"' \
-		'deck = "benches/response.sp"' 'minutes = 60' > $(SIM_CONFIG)
-	@echo "Simulating the whole filter at tt for 12.5 us, about 11 CPU minutes"
-	signoff sim $(SIM_CONFIG) tt_response --corner tt
-	$(PYTHON) -m hayrot.plot $(SIM_RUN) doc/response_tt.png
+	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "hayrot-sim"' '' '[[bench]]' 'name = "quick"' \
+		'deck = "benches/sim.sp"' 'minutes = 20' > $(SIM_CONFIG)
+	@echo "Simulating the whole filter at tt for 7 us, about 5 CPU minutes"
+	$(PYTHON) -m hayrot.quick_sim $(SIM_CONFIG) $(SIM_RUN) doc/response_tt.png
 
 trim: $(VENV)/installed
 	@test -n "$(strip $(MEAS))" || { echo "usage: make trim MEAS=FILE.csv"; exit 2; }

@@ -44,6 +44,17 @@
 .param trim_minus_start=15.5u
 .param trim_stop=16u
 
+* make sim's quick response
+* Tones on a 250 kHz grid, fitted over one 4 us period of it
+.param sim_tone1=250k
+.param sim_tone2=500k
+.param sim_tone3=750k
+.param sim_tone4=1meg
+.param sim_tone5=1.25meg
+.param sim_tone6=1.5meg
+.param sim_start=3u
+.param sim_stop=7u
+
 * Untrimmed bench
 * Tones on +DC from power-up, then -DC
 .param untrimmed_tone_start=3.5u
@@ -74,9 +85,3 @@
 .param wakeup_block_release=1.5u
 .param wakeup_block_final_start=5u
 .param wakeup_block_stop=6u
-
-* Model bench's whole-filter run, one tone at half full scale
-.param model_tone=1meg
-.param model_amplitude=50m
-.param model_start=3.5u
-.param model_stop=5.5u

@@ -78,6 +78,11 @@ RESPONSE_PD = window("response", "pd_start", "pd_stop")
 RESPONSE_FINAL_WINDOW = window("response", "final_start", "stop")
 RESPONSE_MINUS_WINDOW = RESPONSE_FINAL_WINDOW
 
+# make sim: the tones on a 250 kHz grid on +DC from power-up, fitted over one
+# 4 us period of the grid
+SIM_TONES = tuple(TIMING[f"sim_tone{index}"] for index in range(1, 7)) + (REJECTION_TONE,)
+SIM_WINDOW = window("sim")
+
 # Untrimmed bench: the tones on +DC from power-up, then -DC, no power-down.
 UNTRIMMED_TONE_WINDOW = window("untrimmed", "tone_start", "tone_stop")
 UNTRIMMED_PLUS_WINDOW = UNTRIMMED_TONE_WINDOW

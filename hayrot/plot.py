@@ -1,4 +1,4 @@
-"""Print the response of a trim or response run and plot it.
+"""Print the response of a make sim, trim or response run and plot it.
 
     python3 -m hayrot.plot RUN_FOLDER OUT.png
 """
@@ -11,7 +11,7 @@ import numpy as np
 
 from . import plan
 from .figures import wakeup_us
-from .response import dc_gain, natural_spline, response, shape
+from .response import dc_gain, natural_spline, quick_response, response, shape
 from .response_bench import trim_run_figures
 from .tones import gains
 from .waves import at, held, read_waves
@@ -25,6 +25,8 @@ REJECTION_MIN_DB = 50.0
 
 def measure(folder):
     """Figures, DC gain and tone gains of the run in a folder."""
+    if (folder / "sim.dat").exists():
+        return ("make sim",) + quick_response(read_waves(folder / "sim.dat"))
     if (folder / "trim.dat").exists():
         waves = read_waves(folder / "trim.dat")
         figures, dc, tone_gains = trim_run_figures(waves)
@@ -139,8 +141,9 @@ def main(argv=None):
     top.legend(fontsize=7, loc="lower left")
     bottom.legend(handles=point + limit, fontsize=7, loc="lower left")
     bottom.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda value, _: f"{value:g}"))
+    kind = "quick run, not a sign-off figure" if bench == "make sim" else "run"
     top.set_title(f"HAYROT response, {source(folder)}, {corner}, {supply} V, {temperature} C, code {code}\n"
-                  f"{bench} run in {folder}", fontsize=8)
+                  f"{bench} {kind} in {folder}", fontsize=8)
     figure.text(0.01, 0.005, "Made by make sim with hayrot/plot.py from held ADC samples", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(target)

@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import plan
-from .tones import gains, to_db
+from .tones import fit_tones, gains, to_db
 from .waves import at, held
 
 
@@ -86,3 +86,29 @@ def response(waves, plus_window, minus_window, tone_window):
         "bw_3db_mhz": bandwidth_mhz(frequencies, relative),
         "rejection_db": float(-to_db(tone_gains[plan.REJECTION_TONE] / dc)),
     }
+
+
+def quick_response(waves):
+    """Figures of make sim's run from its one tone window on +DC.
+
+    The DC gain is the fitted constant of the output over that of the input,
+    so unlike the sign-off's it carries the output offset.
+    """
+    times, outputs = held(waves, "v(holdp)", "v(holdn)", *plan.SIM_WINDOW)
+    inputs = at(waves, "v(sigp)", "v(sign)", times)
+    input_level, _ = fit_tones(times, inputs, plan.SIM_TONES)
+    output_level, _ = fit_tones(times, outputs, plan.SIM_TONES)
+    if input_level <= 0:
+        raise ValueError(f"the input sits at {input_level * 1e3:.3g} mV, not on +DC")
+    dc = output_level / input_level
+    if dc <= 0:
+        raise ValueError(f"DC gain is {dc:.3g}: the output is inverted or dead")
+    tone_gains = gains(times, inputs, outputs, plan.SIM_TONES)
+    frequencies, relative = shape(dc, tone_gains)
+    figures = {
+        "gain_dc_db": float(to_db(dc)),
+        "peaking_db": peaking_db(frequencies, relative),
+        "bw_3db_mhz": bandwidth_mhz(frequencies, relative),
+        "rejection_db": float(-to_db(tone_gains[plan.REJECTION_TONE] / dc)),
+    }
+    return figures, dc, tone_gains

@@ -284,3 +284,32 @@ def test_the_run_total_says_when_it_is_over_the_budget(tmp_path, capsys):
     (tmp_path / "times.txt").write_text("0m0.000s 0m0.000s\n170m0.000s 20m0.000s\n")
     assert cputime.main(["--total", str(tmp_path / "times.txt")]) == 0
     assert "ci_cpu_minutes = 190.0 (over the budget of 180 CPU minutes)" in capsys.readouterr().out
+
+
+def quick_waves(dc_gain, scale=1.0, offset=0.0):
+    """make sim's run: the 250 kHz grid on +DC, through a first-order 1 MHz pole."""
+    magnitude = lambda f: scale * dc_gain / np.sqrt(1 + (f / 1e6)**2)
+    grid = lambda t, shape: sum(shape(f) * np.sin(2 * np.pi * f * t) for f in plan.SIM_TONES)
+    source = lambda t: plan.RESPONSE_DC + plan.RESPONSE_TONE_AMPLITUDE * grid(t, lambda f: 1.0)
+    output = lambda t: dc_gain * plan.RESPONSE_DC + offset + plan.RESPONSE_TONE_AMPLITUDE * grid(t, magnitude)
+    return make_waves(source, output, plan.SIM_WINDOW[1] + 0.5e-6)
+
+
+def test_quick_response_of_a_known_pole():
+    values, dc, _ = response.quick_response(quick_waves(4.0))
+    assert dc == pytest.approx(4.0, rel=1e-6)
+    assert values["gain_dc_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-4)
+    assert values["peaking_db"] == pytest.approx(0.0, abs=1e-3)
+    assert values["bw_3db_mhz"] == pytest.approx(1.0, abs=0.02)
+    assert values["rejection_db"] == pytest.approx(10 * np.log10(101), abs=0.01)
+
+
+def test_quick_response_carries_the_offset_and_catches_a_factor_of_two():
+    values, _, _ = response.quick_response(quick_waves(4.0, scale=0.5))
+    assert values["rejection_db"] == pytest.approx(10 * np.log10(101) + 20 * np.log10(2.0), abs=0.01)
+    assert values["bw_3db_mhz"] < 0.25
+    # 20 mV of offset on 200 mV of output reads 0.83 dB more DC gain
+    values, _, _ = response.quick_response(quick_waves(4.0, offset=0.02))
+    assert values["gain_dc_db"] == pytest.approx(20 * np.log10(4.4), abs=1e-3)
+    with pytest.raises(ValueError):
+        response.quick_response(quick_waves(-4.0))
