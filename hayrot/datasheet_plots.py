@@ -24,6 +24,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
 NOISE_RUN = "ss_temp_85"
+NOISE_LIMIT_NV = 25.0
 WAKEUP_MAX_US = 3.0
 WAKEUP_TOLERANCE = 0.01
 
@@ -31,6 +32,18 @@ WAKEUP_TOLERANCE = 0.01
 WIDTH, HEIGHT, DPI = 640, 400, 100
 GENERATOR = "hayrot/datasheet_plots.py"
 PLOTS = ("response_corners", "trim_codes", "wakeup", "noise_breakdown", "caparray_layout")
+
+# Noise sources of the model bench in the datasheet's words
+NOISE_SOURCES = {
+    "gfb": "GFB and its tails",
+    "gin_white": "GIN, white",
+    "gin_flicker": "GIN, flicker",
+    "resets": "Resets and transfers (kT/C)",
+    "shifters": "Level-shifter refreshes (kT/C)",
+}
+
+# Margin around the array's bounding box in the layout plot
+LAYOUT_MARGIN = 0.03
 
 
 class MissingInput(Exception):
@@ -46,6 +59,23 @@ def required(path, what):
     if not path.exists():
         raise MissingInput(f"{what} {path} is missing")
     return path
+
+
+def plain_path(path):
+    """A path as the project names it, never a machine's folder."""
+    path = pathlib.Path(path)
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        pass
+    parts = path.resolve().parts
+    if "build" in parts:
+        return pathlib.PurePosixPath(*parts[len(parts) - 1 - parts[::-1].index("build"):]).as_posix()
+    return path.name
+
+
+def noise_name(name):
+    return NOISE_SOURCES.get(name, name.replace("_", " "))
 
 
 def logged(path):
@@ -74,7 +104,7 @@ class Run:
 
     def __init__(self, root, label):
         self.root = required(pathlib.Path(root), "run folder")
-        self.label = label or str(self.root)
+        self.label = label or plain_path(self.root)
         self.waves = {}
         self.values = None
 
@@ -173,8 +203,8 @@ def response_corners(run, target):
     for axes in (passband, whole):
         axes.grid(True, which="both", linewidth=0.3)
         axes.set_xlabel("Frequency (MHz)", fontsize=7)
+        axes.set_ylabel("Gain relative to DC (dB)", fontsize=7)
         axes.tick_params(labelsize=7)
-    passband.set_ylabel("Gain relative to DC (dB)", fontsize=7)
     passband.legend(fontsize=6, loc="lower left")
     whole.legend(fontsize=5.5, loc="lower left", title="peaking, -3 dB, rejection", title_fontsize=5.5)
     import matplotlib.ticker
@@ -226,6 +256,7 @@ def trim_codes(run, target):
     peaking.legend(fontsize=6, loc="upper left")
     for axes in (codes, peaking):
         axes.set_xticks(places, CORNERS)
+        axes.set_xlabel("Process corner", fontsize=7)
         axes.tick_params(labelsize=7)
         axes.grid(True, axis="y", linewidth=0.3)
     figure.suptitle(f"Trim at each process corner, {run.label}", fontsize=8)
@@ -269,7 +300,9 @@ def wakeup(run, target):
     output.annotate("limit 3 us", (WAKEUP_MAX_US, 0), fontsize=6, color="tab:red", xytext=(3, 0),
                     textcoords="offset points")
     error.set_ylim(-5, 5)
-    error.set_xlabel("Time from PD release (us)", fontsize=7)
+    for axes in (output, error):
+        axes.set_xlabel("Time from PD release (us)", fontsize=7)
+        axes.xaxis.set_tick_params(labelbottom=True)
     output.set_ylabel("Held output (mV)", fontsize=7)
     error.set_ylabel("From final (%)", fontsize=7)
     output.legend(fontsize=6, loc="upper right")
@@ -280,7 +313,7 @@ def wakeup(run, target):
 
 
 def noise_breakdown(run, target):
-    """Shares of the noise sources in the model's ss run at 85 C."""
+    """Noise sources of the model's ss run at 85 C against the limit."""
     folder = required(run.root / "spec" / "model" / NOISE_RUN, "model run folder")
     log = required(folder / "command.log", "command log")
     values = logged(log)
@@ -302,20 +335,28 @@ def noise_breakdown(run, target):
     for share, name, value in shares:
         report(f"noise {name}: {value:.4g} nV/rtHz, {share:.1f} %")
 
-    # Draw the shares
+    # Draw each source and the total against the limit
+    rows = [(noise_name(name), value, f"{value:.3g} nV/rtHz, {share:.1f} % of the power")
+            for share, name, value in shares]
+    rows.append(("Total", total, f"{total:.3g} nV/rtHz"))
     figure, axes = new_figure()
-    places = np.arange(len(shares))[::-1]
-    bars = axes.barh(places, [share for share, _, _ in shares], color="tab:blue")
-    axes.bar_label(bars, [f"{share:.1f} % ({value:.3g} nV/rtHz)" for share, _, value in shares], fontsize=7, padding=2)
-    axes.set_yticks(places, [name for _, name, _ in shares])
-    axes.set_xlim(0, max(share for share, _, _ in shares) * 1.35)
-    axes.set_xlabel("Share of the output noise power (%)", fontsize=7)
+    places = np.arange(len(rows))[::-1]
+    bars = axes.barh(places, [value for _, value, _ in rows],
+                     color=["tab:blue"] * len(shares) + ["dimgrey"])
+    axes.bar_label(bars, [text for _, _, text in rows], fontsize=7, padding=2)
+    axes.axvline(NOISE_LIMIT_NV, color="tab:red", linestyle="--", linewidth=1.2,
+                 label=f"limit for the total, {NOISE_LIMIT_NV:g} nV/rtHz")
+    axes.set_yticks(places, [name for name, _, _ in rows])
+    axes.set_xlim(0, max(total, NOISE_LIMIT_NV) * 1.6)
+    axes.set_xlabel("Input-referred noise, 100 kHz to 1 MHz (nV/rtHz)", fontsize=7)
+    axes.set_ylabel("Source", fontsize=7)
     axes.tick_params(labelsize=7)
     axes.grid(True, axis="x", linewidth=0.3)
-    axes.set_title(f"Noise sources at ss, 85 C: {total:.4g} nV/rtHz in all, {run.label}", fontsize=8)
+    axes.legend(fontsize=6, loc="lower right")
+    axes.set_title(f"Noise at ss, 85 C: {total:.4g} nV/rtHz in all, {run.label}", fontsize=8)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
     save(figure, target, f"Python model, run spec/model/{NOISE_RUN}, parameters from block runs on the "
-                         f"{array_source([folder])}")
+                         f"{array_source([folder])}; the sources add in squares to the total")
 
 
 def recorded_gds_hash(run):
@@ -345,44 +386,103 @@ def caparray_layout(run, target, gds):
     if not layout_python:
         raise MissingInput("PYTHON_EXE is not set; it must name a Python with KLayout's klayout module")
 
-    # Render in KLayout's Python, which has no matplotlib, then frame it here
-    image_width, image_height = WIDTH - 20, HEIGHT - 70
-    with tempfile.TemporaryDirectory() as scratch:
-        picture = pathlib.Path(scratch) / "layout.png"
-        report(f"rendering {gds} with {layout_python}")
-        result = subprocess.run([layout_python, "-m", "hayrot.datasheet_plots", "--render-layout", str(gds),
-                                 str(picture), str(image_width), str(image_height)],
+    # Render in KLayout's Python, which has no matplotlib, at the size of the axes
+    def klayout(*arguments):
+        result = subprocess.run([layout_python, "-m", "hayrot.datasheet_plots", *arguments],
                                 cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0 or not picture.exists():
+        if result.returncode != 0:
             raise ValueError(f"KLayout did not draw {gds}: {(result.stderr or result.stdout).strip()}")
-        import matplotlib.image
-        pixels = matplotlib.image.imread(picture)
+        return result.stdout
 
+    def draw(width, height):
+        with tempfile.TemporaryDirectory() as scratch:
+            picture = pathlib.Path(scratch) / "layout.png"
+            report(f"rendering {gds} with {layout_python}, {width} x {height} pixels")
+            klayout("--render-layout", str(gds), str(picture), str(width), str(height))
+            if not picture.exists():
+                raise ValueError(f"KLayout wrote no picture of {gds}")
+            import matplotlib.image
+            return matplotlib.image.imread(picture)
+
+    found = re.findall(r"^cell (\S+) (\S+) (\S+) (\S+)$", klayout("--layout-box", str(gds)), re.MULTILINE)
+    if not found:
+        raise ValueError(f"KLayout gave no bounding box of {gds}")
+    cell = tuple(float(value) for value in found[-1])
+    frame_layout(draw, cell, f"Capacitor array layout, {run.label}", target,
+                 f"{plain_path(gds)}, drawn by layout/caparray.py, {provenance}.\n"
+                 f"Its extraction (capacitance only) is simulated in every whole-filter run of the sign-off "
+                 f"configuration")
+
+
+def view_box(cell):
+    """The cell's box with a margin, as left, bottom, right, top."""
+    left, bottom, right, top = cell
+    margin = LAYOUT_MARGIN * max(right - left, top - bottom)
+    return left - margin, bottom - margin, right + margin, top + margin
+
+
+def frame_layout(draw, cell, title, target, caption):
+    """A layout picture on axes in micrometres, titled with the cell's size.
+
+    draw(width, height) returns the picture of view_box(cell) at that size in pixels.
+    """
+    left, bottom, right, top = cell
+    view = view_box(cell)
     figure, axes = new_figure()
-    axes.set_axis_off()
-    figure.figimage(pixels, xo=10, yo=40)
-    figure.suptitle(f"Capacitor array layout, {run.label}", fontsize=8)
-    save(figure, target, f"{gds}, drawn by layout/caparray.py, {provenance}.\n"
-                         f"Its extraction (capacitance only) is simulated in every whole-filter run")
+    axes.set_xlim(view[0], view[2])
+    axes.set_ylim(view[1], view[3])
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)", fontsize=7)
+    axes.set_ylabel("y (um)", fontsize=7)
+    axes.tick_params(labelsize=7)
+    axes.set_title(f"{title}\n{right - left:.1f} um x {top - bottom:.1f} um", fontsize=8)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+
+    # One picture pixel to one figure pixel, so nothing is resampled
+    figure.canvas.draw()
+    extent = axes.get_window_extent()
+    pixels = draw(max(1, round(extent.width)), max(1, round(extent.height)))
+    axes.imshow(pixels, extent=(view[0], view[2], view[1], view[3]), interpolation="nearest", aspect="equal")
+    axes.set_xlim(view[0], view[2])
+    axes.set_ylim(view[1], view[3])
+    save(figure, target, caption)
 
 
-def render_layout(gds, target, width, height):
-    """Draw a GDS to a PNG with KLayout and the kit's colours."""
+def layout_view(gds, colours=False):
+    """A KLayout view of a GDS, every level shown, optionally in the kit's colours."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(gds, 0)
     properties = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    if properties.exists():
+    if colours and properties.exists():
         view.load_layer_props(str(properties))
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(target, width, height)
+    return view
+
+
+def layout_box(gds):
+    """Print the top cell's bounding box in micrometres."""
+    view = layout_view(gds)
+    box = view.active_cellview().cell.dbbox()
+    print(f"cell {box.left:.4f} {box.bottom:.4f} {box.right:.4f} {box.top:.4f}")
+
+
+def render_layout(gds, target, width, height):
+    """Draw the view box of a GDS to a PNG with KLayout."""
+    import klayout.db as db
+    view = layout_view(gds, colours=True)
+    cell = view.active_cellview().cell.dbbox()
+    box = db.DBox(*view_box((cell.left, cell.bottom, cell.right, cell.top)))
+    view.save_image_with_options(target, width, height, 0, 0, 0, box, False)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--layout-box"]:
+        layout_box(argv[1])
+        return 0
     if argv[:1] == ["--render-layout"]:
         render_layout(argv[1], argv[2], int(argv[3]), int(argv[4]))
         return 0

@@ -13,7 +13,11 @@ from . import figures, plan
 from .response import response
 from .response_bench import trim_run_figures
 from .tones import gains, to_db
-from .waves import at, held, read_waves, vector
+from .waves import at, held, read_waves, sample_times, vector
+
+# Source resistor and pin capacitor of each input in benches/harness.spice
+HARNESS_SOURCE_OHM = 1e3
+HARNESS_PIN_F = 100e-15
 
 
 def function(waves):
@@ -39,6 +43,62 @@ def untrimmed(waves):
     yield lambda: response(waves, plan.UNTRIMMED_PLUS_WINDOW, plan.UNTRIMMED_MINUS_WINDOW, plan.UNTRIMMED_TONE_WINDOW)
     yield lambda: {"array_cm_mv": figures.array_common_mode_mv(waves, plan.UNTRIMMED_PLUS_WINDOW)}
     yield lambda: {"offset_mv": figures.output_offset_mv(waves, plan.UNTRIMMED_PLUS_WINDOW, plan.UNTRIMMED_MINUS_WINDOW)}
+
+
+def adc_reset(waves):
+    yield from untrimmed(waves)
+    window = plan.UNTRIMMED_PLUS_WINDOW
+
+    def levels():
+        time = vector(waves, "time")
+        inside = (time >= window[0]) & (time < window[1])
+        reference = vector(waves, "v(adc_ref)") - vector(waves, "v(vdd)") / 2
+        # the held samples' common mode, read as the differential ones are
+        read_at = sample_times(waves, *window) - plan.ADC_TRACK_END + plan.ADC_READ
+        sides = [np.interp(read_at, time, vector(waves, name)) for name in ("v(holdp)", "v(holdn)", "v(xdut.rst)")]
+        common = (sides[0] + sides[1]) / 2 - sides[2]
+        return {"adc_ref_shift_mv": 1e3 * float(reference[inside].mean()), "held_cm_mv": 1e3 * float(common.mean())}
+
+    def input_loading():
+        # on a 1 ns grid, so that the pins' clock-rate steps average out
+        means = []
+        for span in (plan.UNTRIMMED_PLUS_WINDOW, plan.UNTRIMMED_MINUS_WINDOW):
+            times = np.arange(*span, 1e-9)
+            means.append((at(waves, "v(sigp)", "v(sign)", times).mean(), at(waves, "v(inp)", "v(inn)", times).mean()))
+        ratio = (means[0][1] - means[1][1]) / (means[0][0] - means[1][0])
+        times = np.arange(*plan.UNTRIMMED_TONE_WINDOW, 1e-9)
+        tones = gains(times, at(waves, "v(sigp)", "v(sign)", times), at(waves, "v(inp)", "v(inn)", times),
+                      plan.RESPONSE_TONES)
+        return {"input_loss_db": float(to_db(ratio)), "input_loss_1m_db": float(to_db(tones[1e6])),
+                "input_resistance_kohm": 2 * HARNESS_SOURCE_OHM * ratio / (1 - ratio) / 1e3}
+
+    def pins():
+        # within each clock period of the -DC window, which has no tones
+        time = vector(waves, "time")
+        plus, minus = vector(waves, "v(inp)"), vector(waves, "v(inn)")
+        sources = (vector(waves, "v(sigp)"), vector(waves, "v(sign)"))
+        charges = []
+        for pin, source in zip((plus, minus), sources):
+            # charge into the macro, through the source resistor less into the pin capacitor
+            current = (source - pin) / HARNESS_SOURCE_OHM
+            through = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+            charges.append(through - HARNESS_PIN_F * pin)
+        ripple, common, kick = [], [], []
+        for start in np.arange(*plan.UNTRIMMED_MINUS_WINDOW, plan.CLOCK_PERIOD)[:-1]:
+            inside = (time >= start) & (time <= start + plan.CLOCK_PERIOD)
+            ripple.append(np.ptp(plus[inside] - minus[inside]))
+            common.append(np.ptp(plus[inside] + minus[inside]) / 2)
+            # charge that flows in and out again, less the steady current's straight line
+            elapsed = time[inside] - time[inside][0]
+            for charge in charges:
+                moved = charge[inside] - charge[inside][0]
+                kick.append(np.ptp(moved - elapsed / elapsed[-1] * moved[-1]))
+        return {"pin_ripple_mv": 1e3 * float(np.mean(ripple)), "pin_cm_ripple_mv": 1e3 * float(np.mean(common)),
+                "pin_kick_fc": 1e15 * float(np.mean(kick))}
+
+    yield levels
+    yield input_loading
+    yield pins
 
 
 def stability(waves):
@@ -132,7 +192,7 @@ def fullscale(waves):
 
 BENCHES = {"function": function, "function_open_cm": function_open_cm, "trim": trim_run, "untrimmed": untrimmed,
            "stability": stability, "wakeup_long": wakeup_long, "wakeup_block": wakeup_block,
-           "fullscale": fullscale}
+           "fullscale": fullscale, "adc_reset": adc_reset}
 
 
 def main(argv=None):

@@ -2,10 +2,12 @@
 
 HAYROT is a SKY130 hard macro for the channel-select filter of a receive
 baseband. It is a differential fourth-order passive charge-rotating
-switched-capacitor low-pass filter, 1 MHz wide at 64 MS/s with about 11 dB of
-gain, and it drives the 1 pF sampling capacitor of an 8 MS/s ADC directly. A
-4-bit code on pins trims its feedback after production test, so that the
-response keeps its shape over process.
+switched-capacitor low-pass filter, 1 MHz wide at 64 MS/s, and it drives the
+1 pF sampling capacitor of an 8 MS/s ADC directly. Its gain at 200 kHz is 11.1
+to 11.6 dB over the process corners at the default code, in the CI run of commit
+b622e46 (schematic with the extracted array). A 4-bit code on pins trims its
+feedback after production test, so that the response keeps its shape over
+process.
 
 ## Block diagram
 
@@ -39,12 +41,12 @@ it while the supply ramps.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | analog in | Full scale 100 mV peak differential, common mode 0.7 to 1.1 V |
-| OUTP, OUTN | analog out | CH4 of each side, 0.4 V peak differential at full scale, loaded by the ADC |
-| VCM | analog out | VDD/2 from a high-impedance divider, for the driver's common mode |
-| CLK | digital in | 64 MHz, one filter step per period |
-| PD | digital in | High for power-down |
-| TRIM0 to TRIM3 | digital in | Feedback code, 0 = least feedback, default 8 |
+| INP, INN | analog in | Full scale 100 mV peak differential, common mode 0.7 to 1.1 V, 36 kOhm between them at tt (Input) |
+| OUTP, OUTN | analog out | CH4 of each side, 0.36 to 0.38 V peak differential at full scale and low frequency, loaded by the ADC (Output and VCM) |
+| VCM | analog out | VDD/2 from a divider with 320 kOhm output resistance, for the driver's common mode, a gate load only (Output and VCM) |
+| CLK | digital in | 64 MHz, one filter step per period (Digital inputs) |
+| PD | digital in | High for power-down, asynchronous, no pull (Digital inputs) |
+| TRIM0 to TRIM3 | digital in | Feedback code, 0 = least feedback, default 8, static, no pull (Digital inputs) |
 
 ## Operating conditions
 
@@ -64,7 +66,7 @@ capacitance). The noise estimate is taken at ss and 85 C.
 
 Every figure below comes from the CI run of commit b622e46 on 2026-12-21. The
 transistor rows are simulated on the schematic of each block with the drawn
-capacitor array extracted and the sequencer's routed netlist; no other block is
+capacitor array extracted and the sequencer's routed netlist. No other block is
 drawn. Each corner is trimmed at 27 C and 1.8 V and then judged at its own
 temperature and supply with that code, as a part trimmed on the tester would be.
 The noise and IM3 rows are estimates from the model.
@@ -86,10 +88,228 @@ The noise and IM3 rows are estimates from the model.
 | Model against transistors at 1 MHz | at most 0.5 dB | 0.36 | 0.71 | 0.39 | model and schematic |
 
 Two rows are not met: the noise estimate, by 15 nV/rtHz, and the model's
-agreement with the transistors at ss. The README's Status section and
-signoff/pending give the reasons and the attempts.
+agreement with the transistors at ss. The README's Status section and the
+sign-off configuration's pending list give the reasons and the attempts.
+
+Every whole-filter figure of this datasheet is taken with a source of 1 kOhm
+per side and the ADC model as the load, as in every bench. The gain with
+another source is in the Input section.
 
 ![Trimmed response at the three corners](response_corners.png)
+
+## Input
+
+Each input pin drives two things inside the macro. It is one end of GIN's
+midpoint divider, and it drives the input plates of the four level shifters of
+one side of GIN (side N from INP, side P from INN).
+
+The midpoint divider is two res_high_po resistors of nominally 20 kOhm in
+series between INP and INN. Their middle node is the reference from which the
+level shifters refresh, so the input common mode is taken away at every
+refresh. A differential signal sees the divider as about 40 kOhm between the
+pins, and the common mode sees no resistive load at all. A DC operating point
+of one resistor alone reads 19.97 kOhm at tt, 18.93 kOhm at ss and -20 C and
+21.32 kOhm at ff and 85 C (a scratch ngspice deck with the kit's resistor
+corners, schematic, not kept in the project).
+
+The level shifters are switched capacitors. In every clock period two input
+plates on each pin (one for the NMOS gate and one for the PMOS gate) move from
+the midpoint to the pin, and two move back. A steady input moves no charge
+through the 4 pF capacitors themselves, but each swap charges the parasitic
+capacitance on both plates of each capacitor by the pin's difference from the
+midpoint (a 10 fF wire estimate and four switch junctions on each plate in the
+netlist). The shifters therefore act as a resistor from each pin to the
+midpoint, about 190 kOhm a pin by the run below less the divider's resistors.
+Each clock period also moves about 4 fC into each pin and back out within a
+few nanoseconds after the level-shifter phases switch, mostly in common mode,
+from the switches as they open and close.
+
+The ADC reset review runs at tt (ADC reset level section, default code,
+schematic of every block including the array) measure the whole input,
+divider and shifters together, from the pins' voltages behind the benches'
+source of 1 kOhm and 100 fF per side. The three runs give the same figures to
+the precision shown, except the common-mode peak-to-peak, 27 to 28 mV.
+
+| Figure, tt | Value |
+|---|---|
+| Differential input resistance, from the +50 mV and -50 mV DC windows | 36.2 kOhm |
+| Loss from the source to the pins, DC | 0.47 dB |
+| Loss from the source to the pins, 1 MHz tone | 0.47 dB |
+| Charge into each pin and back out, per clock period | 3.8 fC |
+| Peak-to-peak at the pins within a clock period, differential, -50 mV DC | 12 mV |
+| Peak-to-peak at the pins within a clock period, common mode | 27 mV |
+
+The gain with another source resistance Rs per side follows from that input
+resistance as a divider, 20 log10((36.2 kOhm + 2 x 1 kOhm) / (36.2 kOhm + 2 Rs))
+relative to the benches' 1 kOhm. The last column adds that to the function
+row's 11.09 to 11.60 dB over corners (CI run of commit b622e46), although the
+input resistance was measured at tt only. No run used 50 Ohm or 5 kOhm.
+
+| Source per side | Loss from the source to the pins | Gain against a 1 kOhm source | Gain at 200 kHz, default code |
+|---|---|---|---|
+| 50 Ohm | 0.02 dB | +0.44 dB | 11.5 to 12.0 dB |
+| 1 kOhm, every bench | 0.47 dB | 0 | 11.1 to 11.6 dB |
+| 5 kOhm | 2.12 dB | -1.65 dB | 9.4 to 9.9 dB |
+
+A 5 kOhm source brings the gain close to the specification's 9 dB.
+
+A larger source resistance also lengthens the settling of the clock-rate
+steps at the pins, which was not simulated either. Keep the input common mode
+within 0.7 to 1.1 V. In the design review's runs R3 (function bench,
+schematic), the gain at 200 kHz moves by up to 0.43 dB at tt between input
+common modes of 0.7, 0.9 and 1.1 V, and by at most 0.04 dB at ss and ff.
+
+## Output and VCM
+
+OUTP and OUTN are CH4 of each side, with no buffer. The ADC's 1 pF sampling
+capacitor shares charge with CH4 and is part of the filter's response, so every
+figure here holds for the load of the benches alone. That load is a
+transmission gate (nfet_01v8_lvt W=5 L=0.15 and pfet_01v8_lvt W=10 L=0.35), a
+1 pF MIM capacitor reset to its own reference in period 0 of each frame of
+eight clock periods, and tracking in periods 1 to 4. The switch opens 1 ns
+before the rising CLK edge that ends period 4, since that edge brings the next
+sampling capacitor onto CH4. No other load, timing or ADC rate was simulated,
+and no other reset level than those of the ADC reset level section.
+
+The six mismatch samples of the untrimmed bench at tt (CI run of commit
+b622e46, default code, schematic with the extracted array) give the output
+common mode and offset:
+
+| Figure | Six samples | Mean | Standard deviation |
+|---|---|---|---|
+| CH4 common mode less RST | -13.9 to +15.5 mV | 0.0 mV | 10.0 mV |
+| Differential offset at the held samples | -35.5 to +6.8 mV | -9.0 mV | 15.8 mV |
+| DC gain before trim | 10.44 to 11.87 dB | 11.11 dB | 0.50 dB |
+
+Referred to the input, the largest offset is about 10 mV (-35.5 mV over that
+sample's gain of 3.5). Six samples do not bound the spread, and their standard
+deviation suggests that some parts exceed the project's budget of plus or
+minus 40 mV at the output. Plan to remove the offset after the ADC. RST itself
+is VDD/2 from VCM through a unity-gain buffer. It lies within 1.9 mV of VDD/2
+at every corner of the bias block bench and spreads by 2.0 mV sigma over 16
+mismatch samples at tt (bias block notes, sections Results and Matching,
+schematic).
+
+VCM is the middle of a divider of two res_high_po resistors of about 640 kOhm,
+switched off in power-down, when VCM joins RST instead. Inside the macro it
+drives only the input gate of the RST buffer (nfet W=8 L=2) and a 10 fF wire
+estimate. Its figures come from a DC operating point of the divider and its two
+power-down switches alone (scratch ngspice decks, schematic, not kept in the
+project):
+
+| VCM figure | tt, 1.8 V, 27 C | ss, 1.62 V, -20 C | ff, 1.98 V, 85 C |
+|---|---|---|---|
+| Open-circuit level less VDD/2 | +0.19 mV | -0.19 mV | +0.46 mV |
+| Output resistance | 320 kOhm | 303 kOhm | 342 kOhm |
+
+Load VCM with a gate only. RST follows VCM, and the filter's common mode
+follows RST, so a DC current I drawn from VCM moves all three by I times
+320 kOhm, 3.2 mV for 10 nA. A capacitor on VCM slows it by 0.32 us per pF,
+which matters at wake-up, when the divider restarts from the keeper's level.
+Every bench leaves VCM open, so no load on it was simulated. Do not take the
+ADC's reset level from VCM, since the ADC's reset draws charge every frame.
+
+## ADC reset level
+
+The ADC resets its 1 pF sampling capacitor to its own reference in period 0 of
+every frame and then shares that charge with CH4, so the reset level pulls on
+CH4's common mode. Every bench resets it to VDD/2. Three review runs of the
+untrimmed bench's stimulus at tt move that reference by -100 mV, 0 and
++100 mV (`signoff sim benches/review/review.toml adc_reset --corner tt --at
+adc_ref_shift=0.1,-0.1`, and once without `--at`, on 2026-12-21). The review
+configuration simulates the schematic of every block, the array's too, with the
+sequencer's routed netlist and no mismatch. The note ADC reset level review
+gives the details.
+
+| Figure, tt, default code | Reset at VDD/2 - 100 mV | Reset at VDD/2 | Reset at VDD/2 + 100 mV |
+|---|---|---|---|
+| DC gain | 11.56 dB | 11.58 dB | 11.62 dB |
+| Peaking, DC to 0.8 MHz | 0.22 dB | 0.23 dB | 0.22 dB |
+| -3 dB bandwidth | 1.011 MHz | 1.010 MHz | 1.010 MHz |
+| Rejection at 10 MHz | 62.2 dB | 62.1 dB | 64.5 dB |
+| Differential offset at the held samples | -0.14 mV | -0.14 mV | -0.15 mV |
+| CH4 common mode less RST | -7.6 mV | +9.3 mV | +25.1 mV |
+| Held samples' common mode less RST | -7.6 mV | +8.9 mV | +24.3 mV |
+
+Reset the ADC to VDD/2. Within 100 mV of it the response and the offset hold,
+and the gain moves by 0.06 dB at most, but CH4's common mode follows the reset
+level at 0.16 mV per mV. The six mismatch samples already spread it from
+-13.9 to +15.5 mV with the reset at VDD/2 (Output and VCM), against the
+project's budget of plus or minus 30 mV. The reset level must come from a
+source that can give the reset's charge at 8 MS/s, so not from VCM itself. A
+buffer of VCM on the ADC's side gives both the right level and the gate load
+that VCM needs.
+
+The gain of these runs is 0.4 dB above the CI run's 11.20 dB at tt, where the
+trim also chose code 8. These runs simulate the array's schematic rather than
+its extraction, which is the likely cause, but no run separates the two.
+
+## Digital inputs
+
+CLK, PD and TRIM0 to TRIM3 are CMOS inputs on the macro's VDD with no pull-up
+or pull-down. Drive every one of them, from rail to rail, with logic on the
+same supply. Every bench drives them with 0 and VDD only, so levels between
+the rails were not simulated. PD and TRIM also drive analog switches directly
+(the power-down switches of the bias block, the bypass switches of GFB's
+degeneration), so a level between the rails leaves those partly on.
+
+| Pin | First gates | Threshold at tt, ss, ff | Gate area | Input capacitance |
+|---|---|---|---|---|
+| CLK | The clock generator's gating NAND, pfet and nfet W=1 L=0.15 | 0.84, 0.74, 0.93 V | 0.30 um2 | 3 fF |
+| PD | Inverters in the clock generator and the bias block, the clock generator's LB enable and all-on latch, five switches in the bias block (the largest is the VCM divider's pfet W=5 L=0.5), and the sequencer's input, which the co-simulation reads at VDD/2 | 0.80 to 0.89, 0.71 to 0.79, 0.87 to 0.99 V | 3.60 um2 | 34 fF |
+| TRIM0 to TRIM3, each | The NMOS bypass switch of GFB's degeneration (W=2 L=0.15) and an inverter (pfet W=0.84, nfet W=0.42) that drives the PMOS string's switch | 0.88, 0.79, 0.97 V | 0.49 um2 | 5 fF |
+
+The thresholds are where each first gate's output crosses VDD/2 in DC sweeps of
+those gates alone at each corner's supply and temperature (scratch ngspice
+decks, schematic, not kept in the project). They lie at 0.44 to 0.50 VDD. The
+capacitances are the gate areas times the kit's oxide capacitance of
+8.2 to 8.3 fF/um2, plus the gates' overlap capacitance and the sequencer's
+1.7 fF input estimate on PD. The netlist has no wire estimate on these nets,
+so add the wiring of your floorplan.
+
+### Clock
+
+Every whole-filter bench drives CLK at 64 MHz from a pulse source through
+50 Ohm, with 20 fF at the pin, 200 ps edges at the source and a 50 % duty
+cycle. The filter advances on rising edges only. The gated clock drives the
+sequencer's flip-flops, whose state sets every phase line, so the falling edge
+reaches nothing beyond the gating NAND. Another duty cycle should therefore
+make no difference, but only 50 % was simulated. No other frequency, slower
+edges, jitter or a clock that stops while PD is low were simulated. The filter
+is a discrete-time circuit whose response is set per clock period, and the
+bias reference's resistor is a capacitor switched by the clock, so another
+frequency changes both the response and the bias currents.
+
+### PD
+
+PD is asynchronous. Its rise clears the sequencer's flip-flops and sets the
+clock generator's all-on latch at once, whatever CLK does, so every capacitor
+of the array joins RST. Its fall is sampled by one flip-flop, the release
+synchroniser, on the next rising clock edge. The ring starts on the second edge,
+the level shifters' LA phase first rises on the third, and the gate clamps
+release on the fourth, 52 ns after PD falls in the clock generator's block
+bench at tt (clock generator notes, section Results). The held output is then
+within 1 % of its final value 1.70 to 1.95 us after PD falls (Power-down and
+wake-up). CLK must run for the filter to wake up. A fall of PD close to a clock
+edge may start the filter one period later, and the synchroniser's
+metastability cannot appear in the co-simulation, whose logic is ideal.
+
+The shortest power-down simulated on the transistors is the response bench's
+0.5 us, and the longest is the 50 us of the design review's run R4. No minimum
+pulse was derived, so hold PD high for at least 0.5 us. PD may be low from
+power-up, since the power-on detector of the bias block then clears the
+sequencer while the supply ramps. With PD high from power-up, only the keeper
+charges RST and the array, which takes tens of microseconds, and a wake-up
+before that starts from empty level shifters (2.45 us to within 1 % at tt in
+the design review's run T3, schematic).
+
+### TRIM
+
+TRIM0 to TRIM3 set GFB's degeneration directly, with no register inside the
+macro. Set the code before PD falls and hold it static while the filter runs.
+A change of code while the filter runs was not simulated. The benches set it
+through 1 kOhm from sources at 0 or VDD. TRIM0 is the least significant bit,
+and code 15 gives the most feedback.
 
 ## Noise and IM3
 
@@ -167,10 +387,24 @@ references, the common-mode loop settles and the filter settles at its trimmed
 code. In the response bench the held output is within 1 % of its final value
 1.70 to 1.95 us after PD falls, against 3 us.
 
+The supply current in power-down is 0.89 uA at ff in the CI run of commit
+b622e46 (power-down bench, schematic with the extracted array), against the
+stretch limit of 1 uA. The bench runs the filter with its clock for 2.5 us,
+raises PD and keeps the clock running, and averages the supply current from
+1 to 2 us after that. The current is still falling in that window. An earlier
+run of the same bench read 0.905 uA, falling from 0.967 to 0.875 uA over
+quarter-microsecond windows across it (design review, section Runs of the
+second circuit, "Power-down current, entered from a running filter"). A part
+that stays in power-down longer therefore draws less, by an amount that was
+not simulated. Only ff was run, where leakage is highest. With PD high from
+power-up, the same bench read 3.22 uA, because the keeper was still charging
+RST and the array (design failures, "Power-down current read while the keeper
+charged the array"). The current into CLK, PD and TRIM is not included.
+
 ![Wake-up from power-down](wakeup.png)
 
 The very first power-up starts with the level shifters empty and takes longer
-(2.45 us to within 1 % at tt in the wake-up block bench, benches/review,
+(2.45 us to within 1 % at tt in the design review's wake-up block run T3,
 schematic), which is outside the wakeup row since that row starts from
 power-down.
 
@@ -188,14 +422,33 @@ high-threshold.
 
 ## Layout
 
-The capacitor array with its 50 gates is drawn by layout/caparray.py in a
-common-centroid placement of 0.5 pF cap_mim_m3_1 units with a ring of dummies,
-the P and N sides mirrored. Magic checks it (no DRC errors) and extracts its
-capacitance, netgen matches it against spice/caparray.spice, and every
-whole-filter bench simulates that extraction. No other block is drawn yet.
-The sequencer's standard cells are placed and routed by the stock OpenROAD
-flow on sky130hd (60 um by 60 um, eight flip-flops), with 1.06 ns of setup and
-0.19 ns of hold slack at the slow and fast corners with a 5 % derate, and no
-routing, DRC or antenna violation.
+Two parts of the macro are drawn. The rest exists as schematics only, and the
+macro has no top-level layout, pin placement or power grid yet.
+
+| Block | Drawn | Size | Source of the size |
+|---|---|---|---|
+| Capacitor array with its 50 gates | Yes, by layout/caparray.py | 267.2 um x 249.1 um, 0.0665 mm2 | Bounding box of build/layout/caparray.gds, drawn from commit 3bb2d4b |
+| Sequencer | Yes, standard cells placed and routed by the stock OpenROAD flow on sky130hd | 60 um x 60 um die, 374 um2 of cells (200 um2 of them the eight flip-flops), 20 % of the 1,902 um2 core | Final report of the flow in build/flow |
+| GIN | No | 16,878 um2 of MIM capacitors in the schematic | spice/gm_in.spice |
+| GFB | No | 4,933 um2 of MIM capacitors in the schematic | spice/gm_fb.spice |
+| Bias, with VCM, RST and the power-on detector | No | 2,416 um2 of MIM capacitors in the schematic | spice/bias.spice |
+| Common-mode loop | No | no capacitors | spice/cmfb.spice |
+| Clock generator and the sequencer's output stages | No | no capacitors | spice/clockgen.spice, spice/sequencer.spice |
+
+The MIM areas of the blocks that are not drawn are the capacitors alone. They
+are a floor for planning, not a block size, and the devices may sit under the
+capacitors.
+
+The array is a common-centroid placement of 0.5 pF cap_mim_m3_1 units on a
+13-column grid with a ring of dummies, the P and N sampling capacitors
+interleaved in one row (capacitor array notes). Magic checks it (no DRC
+errors) and extracts its capacitance, netgen matches it against
+spice/caparray.spice, and every whole-filter bench of the sign-off
+configuration simulates that extraction. The CI run of commit b622e46
+simulated an earlier drawing on a 12-column grid, 248.5 um x 249.1 um. The
+sequencer's flow reports 1.06 ns of setup and 0.19 ns of hold slack at the slow
+and fast Liberty corners with a 5 % derate, and no routing, DRC or antenna
+violation (CI run of commit b622e46). In simulation its routed netlist runs
+through d_cosim, behind transistor output stages sized as its buf_2 outputs.
 
 ![Capacitor array](caparray_layout.png)
