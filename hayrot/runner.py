@@ -15,7 +15,7 @@ SPICEINIT = """* ngspice start-up of the command benches' own runs
 set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
-set xtrtol=7
+set xtrtol=10
 """
 
 # ngspice can stop on these and still exit 0

@@ -318,3 +318,25 @@ on every port), and its clock pin drives one clkbuf_8. The co-simulation delay
 is now 0.69 ns, the pins and output stages are those of clkbuf_8 and buf_2, and
 benches/blocks/sequencer_cosim.sp through the routed image reads 0.81 ns rising
 and 0.85 ns falling at tt (doc/blocks/sequencer.md).
+
+## Charge tolerance that moved the trim code
+
+The first tolerance tried for the CPU budget, chgtol of 1e-13 (ten times the
+default), cut the function bench's CPU by a third and moved its held samples
+by 0.18 % rms, so it looked safe. On the response bench at tt it moved the trim
+run's 100 kHz gain by +0.038 dB and the ratio G(800k)/G(100k) from -0.902 to
+-0.959 dB, past the boundary between codes 8 and 9 at -0.915 dB, so the part
+was trimmed to code 9 and its peaking after trim rose from 0.16 to 0.22 dB
+(2026-12-21, schematic with the extracted array). The trim ratio is the figure
+most sensitive to the solver, so the tolerances were then chosen on the trim
+run itself: chgtol of 3e-14 with trtol of 10 moves the ratio by 0.001 dB for
+32 % less CPU (doc/cpu.md).
+
+## Command bench runner without its reader
+
+When the command benches' ngspice runner moved into its own module
+(hayrot/runner.py), the import of the waveform reader stayed behind. The unit
+tests replaced the simulation with a stub, so they passed, and the first
+response runs at tt and ss stopped with a NameError after their 16 us trim
+runs. The runner now imports the reader, and tests/test_model.py runs it
+against a stand-in ngspice that writes, fails or writes nothing.
