@@ -3,8 +3,9 @@ HAYROT design review
 
 The plan was reviewed before design began, by reading it against the
 specification and working concrete cases by hand and with the plan's charge
-equations. A second review added cases S1 to S4, and a review of the first
-circuit and of the revised plan added T1 to T10. Each finding below names its
+equations. A second review added cases S1 to S4, a review of the first
+circuit and of the revised plan added T1 to T10, and a review of the first
+complete design added U1 to U14 and V1 to V5. Each finding below names its
 failing case, how severe it is, what was done about it, and the test or run that
 covers it. Runs are on the schematic unless they say otherwise.
 
@@ -239,6 +240,149 @@ Findings
        sizes.
      - benches/blocks/balance.sp at every corner and 16 mismatch samples
        (recorded below); the 0.7 uA sigma is missed and listed
+   * - U1
+     - GFB's split tails pass 92 % of their noise power to CH1
+       differentially; the NMOS tails and their W=1 L=1 steering copies
+       give 30 of GFB's 32.5 nV/rtHz at ss and 85 C, so the estimate reads
+       40.1 nV/rtHz.
+     - Blocks noise
+     - Not built yet: resistor-degenerated NMOS tails on a gate line that
+       carries the loop's current, long PMOS tails, GIN raised to 12 dB.
+     - noise row on the model at ss and 85 C (missed, listed in
+       signoff/pending)
+   * - U2
+     - The noise estimate leaves out the shifters' switches while they drive
+       the gates and the bias and loop lines made differential by mismatch,
+       and mislabels GIN's thermal and flicker parts.
+     - Understates noise
+     - Not built yet: block .noise with the shifters and the loop in place.
+     - noise row (listed in signoff/pending with this finding)
+   * - U3
+     - The model reads low at 1 MHz at every corner. Its ADC is an ideal
+       1 pF with no channel charge (about +0.14 dB), and the rest was not
+       split.
+     - Blocks model_agreement at ss
+     - The agreement is now read on the response bench's judged run at its
+       own code. The ADC's read gain and the bisection are not built yet.
+     - model_agreement row on the response bench at tt, ss and ff (CI run;
+       listed in signoff/pending while missed)
+   * - U4
+     - In power-down the shifter capacitors float, and GFB's PMOS capacitor
+       drifts further from its running value than an empty one.
+     - Risks wakeup in duty-cycled use
+     - Not built yet: one switch across each shifter capacitor's plates in
+       power-down.
+     - Listed in signoff/pending (powerdown_state)
+   * - U5
+     - The wakeup row is judged after 0.5 us of power-down with the shifters
+       charged; from empty shifters at ss the output takes 3.08 us.
+     - Blocks wakeup at ss under the specification's wording
+     - Not built yet: the wakeup bench from the power-down state and the
+       restore path reworked.
+     - Listed in signoff/pending (wakeup_from_empty, midpoint_buffer,
+       wakeup_power_down_state)
+   * - U6
+     - The common-mode sense loses its transconductance over CH1's swing
+       (0.32 uA/V at 0.4 V of half-swing at tt), so the loop is open most of
+       each full-scale cycle.
+     - Risks headroom and distortion at full scale
+     - Not built yet: a switched-capacitor detector.
+     - Listed in signoff/pending (cm_sense_swing)
+   * - U7
+     - CI took 284.6 CPU minutes, about 142 minutes on 2 cores, over CI's
+       120.
+     - Blocks every landing on a smaller machine
+     - The agreement on the response bench's judged run, so the model bench
+       and the GIN fault run no whole filter; the flow once, in make rtl;
+       chgtol at ten times its default, about a third off the cost per
+       microsecond (doc/cpu.md).
+     - .ci/run prints its own CPU total (ci_cpu_minutes) beside the CPU
+       table; the figures before and after the tolerance in doc/cpu.md
+   * - U8
+     - The trim accepted gains in V/V and a negative frequency, refused a
+       byte-order mark and read a 160 MB file whole.
+     - A silent mis-trim in production
+     - Gains at the trim frequencies within 6 to 18 dB, frequencies above
+       0 Hz, the byte-order mark accepted, the file read line by line up to
+       10,000 lines, the path quoted in make trim.
+     - tests/test_trim.py: a case for each, and the README's example file
+       (tests/cases/tester_example.csv, code 9)
+   * - U9
+     - The datasheet gave no input impedance, logic levels, clock rules,
+       TRIM rule, VCM drive, output common mode or offset, and gave the gain
+       as 12 dB.
+     - An integrator cannot use the macro
+     - Sections for each in doc/datasheet.md, with the run behind each
+       figure.
+     - doc/datasheet.md
+   * - U10
+     - The P side's sampling capacitors sat on the left and the N side's on
+       the right.
+     - Risks offset and common-mode rejection
+     - Interleaved with a common centroid on a 13-column grid, with a centre
+       dummy column (layout/caparray.py).
+     - signoff/caparray.toml (DRC, LVS, extraction and the rotation row);
+       per-side extracted capacitance and clock coupling in
+       doc/blocks/caparray.md; every whole-filter row on the new extraction
+       (CI run)
+   * - U11
+     - The power-on detector is not run with supply ramps slower than 1 us
+       or with a dip.
+     - Risks start-up with a slow supply
+     - Not built yet: the detector's block bench over 1 us to 1 ms ramps and
+       a dip.
+     - Listed in signoff/pending (power_on_ramps)
+   * - U12
+     - The bench ADC resets to VDD/2, equal to RST, so a real ADC's kick on
+       CH4 is never seen.
+     - Risks common mode and offset in a system
+     - The datasheet states the reset level the ADC must use.
+     - benches/review/adc_reset.sp at tt with the reset 100 mV above and
+       below VDD/2 (doc/datasheet.md)
+   * - U13
+     - The sequencer's output bridges drove 1.98 V at every corner.
+     - Minor
+     - High level at the deck's own supply; one delay at every corner,
+       bounded in doc/blocks/sequencer.md by the flow's slow and fast timing.
+     - benches/blocks/sequencer_cosim.sp at ss and ff (doc/blocks/sequencer.md);
+       tests/test_sequencer.py checks that no gate rises above the supply
+   * - U14
+     - At ss and code 15 GFB's NMOS input devices are in triode at full
+       scale, and the only transistor distortion figure is HD3 of -51.5 dBc.
+     - Risks im3 at ss
+     - Not built yet: the margins in gm_fb_range and a transistor two-tone
+       run at ss.
+     - Listed in signoff/pending (transistor_im3)
+   * - V1
+     - The NMOS stack at ss and full scale has 0.20 V too little headroom
+       for a 0.13 V tail resistor, so every GFB device cannot stay saturated.
+     - Risks im3 at ss
+     - Not built yet, as U14.
+     - Listed in signoff/pending (transistor_im3)
+   * - V2
+     - The recomputed noise budget comes to 27 nV/rtHz.
+     - Blocks noise
+     - Not built yet: each term from a simulated review copy, 8 pF shifters,
+       GIN's NMOS at four times the area.
+     - noise row (listed in signoff/pending)
+   * - V3
+     - With the lengths the measurement rules need, CI comes to 227 to 251
+       CPU minutes.
+     - Blocks landing on a 2-core machine
+     - As U7. The bench lengths are unchanged.
+     - .ci/run's own CPU total
+   * - V4
+     - No transistor pair senses common mode linearly over plus or minus
+       0.45 V at ss.
+     - Blocks the common-mode fix
+     - Not built yet: a switched-capacitor detector.
+     - Listed in signoff/pending (cm_sense_swing)
+   * - V5
+     - Shifter plates pinned in power-down leave about 1 V across each off
+       low-threshold switch.
+     - Risks pd_current and RST in power-down
+     - Not built yet: each capacitor shorted across its own plates.
+     - Listed in signoff/pending (powerdown_state)
 
 Planted faults
 --------------

@@ -1,7 +1,8 @@
 # HAYROT
 
 HAYROT is a SKY130 hard macro: a differential fourth-order passive charge-rotating
-switched-capacitor low-pass filter, 1 MHz wide at 64 MS/s with 12 dB of gain. It is
+switched-capacitor low-pass filter, 1 MHz wide at 64 MS/s with 12 dB of nominal gain
+(11.1 to 11.6 dB simulated over the corners, Results). It is
 the channel-select filter of a duty-cycled receive baseband, and it drives the 1 pF
 sampling capacitor of the following ADC (8 MS/s) with no buffer in between. A
 feedback transconductor from the fourth history capacitor back to the first makes
@@ -40,7 +41,7 @@ bias block clears it while the supply ramps.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | analog in | Full scale 100 mV peak differential, common mode 0.7 to 1.1 V |
-| OUTP, OUTN | analog out | CH4 of each side, 0.4 V peak differential at full scale, loaded by the ADC |
+| OUTP, OUTN | analog out | CH4 of each side, about 0.37 V peak differential at full scale (100 mV times the simulated gain), loaded by the ADC |
 | VCM | analog out | VDD/2 from a high-impedance divider, for the driver's common mode |
 | CLK | digital in | 64 MHz, one filter step per period |
 | PD | digital in | High for power-down |
@@ -264,13 +265,22 @@ gain, peaking, bandwidth, rejection and power, and plot it to doc/response_tt.pn
     make sim
 
 `make sim` builds the sequencer's Icarus image and the array's GDS first, then
-runs benches/response.sp at the default code: the tone set on +50 mV DC from
-power-up, then power-down, -50 mV DC and the wake-up. That is 12.5 us of the
-whole filter: 650 CPU s (10.8 minutes) in a new user's run on a fresh clone of
-commit 35f5840 with an empty HOME and nothing else running, after `make test`
-had built the flow (2.4 minutes, 96 tests passed). It also prints the wake-up
-time. `make signoff` runs every check at every corner, as CI does
-(`.ci/run`). The open items are listed in signoff/pending.
+runs its own quick deck, benches/sim.sp: a power-up with a tone set on a
+250 kHz grid (0.25 to 1.5 MHz and 10 MHz, 5 mV peak each) riding on +50 mV DC,
+fitted over one 4 us period of the grid from 3 to 7 us. It prints
+`sim: N of 7 us simulated` every microsecond while it runs. MAKE_SIM_TIME
+
+Its figures are a quick look, not the sign-off's. The sign-off's response
+bench trims the part first, fits its tones on a 200 kHz grid over 5 us, and
+takes the DC gain from +50 mV and -50 mV windows so that the offset cancels.
+make sim takes the DC gain from the one +DC window, offset included, and reads
+no wake-up. Its rejection also reads lower: in the run above 53.2 dB, against
+61.9 to 62.5 dB for the response runs at tt at the same code. The 10 MHz tone
+folds to 2 MHz at the ADC's 8 MS/s, where products of the grid tones on +DC
+land too, and the figure at its -60 dB level moves with them.
+
+`make signoff` runs every check at every corner, as CI does (`.ci/run`). The
+open items are listed in signoff/pending.
 
 After `make signoff`, `make datasheet LABEL="..."` draws the datasheet's plots
 from build/signoff/hayrot into doc/, with LABEL naming the run in their titles.
@@ -306,13 +316,16 @@ zero.
 
 ### Flow bench
 
-`python3 -m hayrot.flow_bench` (signoff's bench `flow`) runs flow/run.sh in its
-folder, reads the worst setup and hold slack at the slow (ss_100C_1v60) and fast
-(ff_n40C_1v95) Liberty corners with a 5 % derate from the final database, and
-counts the routing DRC, antenna, KLayout DRC, electrical-limit and unconstrained
-endpoints as violations. It also checks that its routed netlist is the one in
-build/flow/ from which build/sequencer.vvp was compiled, so the logic simulated
-with the transistors is the one that was timed. The SDC (flow/sequencer.sdc)
+`python3 -m hayrot.flow_bench` (signoff's bench `flow`) judges the flow that
+`make rtl` ran with flow/run.sh in build/flow/, so the flow runs once per CI run.
+It refuses a flow that is missing or older than any of the files it was run
+from (rtl/sequencer.sv and flow/config.mk, sequencer.sdc and run.sh), as make
+would. It reads the worst setup and hold slack at the slow (ss_100C_1v60) and
+fast (ff_n40C_1v95) Liberty corners with a 5 % derate from the final database,
+and counts the routing DRC, antenna, KLayout DRC, electrical-limit and
+unconstrained endpoints as violations. It also checks that build/sequencer.vvp
+was compiled from that routed netlist, so the logic simulated with the
+transistors is the one that was timed. The SDC (flow/sequencer.sdc)
 asks for the outputs within 3 ns of the clock edge and bounds PD and POR to
 3 ns with no hold check, since both are asynchronous.
 
@@ -326,11 +339,17 @@ CH1 loads and .noise of GIN and GFB with their gates forced to that operating
 point (benches/model/transconductors.sp, with KLU off), and AC runs of the
 array for its node capacitances (benches/model/array.sp). hayrot/model.py then
 steps the charge equations period by period with those polynomials and
-capacitances for IM3 and the gain at 1 MHz, and runs the same equations,
-linearised, for the noise estimate. At the corner's own conditions the bench
-also runs the whole filter at 1 MHz (benches/model/agreement.sp) and prints the
-difference as `gain_1m_error_db`. It writes no cache and stops on any failed
+capacitances for IM3, and runs the same equations, linearised, for the noise
+estimate. The bench runs no whole filter, so the GIN fault, which reruns it at
+every corner, stays short. It writes no cache and stops on any failed
 simulation or unreadable output.
+
+The model's agreement with the transistors is read on the response bench.
+After its judged run, the response bench runs the same block simulations at
+that corner's conditions and trimmed code, steps the model with the judged
+run's own input (read back from its waves), fits both on the tone window, and
+prints the model's and the transistors' gain at the 1 MHz tone and their
+difference as `gain_1m_error_db`.
 
 Block benches and the crossed corners run under `benches/blocks/blocks.toml`, for
 example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --samples
@@ -408,8 +427,8 @@ flow bench, for about 4 to 9 CPU minutes in all.
 | benches/ | The sign-off decks, the ADC load, the shared harness and the timing file that decks and measurements both read |
 | benches/blocks/ | Block benches and their configuration with the crossed corners |
 | benches/review/ | Review runs, recorded in doc/design_review.rst |
-| benches/model/ | The model bench's block decks and its whole-filter run |
+| benches/model/ | The model's block decks |
 | hayrot/ | Tone fitting, figures, charge equations and the model, trim procedure, the command benches (response, model, logic, flow) and plotting |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | Unit tests, their cases and the planted faults |
-| doc/ | Block notes, design review, design failures, plots |
+| doc/ | The datasheet, block notes, design review and review runs, design failures, simulation cost, plots |

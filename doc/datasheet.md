@@ -378,9 +378,13 @@ peaking before and after trim, are plotted below.
 
 PD high gates the clock, switches off the reference, the VCM divider, the
 common-mode loop, GIN and GFB, and holds every phase on, so every capacitor of
-both sides joins RST, which a keeper holds at VDD/2. Wake-up therefore starts
-from zero differential and from the right common mode however long power-down
-lasted.
+both sides joins RST, which a keeper holds at VDD/2. The array therefore wakes
+up from zero differential and from the right common mode however long
+power-down lasted. The level-shifter capacitors of GIN and GFB are not held in
+power-down. They float between off switches and drift, so after a long
+power-down they start from a charge that depends on its length, and the
+wake-up figures below, taken after 0.5 us of power-down, do not cover that
+case.
 
 After PD falls, the reference starts, the level shifters refresh from stiff
 references, the common-mode loop settles and the filter settles at its trimmed
