@@ -242,15 +242,13 @@ def test_view_box_keeps_a_margin():
 
 
 def klayout_python():
-    """KLayout's Python from PYTHON_EXE, or None."""
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        return None
+    """KLayout's Python, from PYTHON_EXE as make layout takes it."""
+    python = os.environ.get("PYTHON_EXE") or "python3"
     found = subprocess.run([python, "-c", "import klayout.lay"], capture_output=True)
-    return python if found.returncode == 0 else None
+    assert found.returncode == 0, f"{python} has no klayout module; set PYTHON_EXE to a Python with KLayout"
+    return python
 
 
-@pytest.mark.skipif(klayout_python() is None, reason="PYTHON_EXE names no Python with KLayout")
 def test_layout_plot_from_a_gds(tmp_path, drawn):
     # A 120 um x 60 um box in a build folder outside the project
     gds = tmp_path / "clone" / "build" / "layout" / "caparray.gds"
