@@ -73,7 +73,7 @@ layout:
 	$(KLAYOUT_PYTHON) layout/caparray.py
 
 test: $(VENV)/installed rtl
-	$(PYTHON) -m pytest -q tests
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
 sim: $(VENV)/installed tools rtl layout
 	@mkdir -p build/sim
