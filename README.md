@@ -268,14 +268,19 @@ gain, peaking, bandwidth, rejection and power, and plot it to doc/response_tt.pn
 runs its own quick deck, benches/sim.sp: a power-up with a tone set on a
 250 kHz grid (0.25 to 1.5 MHz and 10 MHz, 5 mV peak each) riding on +50 mV DC,
 fitted over one 4 us period of the grid from 3 to 7 us. It prints
-`sim: N of 7 us simulated` every microsecond while it runs. MAKE_SIM_TIME
+`sim: N of 7 us simulated` every microsecond while it runs. In a new user's
+run on a fresh clone of commit 5d5744b with an empty HOME and nothing else
+running (2026-12-21), after `make test` had built the flow (1.6 minutes, 150
+tests passed), `make sim` took 130 CPU s (2.2 minutes) and printed a DC gain of
+11.21 dB, peaking of 0.17 dB, a -3 dB bandwidth of 1.017 MHz, rejection of
+51.7 dB and 0.394 mW.
 
 Its figures are a quick look, not the sign-off's. The sign-off's response
 bench trims the part first, fits its tones on a 200 kHz grid over 5 us, and
 takes the DC gain from +50 mV and -50 mV windows so that the offset cancels.
 make sim takes the DC gain from the one +DC window, offset included, and reads
-no wake-up. Its rejection also reads lower: in the run above 53.2 dB, against
-61.9 to 62.5 dB for the response runs at tt at the same code. The 10 MHz tone
+no wake-up. Its rejection also reads lower: 51.7 dB in the run above, against
+62.3 to 62.5 dB for the response bench at tt at the same code. The 10 MHz tone
 folds to 2 MHz at the ADC's 8 MS/s, where products of the grid tones on +DC
 land too, and the figure at its -60 dB level moves with them.
 
