@@ -189,7 +189,8 @@ Findings
      - Risks the CI time
      - rtl/sequencer.sv through d_cosim, with xtrtol kept at 7; its routed
        netlist from the stock OpenROAD flow runs there now.
-     - CPU table in the README (CI run); ci_time stays pending.
+     - CPU table in the README (CI run); CI's own total is within its budget
+       (U7).
        tests/test_sequencer.py compares the RTL and the routed images, alone
        and through d_cosim, with the old cell netlist's phase table edge for
        edge; the flow bench checks that the image is built from the routed
@@ -199,11 +200,11 @@ Findings
        prints nothing.
      - The product's main job fails
      - Both install .venv themselves, check their tools and kit, and make sim
-       prints and plots the response deck at tt and the default code.
-     - A fresh clone of commit 35f5840 with an empty HOME, 2026-12-21: make
-       test passed (96 tests) and make sim printed the response and wrote its
-       plot; it took 650 CPU s for 12.5 us of the whole filter, well over a
-       few minutes, listed (make_sim_time)
+       runs its own 7 us deck at tt and the default code, reports its progress
+       every microsecond, and prints and plots the response.
+     - A fresh clone of commit 5d5744b with an empty HOME, 2026-12-21: make
+       test passed (150 tests), and make sim printed its progress and the
+       response and wrote its plot in 130 CPU s, within its 6 CPU minutes
    * - T6
      - The response bench's +DC window lay on the wake-up tail, and bench times
        were written twice.
@@ -231,7 +232,8 @@ Findings
      - The CPU budget assumed a fast machine.
      - Risks the CI time
      - A relative budget and the RTL sequencer.
-     - CPU table in the README (CI run), ci_time pending
+     - CPU table in the README and .ci/run's own total (CI run of commit
+       f26c0fd: 71.7 CPU minutes, met)
    * - T10
      - A loop of plus or minus 4 uA saturates in 9 % of parts, and at ss the
        first bias left 7.7 uA per side.
@@ -297,7 +299,9 @@ Findings
        chgtol at ten times its default, about a third off the cost per
        microsecond (doc/cpu.md).
      - .ci/run prints its own CPU total (ci_cpu_minutes) beside the CPU
-       table; the figures before and after the tolerance in doc/cpu.md
+       table: 71.7 CPU minutes and 13.8 minutes on 8 cores in the CI run of
+       commit f26c0fd, the longest simulation 301 s; the figures before and
+       after the tolerance in doc/cpu.md
    * - U8
      - The trim accepted gains in V/V and a negative frequency, refused a
        byte-order mark and read a 160 MB file whole.
@@ -323,8 +327,8 @@ Findings
        dummy column (layout/caparray.py).
      - signoff/caparray.toml (DRC, LVS, extraction and the rotation row);
        per-side extracted capacitance and clock coupling in
-       doc/blocks/caparray.md; every whole-filter row on the new extraction
-       (CI run)
+       doc/blocks/caparray.md; every whole-filter row met on the new
+       extraction in the CI run of commit f26c0fd
    * - U11
      - The power-on detector is not run with supply ramps slower than 1 us
        or with a dip.
@@ -388,7 +392,7 @@ Planted faults
 --------------
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy
-of the project. In the CI run of commit b622e46 every one was caught.
+of the project. In the CI run of commit f26c0fd every one was caught.
 
 .. list-table::
    :header-rows: 1
@@ -399,10 +403,10 @@ of the project. In the CI run of commit b622e46 every one was caught.
      - Figure with the fault
    * - GFB's outputs crossed to the other side (gfb_crossed.patch)
      - function row at tt
-     - 16.71 dB against 9 to 15
+     - 16.72 dB against 9 to 15
    * - GIN's inverter devices at minimum length (gin_min_length.patch)
      - im3 row on the model
-     - -40.5, -35.9 and -37.9 dBc at tt, ss and ff against -60
+     - -40.5 to -35.9 dBc over tt, ss and ff against -60
    * - The ring reset to two hot states (ring_two_hot.patch)
      - logic_bench row
      - 333 failed checks

@@ -62,7 +62,7 @@ near a rail and power-down switches stay standard or high-threshold.
 
 ## Results
 
-All figures below come from the CI run of a clean clone of commit b622e46 on
+All figures below come from the CI run of a clean clone of commit f26c0fd on
 2026-12-21 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
 else running). The transistor rows are simulated on the schematic with the drawn
 capacitor array extracted (capacitance only) and the sequencer's routed netlist
@@ -70,24 +70,25 @@ in d_cosim; no other block is drawn. The response rows come from the response
 bench, which trims each process corner at 27 C and 1.8 V and then runs at the
 corner's own temperature and supply with that code. The model rows come from
 the model bench at each corner (estimates, from block simulations of the
-schematic with the extracted array).
+schematic with the extracted array), and the model's agreement from the
+response bench's judged run.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Gain at 200 kHz, half full scale (function) | 9 to 15 dB | 11.26 | 11.60 | 11.09 | schematic |
+| Gain at 200 kHz, half full scale (function) | 9 to 15 dB | 11.27 | 11.60 | 11.09 | schematic |
 | Start-up, end of supply ramp to reference within 2 % (startup) | at most 3 us | 0.58 | 1.11 | 0.45 | schematic |
-| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.029 | 0.023 | 0.043 | schematic |
+| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.025 | 0.020 | 0.043 | schematic |
 | Trim code chosen at 27 C and 1.8 V | 0 to 15 | 8 | 12 | 3 | schematic |
-| DC gain after trim (gain_dc) | 9 to 15 dB | 11.20 | 11.11 | 11.52 | schematic |
-| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.16 | 0.04 | 0.11 | schematic |
-| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.016 | 0.970 | 1.033 | schematic |
-| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 62.5 | 60.3 | 63.9 | schematic |
+| DC gain after trim (gain_dc) | 9 to 15 dB | 11.21 | 11.11 | 11.52 | schematic |
+| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.16 | 0.05 | 0.11 | schematic |
+| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.015 | 0.969 | 1.033 | schematic |
+| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 58.9 | 59.9 | 62.4 | schematic |
 | Wake-up from power-down (wakeup) | at most 3 us | 1.70 | 1.95 | 1.70 | schematic |
-| Active power (power, tt only) | at most 0.8 mW | 0.392 | 0.327 | 0.457 | schematic |
+| Active power (power, tt only) | at most 0.8 mW | 0.394 | 0.328 | 0.461 | schematic |
 | IM3, 2 x 50 mV at 200 and 220 kHz (im3) | at most -60 dBc | -69.0 | -61.8 | -62.6 | model |
 | Input-referred noise, 100 kHz to 1 MHz (noise, ss at 85 C) | at most 25 nV/rtHz | | 40.1 | | model |
-| Model against transistors at 1 MHz (model_agreement) | at most 0.5 dB | 0.36 | 0.71 | 0.39 | model and schematic |
-| Peaking before trim, default code (stretch, reported) | none | 0.16 | 0.03 | 0.46 | schematic |
+| Model against transistors at 1 MHz, trimmed code (model_agreement) | at most 0.5 dB | 0.34 | 0.82 | 0.36 | model and schematic |
+| Peaking before trim, default code (stretch, reported) | none | 0.16 | 0.03 | 0.45 | schematic |
 | Power-down current (stretch, ff only) | at most 1 uA | | | 0.89 | schematic |
 | IM3 (stretch) | at most -70 dBc | -69.0 | -61.8 | -62.6 | model |
 
@@ -103,16 +104,20 @@ Every binding transistor row is met at tt, ss and ff; power binds at tt only.
 The run ended with SIGNOFF OPEN: its only failing items are the noise estimate
 at ss and 85 C and the model's agreement at ss, both listed in signoff/pending
 with their attempts. All four planted faults were caught: GFB crossed by the
-function row (16.71 dB at tt), GIN at minimum length by IM3 on the model
-(-40.5, -35.9 and -37.9 dBc at tt, ss and ff), the ring reset to two hot states
-by the logic bench (333 failed checks), and one CH1
-unit wired to CH2 by the array's LVS. The capacitor array's own configuration
-ended with SIGNOFF PASS.
+function row (16.72 dB at tt), GIN at minimum length by IM3 on the model
+(-40.5 to -35.9 dBc over tt, ss and ff), the ring reset to two hot states by
+the logic bench (333 failed checks), and one CH1 unit wired to CH2 by the
+array's LVS. The capacitor array's own configuration ended with SIGNOFF PASS.
+
+The model's agreement is now read at each corner's trimmed code against the
+judged run's 1 MHz tone. The transistors read 8.40, 7.71 and 8.90 dB there at
+tt, ss and ff, and the model 8.06, 6.88 and 8.53 dB.
 
 The rejection figure depends on small things at its -60 dB level: the 10 MHz
 tone folds to 2 MHz, where sums of the grid tones also land, and the mismatch
-samples spread it over 4 dB. Every reading so far lies 8 dB or more above the
-limit.
+samples spread it over 5 dB. With the interleaved array at tt it reads 58.9 dB,
+against 62.5 dB with the earlier drawing in the CI run of commit b622e46, and
+every reading so far lies 7 dB or more above the limit.
 
 The power-down current is read 1 to 2 us after power-down is entered from a
 running filter, and it is still falling at the end of that window
@@ -123,12 +128,12 @@ trim) give:
 
 | Sample | DC gain (dB) | Peaking (dB) | -3 dB (MHz) | Rejection (dB) | Common mode less RST (mV) | Offset (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 11.41 | 0.150 | 1.018 | 61.8 | 15.5 | 6.8 |
-| 2 | 10.83 | 0.160 | 1.013 | 61.1 | -1.6 | -1.8 |
-| 3 | 11.21 | 0.164 | 1.013 | 58.7 | -13.9 | 4.4 |
-| 4 | 10.44 | 0.151 | 1.010 | 58.1 | -6.4 | -10.9 |
-| 5 | 10.88 | 0.170 | 1.017 | 60.2 | 1.5 | -35.5 |
-| 6 | 11.87 | 0.156 | 1.014 | 59.7 | 4.7 | -16.7 |
+| 1 | 11.42 | 0.142 | 1.017 | 62.4 | 15.2 | 7.0 |
+| 2 | 10.84 | 0.140 | 1.013 | 60.4 | -2.1 | -1.6 |
+| 3 | 11.22 | 0.159 | 1.013 | 59.1 | -14.2 | 4.3 |
+| 4 | 10.44 | 0.146 | 1.009 | 57.0 | -6.7 | -10.9 |
+| 5 | 10.88 | 0.163 | 1.016 | 59.0 | 1.3 | -35.4 |
+| 6 | 11.87 | 0.157 | 1.015 | 59.5 | 4.3 | -16.7 |
 
 All six lie within the project's rows: common mode within plus or minus 30 mV
 of RST, DC gain 9 to 15 dB, offset within plus or minus 40 mV.
@@ -222,20 +227,26 @@ corner (Results).
 
 ## Status
 
-Every part of the specification is built. Every
-analog block is transistors, and the capacitor array is drawn by
-layout/caparray.py and signed off on its own in signoff/caparray.toml (DRC, LVS,
+Every block of the specification is built as transistors, and the capacitor
+array is drawn by layout/caparray.py, with the P and N sampling capacitors
+interleaved, and signed off on its own in signoff/caparray.toml (DRC, LVS,
 extraction and the rotation row at three corners). Every whole-filter bench
 simulates that extraction with the sequencer's routed netlist in d_cosim. The
 model (hayrot/model.py) runs from block simulations at each corner, the
 sequencer has its own testbench, reset test and OpenROAD flow, the four planted
 faults are in tests/faults/, and doc/datasheet.md is the user's guide.
-signoff/pending lists what is not met, each with its figure and reason: the
-noise estimate and, at ss, the model's agreement with the transistors (both
-after three recorded attempts), the matching of the transconductors' currents,
-GFB's linear range, the wake-up of each stage from empty level shifters, the
-buffer of GIN's input midpoint, the drift budget's output-conductance share,
-and the CI and make sim times.
+
+The review of the first complete design (design review, U1 to U14 and V1 to V5)
+asks for changes that are not built yet: each level-shifter capacitor held
+empty in power-down and the wake-up judged from that state, a
+switched-capacitor common-mode detector, a bench of the power-on detector over
+slow supply ramps, GFB's tails rebuilt for noise with GIN raised to 12 dB, and
+the model's missing noise sources and ADC read gain. signoff/pending lists each
+of them, and every figure not met with its reason: the noise estimate and, at
+ss, the model's agreement with the transistors (both after three recorded
+attempts), the matching of the transconductors' currents, GFB's linear range,
+the wake-up of each stage from empty level shifters, the buffer of GIN's input
+midpoint and the drift budget's output-conductance share.
 
 `signoff run --release` was run on a fresh clone of commit 2f2009c on
 2026-12-21. signoff/caparray.toml ended with SIGNOFF PASS. signoff/hayrot.toml
@@ -362,64 +373,66 @@ example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --sample
 
 ## Simulation time
 
-The CI run of commit b622e46 took 50.7 minutes and 284.6 CPU minutes (user and
-system time of all its processes), against the aim of 30 minutes and 3 CPU
-hours, so ci_time stays listed in signoff/pending with the three attempts of
-doc/failures.md. The table below is the analysis time of each simulation in
-that run. CI printed it without the model bench's simulations, which its
-version of hayrot/cputime.py did not look for; the table here was printed from
-the same run's folder by the corrected script of the next commit (`python3 -m
-hayrot.cputime build/signoff`). The model bench's DC, AC and noise runs print
-no analysis time and are not in it; each takes seconds.
+The CI run of commit f26c0fd took 13.8 minutes and 71.7 CPU minutes on 8 cores
+with nothing else running, as .ci/run printed it (`ci_cpu_minutes`, the user
+and system time of the run and every child), against the budget of 3 CPU
+hours. On a 2-core machine that is about 36 minutes of simulation, within CI's
+120. The longest single simulation, a trim run of 16 us, took 301 s, against
+15 CPU minutes. doc/cpu.md tells what was cut: the model's whole-filter run,
+a second run of the flow, and a third of the cost per microsecond from the
+solver's charge and truncation tolerances, chosen so that the trim run's ratio
+moves by 0.001 dB. The CI run of commit b622e46 on a machine of the same kind
+took 284.6 CPU minutes at 58 to 75 s per microsecond, more than the tolerance
+and the dropped runs account for, so a busy or slower machine may well cost
+more than the figure here.
+
+The table below is the analysis time of each simulation in that run, as CI
+printed it. The model bench's DC, AC and noise runs print no analysis time and
+are not in it; each takes seconds.
 
 | Run | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|
 | caparray/faults/caparray_ch1_unit | none (no analysis time in its log) | | |
-| caparray/spec/caparray/ff | 24 | 2.0 | 11.9 |
-| caparray/spec/caparray/ss | 21 | 2.0 | 10.5 |
-| caparray/spec/caparray/tt | 26 | 2.0 | 12.9 |
-| hayrot/faults/gfb_crossed/run/spec/function/tt | 477 | 8.0 | 59.6 |
+| caparray/spec/caparray/ff | 13 | 2.0 | 6.5 |
+| caparray/spec/caparray/ss | 12 | 2.0 | 6.1 |
+| caparray/spec/caparray/tt | 13 | 2.0 | 6.3 |
+| hayrot/faults/gfb_crossed/run/spec/function/tt | 143 | 8.0 | 17.9 |
 | hayrot/faults/gfb_crossed | none (no analysis time in its log) | | |
-| hayrot/faults/gin_min_length/run/spec/model/ff/agreement | 317 | 5.5 | 57.5 |
-| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 35 | 3.5 | 9.9 |
-| hayrot/faults/gin_min_length/run/spec/model/ss/agreement | 333 | 5.5 | 60.5 |
-| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 27 | 3.5 | 7.7 |
-| hayrot/faults/gin_min_length/run/spec/model/tt/agreement | 363 | 5.5 | 66.0 |
-| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 29 | 3.5 | 8.4 |
+| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 16 | 3.5 | 4.6 |
+| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 16 | 3.5 | 4.6 |
+| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 16 | 3.5 | 4.7 |
 | hayrot/faults/gin_min_length | none (no analysis time in its log) | | |
 | hayrot/faults/ring_two_hot | none (no analysis time in its log) | | |
-| hayrot/spec/function/ff | 540 | 8.0 | 67.5 |
-| hayrot/spec/function/ss | 501 | 8.0 | 62.7 |
-| hayrot/spec/function/tt | 569 | 8.0 | 71.2 |
-| hayrot/spec/model/ff/agreement | 340 | 5.5 | 61.7 |
-| hayrot/spec/model/ff/operating | 44 | 3.5 | 12.6 |
-| hayrot/spec/model/ss/agreement | 320 | 5.5 | 58.2 |
-| hayrot/spec/model/ss/operating | 38 | 3.5 | 10.9 |
-| hayrot/spec/model/ss_temp_85/operating | 38 | 3.5 | 11.0 |
-| hayrot/spec/model/tt/agreement | 361 | 5.5 | 65.6 |
-| hayrot/spec/model/tt/operating | 36 | 3.5 | 10.4 |
-| hayrot/spec/powerdown/ff | 205 | 4.5 | 45.7 |
-| hayrot/spec/response/ff/response_run | 793 | 12.5 | 63.5 |
-| hayrot/spec/response/ff/trim_run | 1110 | 16.0 | 69.4 |
-| hayrot/spec/response/ss/response_run | 767 | 12.5 | 61.4 |
-| hayrot/spec/response/ss/trim_run | 1134 | 16.0 | 70.9 |
-| hayrot/spec/response/tt/response_run | 825 | 12.5 | 66.0 |
-| hayrot/spec/response/tt/trim_run | 1148 | 16.0 | 71.8 |
-| hayrot/spec/stability/ff | 531 | 8.0 | 66.4 |
-| hayrot/spec/stability/ss | 538 | 8.0 | 67.2 |
-| hayrot/spec/stability/tt | 602 | 8.0 | 75.2 |
-| hayrot/spec/untrimmed/tt_sample_1 | 724 | 11.0 | 65.8 |
-| hayrot/spec/untrimmed/tt_sample_2 | 729 | 11.0 | 66.3 |
-| hayrot/spec/untrimmed/tt_sample_3 | 759 | 11.0 | 69.0 |
-| hayrot/spec/untrimmed/tt_sample_4 | 762 | 11.0 | 69.3 |
-| hayrot/spec/untrimmed/tt_sample_5 | 737 | 11.0 | 67.0 |
-| hayrot/spec/untrimmed/tt_sample_6 | 720 | 11.0 | 65.4 |
-| total | 16524 | 275.5 | 60.0 |
+| hayrot/spec/function/ff | 135 | 8.0 | 16.9 |
+| hayrot/spec/function/ss | 135 | 8.0 | 16.9 |
+| hayrot/spec/function/tt | 136 | 8.0 | 17.0 |
+| hayrot/spec/model/ff/operating | 15 | 3.5 | 4.4 |
+| hayrot/spec/model/ss/operating | 14 | 3.5 | 4.1 |
+| hayrot/spec/model/ss_temp_85/operating | 15 | 3.5 | 4.2 |
+| hayrot/spec/model/tt/operating | 15 | 3.5 | 4.2 |
+| hayrot/spec/powerdown/ff | 58 | 4.5 | 12.9 |
+| hayrot/spec/response/ff/operating | 17 | 3.5 | 4.7 |
+| hayrot/spec/response/ff/response_run | 226 | 12.5 | 18.1 |
+| hayrot/spec/response/ff/trim_run | 298 | 16.0 | 18.6 |
+| hayrot/spec/response/ss/operating | 15 | 3.5 | 4.4 |
+| hayrot/spec/response/ss/response_run | 227 | 12.5 | 18.2 |
+| hayrot/spec/response/ss/trim_run | 301 | 16.0 | 18.8 |
+| hayrot/spec/response/tt/operating | 16 | 3.5 | 4.6 |
+| hayrot/spec/response/tt/response_run | 231 | 12.5 | 18.5 |
+| hayrot/spec/response/tt/trim_run | 293 | 16.0 | 18.3 |
+| hayrot/spec/stability/ff | 145 | 8.0 | 18.2 |
+| hayrot/spec/stability/ss | 147 | 8.0 | 18.4 |
+| hayrot/spec/stability/tt | 147 | 8.0 | 18.4 |
+| hayrot/spec/untrimmed/tt_sample_1 | 207 | 11.0 | 18.8 |
+| hayrot/spec/untrimmed/tt_sample_2 | 195 | 11.0 | 17.7 |
+| hayrot/spec/untrimmed/tt_sample_3 | 213 | 11.0 | 19.3 |
+| hayrot/spec/untrimmed/tt_sample_4 | 203 | 11.0 | 18.5 |
+| hayrot/spec/untrimmed/tt_sample_5 | 210 | 11.0 | 19.0 |
+| hayrot/spec/untrimmed/tt_sample_6 | 209 | 11.0 | 19.0 |
+| total | 4053 | 253.0 | 16.0 |
 
-The whole filter runs at 58 to 75 CPU s per microsecond in this table, against
-60, and the trim runs take 18.5 to 19.1 CPU minutes, against 15 for any one run.
-The sequencer's flow runs twice in a CI run, once in `make rtl` and once in the
-flow bench, for about 4 to 9 CPU minutes in all.
+The whole filter runs at 16.9 to 19.3 CPU s per microsecond in this table, and
+the flow runs once, in `make rtl`.
 
 ## Files
 

@@ -5,7 +5,7 @@ baseband. It is a differential fourth-order passive charge-rotating
 switched-capacitor low-pass filter, 1 MHz wide at 64 MS/s, and it drives the
 1 pF sampling capacitor of an 8 MS/s ADC directly. Its gain at 200 kHz is 11.1
 to 11.6 dB over the process corners at the default code, in the CI run of commit
-b622e46 (schematic with the extracted array). A 4-bit code on pins trims its
+f26c0fd (schematic with the extracted array). A 4-bit code on pins trims its
 feedback after production test, so that the response keeps its shape over
 process.
 
@@ -64,7 +64,7 @@ capacitance). The noise estimate is taken at ss and 85 C.
 
 ## Results
 
-Every figure below comes from the CI run of commit b622e46 on 2026-12-21. The
+Every figure below comes from the CI run of commit f26c0fd on 2026-12-21. The
 transistor rows are simulated on the schematic of each block with the drawn
 capacitor array extracted and the sequencer's routed netlist. No other block is
 drawn. Each corner is trimmed at 27 C and 1.8 V and then judged at its own
@@ -73,19 +73,20 @@ The noise and IM3 rows are estimates from the model.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Gain at 200 kHz, half full scale, default code | 9 to 15 dB | 11.26 | 11.60 | 11.09 | schematic |
-| DC gain after trim | 9 to 15 dB | 11.20 | 11.11 | 11.52 | schematic |
-| Peaking after trim, DC to 0.8 MHz | 0 to 1 dB | 0.16 | 0.04 | 0.11 | schematic |
-| -3 dB bandwidth after trim | 0.85 to 1.2 MHz | 1.016 | 0.970 | 1.033 | schematic |
-| Rejection at 10 MHz after trim | at least 50 dB | 62.5 | 60.3 | 63.9 | schematic |
+| Gain at 200 kHz, half full scale, default code | 9 to 15 dB | 11.27 | 11.60 | 11.09 | schematic |
+| Trim code | 0 to 15 | 8 | 12 | 3 | schematic |
+| DC gain after trim | 9 to 15 dB | 11.21 | 11.11 | 11.52 | schematic |
+| Peaking after trim, DC to 0.8 MHz | 0 to 1 dB | 0.16 | 0.05 | 0.11 | schematic |
+| -3 dB bandwidth after trim | 0.85 to 1.2 MHz | 1.015 | 0.969 | 1.033 | schematic |
+| Rejection at 10 MHz after trim | at least 50 dB | 58.9 | 59.9 | 62.4 | schematic |
 | Start-up after the supply ramp | at most 3 us | 0.58 | 1.11 | 0.45 | schematic |
 | Wake-up from power-down | at most 3 us | 1.70 | 1.95 | 1.70 | schematic |
-| Residual 4 to 5 us after a step at code 15 | at most 1 % | 0.029 | 0.023 | 0.043 | schematic |
-| Active power | at most 0.8 mW at tt | 0.392 | 0.327 | 0.457 | schematic |
+| Residual 4 to 5 us after a step at code 15 | at most 1 % | 0.025 | 0.020 | 0.043 | schematic |
+| Active power | at most 0.8 mW at tt | 0.394 | 0.328 | 0.461 | schematic |
 | Power-down current (stretch) | at most 1 uA at ff | | | 0.89 | schematic |
 | IM3, 2 x 50 mV peak at 200 and 220 kHz | at most -60 dBc | -69.0 | -61.8 | -62.6 | model |
 | Input-referred noise, 100 kHz to 1 MHz, ss at 85 C | at most 25 nV/rtHz | | 40.1 | | model |
-| Model against transistors at 1 MHz | at most 0.5 dB | 0.36 | 0.71 | 0.39 | model and schematic |
+| Model against transistors at 1 MHz, trimmed code | at most 0.5 dB | 0.34 | 0.82 | 0.36 | model and schematic |
 
 Two rows are not met: the noise estimate, by 15 nV/rtHz, and the model's
 agreement with the transistors at ss. The README's Status section and the
@@ -142,7 +143,7 @@ the precision shown, except the common-mode peak-to-peak, 27 to 28 mV.
 The gain with another source resistance Rs per side follows from that input
 resistance as a divider, 20 log10((36.2 kOhm + 2 x 1 kOhm) / (36.2 kOhm + 2 Rs))
 relative to the benches' 1 kOhm. The last column adds that to the function
-row's 11.09 to 11.60 dB over corners (CI run of commit b622e46), although the
+row's 11.09 to 11.60 dB over corners (CI run of commit f26c0fd), although the
 input resistance was measured at tt only. No run used 50 Ohm or 5 kOhm.
 
 | Source per side | Loss from the source to the pins | Gain against a 1 kOhm source | Gain at 200 kHz, default code |
@@ -172,16 +173,16 @@ sampling capacitor onto CH4. No other load, timing or ADC rate was simulated,
 and no other reset level than those of the ADC reset level section.
 
 The six mismatch samples of the untrimmed bench at tt (CI run of commit
-b622e46, default code, schematic with the extracted array) give the output
+f26c0fd, default code, schematic with the extracted array) give the output
 common mode and offset:
 
 | Figure | Six samples | Mean | Standard deviation |
 |---|---|---|---|
-| CH4 common mode less RST | -13.9 to +15.5 mV | 0.0 mV | 10.0 mV |
-| Differential offset at the held samples | -35.5 to +6.8 mV | -9.0 mV | 15.8 mV |
+| CH4 common mode less RST | -14.2 to +15.2 mV | -0.4 mV | 10.0 mV |
+| Differential offset at the held samples | -35.4 to +7.0 mV | -8.9 mV | 15.8 mV |
 | DC gain before trim | 10.44 to 11.87 dB | 11.11 dB | 0.50 dB |
 
-Referred to the input, the largest offset is about 10 mV (-35.5 mV over that
+Referred to the input, the largest offset is about 10 mV (-35.4 mV over that
 sample's gain of 3.5). Six samples do not bound the spread, and their standard
 deviation suggests that some parts exceed the project's budget of plus or
 minus 40 mV at the output. Plan to remove the offset after the ADC. RST itself
@@ -240,8 +241,9 @@ source that can give the reset's charge at 8 MS/s, so not from VCM itself. A
 buffer of VCM on the ADC's side gives both the right level and the gate load
 that VCM needs.
 
-The gain of these runs is 0.4 dB above the CI run's 11.20 dB at tt, where the
-trim also chose code 8. These runs simulate the array's schematic rather than
+The gain of these runs is 0.4 dB above the DC gain of 11.20 dB that the CI run
+of commit b622e46 gave at tt, where the trim also chose code 8 (11.21 dB in the
+CI run of commit f26c0fd). These runs simulate the array's schematic rather than
 its extraction, which is the likely cause, but no run separates the two.
 
 ## Digital inputs
@@ -320,7 +322,8 @@ of its extraction, and the loads on CH1 and CH4. For the noise it runs the same
 equations, linearised, with the transconductors' output current densities from
 .noise and the kT/C of every reset, transfer and level-shifter refresh, and
 divides by the signal's gain. The kit's res_high_po makes thermal noise in
-.noise (within 0.01 % of 4kTR), so GFB's degeneration is counted.
+.noise (within 0.01 % of 4kTR), so GFB's degeneration is counted. The table
+comes from the model bench of the CI run of commit f26c0fd.
 
 | Source (nV/rtHz, 100 kHz to 1 MHz) | tt, 27 C | ss, -20 C | ss, 85 C | ff, 85 C |
 |---|---|---|---|---|
@@ -392,7 +395,7 @@ code. In the response bench the held output is within 1 % of its final value
 1.70 to 1.95 us after PD falls, against 3 us.
 
 The supply current in power-down is 0.89 uA at ff in the CI run of commit
-b622e46 (power-down bench, schematic with the extracted array), against the
+f26c0fd (power-down bench, schematic with the extracted array), against the
 stretch limit of 1 uA. The bench runs the filter with its clock for 2.5 us,
 raises PD and keeps the clock running, and averages the supply current from
 1 to 2 us after that. The current is still falling in that window. An earlier
@@ -448,11 +451,10 @@ The array is a common-centroid placement of 0.5 pF cap_mim_m3_1 units on a
 interleaved in one row (capacitor array notes). Magic checks it (no DRC
 errors) and extracts its capacitance, netgen matches it against
 spice/caparray.spice, and every whole-filter bench of the sign-off
-configuration simulates that extraction. The CI run of commit b622e46
-simulated an earlier drawing on a 12-column grid, 248.5 um x 249.1 um. The
-sequencer's flow reports 1.06 ns of setup and 0.19 ns of hold slack at the slow
-and fast Liberty corners with a 5 % derate, and no routing, DRC or antenna
-violation (CI run of commit b622e46). In simulation its routed netlist runs
+configuration simulates that extraction, as the CI run of commit f26c0fd did.
+The sequencer's flow reports 1.06 ns of setup and 0.19 ns of hold slack at the
+slow and fast Liberty corners with a 5 % derate, and no routing, DRC or antenna
+violation (CI run of commit f26c0fd). In simulation its routed netlist runs
 through d_cosim, behind transistor output stages sized as its buf_2 outputs.
 
 ![Capacitor array](caparray_layout.png)

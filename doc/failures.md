@@ -224,6 +224,14 @@ which only a smaller circuit or fewer whole-filter runs would cut, and the
 response bench's chain of a 16 us trim run and a 12.5 us judged run, which sets
 the wall time on 8 cores.
 
+A fourth attempt met the budget. The model's agreement moved onto the response
+bench's judged run, so the model bench and the GIN fault run no whole filter,
+the flow runs once, and the sign-off runs take chgtol of 3e-14 and trtol of 10,
+about a third less CPU per microsecond with the trim run's ratio moved by
+0.001 dB (doc/cpu.md). The CI run of commit f26c0fd took 13.8 minutes and 71.7
+CPU minutes by its own count, at 16.9 to 19.3 CPU s per simulated microsecond
+for 253 us of circuit, and ci_time left the pending list.
+
 ## Model sweep as a stepped transient
 
 The first model bench stepped the input, CH1 and CH4 through 45 levels in one
