@@ -252,7 +252,8 @@ midpoint and the drift budget's output-conductance share.
 2026-12-21. signoff/caparray.toml ended with SIGNOFF PASS. signoff/hayrot.toml
 ended with SIGNOFF FAIL, since a release allows nothing open: its spec check
 failed on the noise estimate (40.14 nV/rtHz) and the model's agreement at ss
-(0.709 dB), the same figures as the CI run, and its faults check passed.
+(0.709 dB), the same figures as the CI run of commit b622e46, and its faults
+check passed. No release run was made of the commits since.
 
 ## Running it
 
