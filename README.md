@@ -382,10 +382,14 @@ hours. On a 2-core machine that is about 36 minutes of simulation, within CI's
 15 CPU minutes. doc/cpu.md tells what was cut: the model's whole-filter run,
 a second run of the flow, and a third of the cost per microsecond from the
 solver's charge and truncation tolerances, chosen so that the trim run's ratio
-moves by 0.001 dB. The CI run of commit b622e46 on a machine of the same kind
-took 284.6 CPU minutes at 58 to 75 s per microsecond, more than the tolerance
-and the dropped runs account for, so a busy or slower machine may well cost
-more than the figure here.
+moves by 0.001 dB. A second CI run on the same machine, of commit ee7243d,
+which changes only documents, comments and pending reasons, gave the same
+figures to the last digit but took 20.6 minutes and 112.4 CPU minutes, at 25.4
+CPU s per microsecond, with its longest simulation at 494 s. The CI run of
+commit b622e46 took 284.6 CPU minutes at 58 to 75 s per microsecond, more than
+the tolerance and the dropped runs account for. The same work therefore costs
+up to about four times as much from one run to the next, and a slower or busier
+machine may cost more than these figures.
 
 The table below is the analysis time of each simulation in that run, as CI
 printed it. The model bench's DC, AC and noise runs print no analysis time and

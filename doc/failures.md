@@ -230,7 +230,9 @@ the flow runs once, and the sign-off runs take chgtol of 3e-14 and trtol of 10,
 about a third less CPU per microsecond with the trim run's ratio moved by
 0.001 dB (doc/cpu.md). The CI run of commit f26c0fd took 13.8 minutes and 71.7
 CPU minutes by its own count, at 16.9 to 19.3 CPU s per simulated microsecond
-for 253 us of circuit, and ci_time left the pending list.
+for 253 us of circuit, and ci_time left the pending list. A second CI run of
+the same work on the same machine took 20.6 minutes and 112.4 CPU minutes, so
+the margin to 180 is smaller than the first run suggests.
 
 ## Model sweep as a stepped transient
 
