@@ -386,9 +386,10 @@ moves by 0.001 dB. A second CI run on the same machine, of commit ee7243d,
 which changes only documents, comments and pending reasons, gave the same
 figures to the last digit but took 20.6 minutes and 112.4 CPU minutes, at 25.4
 CPU s per microsecond, with its longest simulation at 494 s. The CI run of
-commit b622e46 took 284.6 CPU minutes at 58 to 75 s per microsecond, more than
-the tolerance and the dropped runs account for. The same work therefore costs
-up to about four times as much from one run to the next, and a slower or busier
+commit b622e46 took 284.6 CPU minutes at 58 to 75 s per microsecond. Without
+its model runs of the whole filter and its second flow, and with a third off,
+that would be about 165 CPU minutes, more than either run here. The same work
+thus cost 1.6 times as much in one run as in the other, and a slower or busier
 machine may cost more than these figures.
 
 The table below is the analysis time of each simulation in that run, as CI
