@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from . import charge, model
-from .runner import SPICEINIT, BenchError, printed, run_ngspice
+from .runner import SPICEINIT, BenchError, printed, run_ngspice, with_code
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -31,11 +31,10 @@ GFB_GATES = ("gfb_gn1", "gfb_gn2", "gfb_gp1", "gfb_gp2")
 RESISTOR_NOISE_TOLERANCE = 0.1
 
 
-def block_deck(name, header, netlist, code):
-    """One of the model's block decks behind signoff's header and cells, at a trim code."""
+def block_deck(name, header, netlist, code=None):
+    """One of the model's block decks behind signoff's header and cells, at a trim code if it has one."""
     lines = (DECKS / name).read_text().splitlines()
-    body = [f".param code={code}" if re.match(r"^\.param\s+code\s*=", line, re.IGNORECASE) else line
-            for line in lines[1:]]
+    body = lines[1:] if code is None else with_code(lines[1:], code, name)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
@@ -142,7 +141,7 @@ def capacitance(output, source, phase):
 
 def run_array(folder, header, netlist):
     """Node capacitances of the array, the switch resistance and the loads' capacitors."""
-    output = run_ngspice(folder, "array", block_deck("array.sp", header, netlist, charge.DEFAULT_CODE), "model")
+    output = run_ngspice(folder, "array", block_deck("array.sp", header, netlist), "model")
     loads = {}
     for source in ("vadc", "vgin"):
         found = re.search(rf"load {source}\s*\n\s*c\s*=\s*(\S+)", output)
@@ -182,19 +181,12 @@ def parameters(operating, fits, loads, densities, array, temperature):
         gfb_noise=tuple(densities["gfb"]))
 
 
-def corner_parameters(folder, header, netlist, temperature, code, report=None):
-    """Block runs at the header's corner and a code, and the model they give.
-
-    Returns the parameters, or with report a dict, also the resistor check's
-    ratio, which the noise estimate needs.
-    """
+def corner_parameters(folder, header, netlist, temperature, code):
+    """Block runs at the header's corner and a code: the model, and the resistor check's ratio."""
     operating = run_operating(folder, header, netlist, code)
     fits, loads, densities, resistor_ratio = run_transconductors(folder, header, netlist, operating, code)
     array = run_array(folder, header, netlist)
-    params = parameters(operating, fits, loads, densities, array, temperature)
-    if report is not None:
-        report["resistor_ratio"] = resistor_ratio
-    return params
+    return parameters(operating, fits, loads, densities, array, temperature), resistor_ratio
 
 
 def run(environment):
@@ -205,15 +197,13 @@ def run(environment):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # Block runs
-    report = {}
-    params = corner_parameters(folder, header, netlist, temperature, charge.DEFAULT_CODE, report)
+    params, resistor_ratio = corner_parameters(folder, header, netlist, temperature, charge.DEFAULT_CODE)
     filt = model.linearise(params)
     print(f"model: GIN {filt.gin * 1e6:.1f} uA/V, GFB {-filt.gfb * 1e6:.2f} uA/V, output {filt.output * 1e6:.2f} uA/V "
           f"differential; CH1 {params.history[0] * 1e12 + params.sampling * 1e12 + params.ch1_load * 1e12:.3f} pF, "
           f"CS {params.sampling * 1e12:.3f} pF, CH4 load {params.ch4_load * 1e6:.2f} uA/V", flush=True)
 
     # Poly resistors make noise, or the GFB estimate would lack its degeneration's share
-    resistor_ratio = report["resistor_ratio"]
     print(f"resistor_noise_ratio = {resistor_ratio:.4g}", flush=True)
     if abs(resistor_ratio - 1) > RESISTOR_NOISE_TOLERANCE:
         raise BenchError(f"res_high_po gives {resistor_ratio:.3g} times 4kTR in .noise, so the noise estimate "

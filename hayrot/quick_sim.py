@@ -30,16 +30,13 @@ def simulate(config, folder):
     shutil.rmtree(folder, ignore_errors=True)
     log = folder / "run.log"
     seen = 0
-    process = subprocess.Popen(["signoff", "sim", str(config), BENCH, "--corner", "tt"], stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
+    process = subprocess.Popen(["signoff", "sim", str(config), BENCH, "--corner", "tt"])
     while process.poll() is None:
         time.sleep(POLL_SECONDS)
         seen, lines = new_lines(log, seen)
         for line in lines:
             if PROGRESS.match(line):
                 print(line, flush=True)
-    output = process.stdout.read()
-    print(output, end="", flush=True)
     return process.returncode
 
 

@@ -73,12 +73,8 @@ def bandwidth_mhz(frequencies, relative):
     return float((grid[first - 1] + fraction * (grid[first] - grid[first - 1])) / 1e6)
 
 
-def response(waves, plus_window, minus_window, tone_window):
-    """DC gain, peaking, bandwidth and rejection of one run."""
-    dc = dc_gain(waves, plus_window, minus_window)
-    times, outputs = held(waves, "v(holdp)", "v(holdn)", *tone_window)
-    inputs = at(waves, "v(sigp)", "v(sign)", times)
-    tone_gains = gains(times, inputs, outputs, plan.RESPONSE_TONES)
+def shaped_figures(dc, tone_gains):
+    """DC gain, peaking, bandwidth and rejection from a DC gain and the tones' gains."""
     frequencies, relative = shape(dc, tone_gains)
     return {
         "gain_dc_db": float(to_db(dc)),
@@ -86,6 +82,14 @@ def response(waves, plus_window, minus_window, tone_window):
         "bw_3db_mhz": bandwidth_mhz(frequencies, relative),
         "rejection_db": float(-to_db(tone_gains[plan.REJECTION_TONE] / dc)),
     }
+
+
+def response(waves, plus_window, minus_window, tone_window):
+    """DC gain, peaking, bandwidth and rejection of one run."""
+    dc = dc_gain(waves, plus_window, minus_window)
+    times, outputs = held(waves, "v(holdp)", "v(holdn)", *tone_window)
+    inputs = at(waves, "v(sigp)", "v(sign)", times)
+    return shaped_figures(dc, gains(times, inputs, outputs, plan.RESPONSE_TONES))
 
 
 def quick_response(waves):
@@ -104,11 +108,4 @@ def quick_response(waves):
     if dc <= 0:
         raise ValueError(f"DC gain is {dc:.3g}: the output is inverted or dead")
     tone_gains = gains(times, inputs, outputs, plan.SIM_TONES)
-    frequencies, relative = shape(dc, tone_gains)
-    figures = {
-        "gain_dc_db": float(to_db(dc)),
-        "peaking_db": peaking_db(frequencies, relative),
-        "bw_3db_mhz": bandwidth_mhz(frequencies, relative),
-        "rejection_db": float(-to_db(tone_gains[plan.REJECTION_TONE] / dc)),
-    }
-    return figures, dc, tone_gains
+    return shaped_figures(dc, tone_gains), dc, tone_gains

@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from . import charge, figures, model, model_bench, plan, trim
-from .response import bandwidth_mhz, peaking_db, response, shape
+from .response import response, shaped_figures
 from .runner import SPICEINIT, BenchError, check_conditions, deck_text, printed, simulate
 from .tones import fit_tones, gains, to_db
 from .waves import at, held
@@ -53,16 +53,11 @@ def trim_run_figures(waves):
         raise ValueError(f"DC gain is {dc:.3g}: the output is inverted or dead")
 
     tone_gains = gains(tone_times, tone_inputs, tone_outputs, TRIM_TONES)
-    frequencies, relative = shape(dc, tone_gains)
-    return {
-        "low_tone_excess_db": float(to_db(tone_gains[trim.LOW_HZ] / dc)),
-        "gain_dc_db": float(to_db(dc)),
-        "peaking_db": peaking_db(frequencies, relative),
-        "bw_3db_mhz": bandwidth_mhz(frequencies, relative),
-        "rejection_db": float(-to_db(tone_gains[plan.REJECTION_TONE] / dc)),
-        "gain_100k_db": float(to_db(tone_gains[trim.LOW_HZ])),
-        "gain_800k_db": float(to_db(tone_gains[trim.HIGH_HZ])),
-    }, dc, tone_gains
+    figures = {"low_tone_excess_db": float(to_db(tone_gains[trim.LOW_HZ] / dc))}
+    figures.update(shaped_figures(dc, tone_gains))
+    figures["gain_100k_db"] = float(to_db(tone_gains[trim.LOW_HZ]))
+    figures["gain_800k_db"] = float(to_db(tone_gains[trim.HIGH_HZ]))
+    return figures, dc, tone_gains
 
 
 def agreement(folder, header, netlist, temp, code, waves):
@@ -72,7 +67,7 @@ def agreement(folder, header, netlist, temp, code, waves):
     and the model is stepped with the run's own input, read from its waves.
     """
     print(f"response: model's block runs at {temp:g} C, code {code}", flush=True)
-    params = model_bench.corner_parameters(folder, header, netlist, temp, code)
+    params, _ = model_bench.corner_parameters(folder, header, netlist, temp, code)
     times, outputs = held(waves, "v(holdp)", "v(holdn)", *plan.RESPONSE_TONE_WINDOW)
     inputs = at(waves, "v(sigp)", "v(sign)", times)
     measured = gains(times, inputs, outputs, plan.RESPONSE_TONES)[AGREEMENT_TONE]

@@ -27,14 +27,20 @@ class BenchError(Exception):
     pass
 
 
+def with_code(lines, code, name):
+    """A deck's lines with its one .param code line set to a trim code."""
+    code_lines = [index for index, line in enumerate(lines) if re.match(r"^\.param\s+code\s*=", line, re.IGNORECASE)]
+    if len(code_lines) != 1:
+        raise BenchError(f"{name} must set the code on exactly one .param line")
+    lines = list(lines)
+    lines[code_lines[0]] = f".param code={code}"
+    return lines
+
+
 def deck_text(bench, header, netlist, code, folder, overrides=None):
     """A run deck: signoff's header and cells around one of the project's decks."""
     lines = pathlib.Path(ROOT / bench).read_text().splitlines()
-    title, body = lines[0], lines[1:]
-    code_lines = [index for index, line in enumerate(body) if re.match(r"^\.param\s+code\s*=", line, re.IGNORECASE)]
-    if len(code_lines) != 1:
-        raise BenchError(f"{bench} must set the code on exactly one .param line")
-    body[code_lines[0]] = f".param code={code}"
+    title, body = lines[0], with_code(lines[1:], code, bench)
     text = [title, f".include {header}"]
     if overrides:
         # Later .temp and .param lines win over the header's

@@ -21,7 +21,7 @@ WINDOW_MARGIN_DB = 0.05
 
 # Gain window at 100 and 800 kHz: the specification's 9 to 15 dB DC gain
 # widened by 3 dB. Real parts give 8.4 to 14.0 dB there: DC gain 10.44 to
-# 11.87 dB at tt, 0.8 dB more after the planned GIN increase, moved -2.0 to
+# 11.87 dB at tt, 0.8 dB more for a GIN raised to 12 dB, moved -2.0 to
 # +1.35 dB by the codes and the corners' GFB (charge equations). A gain written
 # in V/V, 2.8 to 5.6 for a part within the specification, falls below it.
 GAIN_WINDOW_DB = (6.0, 18.0)

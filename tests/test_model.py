@@ -159,7 +159,7 @@ def synthetic_run(gain_scale=1.0, stop=9e-6):
 @pytest.mark.parametrize("scale, error_db", [(1.0, 0.0), (2.0, 6.02), (0.5, 6.02)])
 def test_response_bench_agreement_reads_the_model_against_the_run(tmp_path, monkeypatch, capsys, scale, error_db):
     from hayrot import response_bench
-    monkeypatch.setattr(model_bench, "corner_parameters", lambda *arguments: model.ideal())
+    monkeypatch.setattr(model_bench, "corner_parameters", lambda *arguments: (model.ideal(), 1.0))
     values = response_bench.agreement(tmp_path, "header.spice", "cells.spice", 27.0, 8, synthetic_run(scale))
     assert values["gain_1m_error_db"] == pytest.approx(error_db, abs=0.05)
     assert values["model_gain_1m_db"] == pytest.approx(equations_db(charge.Filter(), 1e6), abs=0.05)
@@ -167,7 +167,7 @@ def test_response_bench_agreement_reads_the_model_against_the_run(tmp_path, monk
 
 def test_response_bench_agreement_needs_the_tone_window(tmp_path, monkeypatch):
     from hayrot import response_bench
-    monkeypatch.setattr(model_bench, "corner_parameters", lambda *arguments: model.ideal())
+    monkeypatch.setattr(model_bench, "corner_parameters", lambda *arguments: (model.ideal(), 1.0))
     with pytest.raises(ValueError):
         response_bench.agreement(tmp_path, "header.spice", "cells.spice", 27.0, 8, synthetic_run(stop=3e-6))
 
@@ -197,3 +197,16 @@ def test_runner_refuses_a_failed_or_silent_run(tmp_path, monkeypatch, body):
     fake_ngspice(tmp_path, monkeypatch, body)
     with pytest.raises(BenchError):
         runner.simulate(tmp_path, "run", "title\n.end\n", "run.dat")
+
+
+def test_block_decks_take_the_code_on_their_one_code_line():
+    deck = model_bench.block_deck("operating.sp", "header.spice", "cells.spice", 12)
+    assert deck.count(".param code=") == 1 and ".param code=12\n" in deck
+    assert ".param code=" not in model_bench.block_deck("array.sp", "header.spice", "cells.spice")
+
+
+@pytest.mark.parametrize("lines", [["* no code"], [".param code=8", ".param code=9"]])
+def test_a_deck_without_exactly_one_code_line_is_refused(lines):
+    from hayrot import runner
+    with pytest.raises(BenchError, match="exactly one"):
+        runner.with_code(lines, 3, "deck.sp")
