@@ -385,7 +385,10 @@ solver's charge and truncation tolerances, chosen so that the trim run's ratio
 moves by 0.001 dB. A second CI run on the same machine, of commit ee7243d,
 which changes only documents, comments and pending reasons, gave the same
 figures to the last digit but took 20.6 minutes and 112.4 CPU minutes, at 25.4
-CPU s per microsecond, with its longest simulation at 494 s. The CI run of
+CPU s per microsecond, with its longest simulation at 494 s. A third, of commit
+d296f8a, which also reorders the command benches' code without changing what
+they simulate, gave the same figures again in 21.4 minutes and 113.8 CPU
+minutes. The CI run of
 commit b622e46 took 284.6 CPU minutes at 58 to 75 s per microsecond. Without
 its model runs of the whole filter and its second flow, and with a third off,
 that would be about 165 CPU minutes, more than either run here. The same work
