@@ -21,11 +21,11 @@ vinn sign 0 sin({incm} {-function_amplitude/2} {function_tone})
 
 .tran 1n {function_stop} 0 2n
 .control
-save v(holdp) v(holdn) v(sigp) v(sign) v(xdut.xbias.nres) v(vdd)
+save v(holdp) v(holdn) v(sigp) v(sign) v(xdut.xbias.nres) v(vdd) v(xdut.ch1p) v(xdut.ch1n) v(xdut.rst)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat v(holdp) v(holdn) v(sigp) v(sign) v(xdut.xbias.nres) v(vdd)
+wrdata function.dat v(holdp) v(holdn) v(sigp) v(sign) v(xdut.xbias.nres) v(vdd) v(xdut.ch1p) v(xdut.ch1n) v(xdut.rst)
 .endc
 .end

@@ -1,5 +1,7 @@
 HAYROT response bench
 * Tones on +50 mV DC from power-up, then power-down, -50 mV DC and wake-up
+* Power-down lasts until the level shifters are empty and the array sits at
+* RST, the state that any longer power-down also ends in.
 
 * Trim code, the default unless the response command sets it
 .param code=8
@@ -27,6 +29,7 @@ binn sign 0 v = {vdd/2} - 0.5*(level(time) + tones(time))
 .csparam window_stop={response_tone_stop}
 .control
 save v(holdp) v(holdn) v(sigp) v(sign) v(vdd) vsupply#branch
++ v(outp) v(outn) v(xdut.rst) v(xdut.xgm_in.xsidep.xlsna.plate_in) v(xdut.xgm_in.xsidep.xlsna.plate_g) v(xdut.xgm_in.xsidep.xlspa.plate_in) v(xdut.xgm_in.xsidep.xlspa.plate_g) v(xdut.xgm_fb.xlsn1a.plate_in) v(xdut.xgm_fb.xlsn1a.plate_g) v(xdut.xgm_fb.xlsp1a.plate_in) v(xdut.xgm_fb.xlsp1a.plate_g)
 run
 rusage time
 let supply_power = -v(vdd)*i(vsupply)
@@ -35,6 +38,6 @@ let power_mw = power*1000
 print power_mw
 set wr_singlescale
 set wr_vecnames
-wrdata response.dat v(holdp) v(holdn) v(sigp) v(sign) v(vdd)
+wrdata response.dat v(holdp) v(holdn) v(sigp) v(sign) v(vdd) v(outp) v(outn) v(xdut.rst) v(xdut.xgm_in.xsidep.xlsna.plate_in) v(xdut.xgm_in.xsidep.xlsna.plate_g) v(xdut.xgm_in.xsidep.xlspa.plate_in) v(xdut.xgm_in.xsidep.xlspa.plate_g) v(xdut.xgm_fb.xlsn1a.plate_in) v(xdut.xgm_fb.xlsn1a.plate_g) v(xdut.xgm_fb.xlsp1a.plate_in) v(xdut.xgm_fb.xlsp1a.plate_g)
 .endc
 .end

@@ -31,9 +31,9 @@
 .param response_tone_start=3.5u
 .param response_tone_stop=8.5u
 .param response_pd_start=8.5u
-.param response_pd_stop=9u
-.param response_final_start=11.5u
-.param response_stop=12.5u
+.param response_pd_stop=9.5u
+.param response_final_start=14.5u
+.param response_stop=15.5u
 
 * Trim run of the response bench and of make sim
 * The tones are fitted over 10 us, one whole period of 100 kHz, since fits over
@@ -69,9 +69,10 @@
 .param stability_stop=8u
 
 * Review runs
-.param wakeup_long_release=54u
-.param wakeup_long_final_start=58u
-.param wakeup_long_stop=60u
+.param wakeup_long_entry=4u
+.param wakeup_long_release=104u
+.param wakeup_long_final_start=109u
+.param wakeup_long_stop=110u
 .param fullscale_tone=800k
 .param fullscale_start=3u
 .param fullscale_stop=8u
@@ -82,6 +83,7 @@
 .param powerdown_stop=4.5u
 
 * Wake-up block bench
-.param wakeup_block_release=1.5u
-.param wakeup_block_final_start=5u
-.param wakeup_block_stop=6u
+.param wakeup_block_entry=2.5u
+.param wakeup_block_release=3.5u
+.param wakeup_block_final_start=8.5u
+.param wakeup_block_stop=9.5u

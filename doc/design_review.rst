@@ -272,24 +272,36 @@ Findings
      - In power-down the shifter capacitors float, and GFB's PMOS capacitor
        drifts further from its running value than an empty one.
      - Risks wakeup in duty-cycled use
-     - Not built yet: one switch across each shifter capacitor's plates in
-       power-down.
-     - Listed in signoff/pending (powerdown_state)
+     - Each shifter capacitor of GIN and GFB has a low-threshold gate across
+       its own plates on CLAMP, so it is empty at every release and the
+       shorted pair floats.
+     - ``wakeup_long`` at ff and at ss with 85 C (100 us of power-down) and
+       ``wakeup_block`` at tt, ss and ff, each recording the shifters'
+       voltage at the release (Runs of the third circuit); the response
+       bench prints the largest shifter voltage at its release
    * - U5
      - The wakeup row is judged after 0.5 us of power-down with the shifters
        charged; from empty shifters at ss the output takes 3.08 us.
      - Blocks wakeup at ss under the specification's wording
-     - Not built yet: the wakeup bench from the power-down state and the
-       restore path reworked.
-     - Listed in signoff/pending (wakeup_from_empty, midpoint_buffer,
-       wakeup_power_down_state)
+     - The response bench holds power-down for 1 us after running, until the
+       shifters are empty and the array sits at RST, and reads the final
+       value 5 to 6 us after the release. GIN's midpoint is bypassed for
+       about 0.3 us after each release, GIN's references run at 12 uA with
+       2 pF, GFB's gate-bias lines at 32 uA, and the reference's gate
+       capacitors are gone.
+     - wakeup row on the response bench at tt, ss and ff (CI run);
+       ``wakeup_block`` per stage at tt, ss and ff (Runs of the third
+       circuit)
    * - U6
      - The common-mode sense loses its transconductance over CH1's swing
        (0.32 uA/V at 0.4 V of half-swing at tt), so the loop is open most of
        each full-scale cycle.
      - Risks headroom and distortion at full scale
-     - Not built yet: a switched-capacitor detector.
-     - Listed in signoff/pending (cm_sense_swing)
+     - A switched-capacitor detector: 80 fF sense capacitors to a common
+       node, one refresh pair emptied at RST once per rotation.
+     - ``cmfb_sense`` at tt, ss and ff (within 0.5 % of rest up to 0.45 V);
+       the ch1_common_mode row on the function bench at tt, ss and ff (CI
+       run); ``fullscale`` at ss and ff (Runs of the third circuit)
    * - U7
      - CI took 284.6 CPU minutes, about 142 minutes on 2 cores, over CI's
        120.
@@ -333,9 +345,11 @@ Findings
      - The power-on detector is not run with supply ramps slower than 1 us
        or with a dip.
      - Risks start-up with a slow supply
-     - Not built yet: the detector's block bench over 1 us to 1 ms ramps and
-       a dip.
-     - Listed in signoff/pending (power_on_ramps)
+     - A level detector: a pfet pull-up against a long nfet sink, so POR
+       stays high until the supply carries both thresholds, with hysteresis.
+       The capacitor timer is gone.
+     - ``power_on`` at ss and ff over 1 us to 1 ms ramps and a dip to 0.8 V
+       (doc/blocks/bias.md, section Power-on)
    * - U12
      - The bench ADC resets to VDD/2, equal to RST, so a real ADC's kick on
        CH4 is never seen.
@@ -379,14 +393,18 @@ Findings
      - No transistor pair senses common mode linearly over plus or minus
        0.45 V at ss.
      - Blocks the common-mode fix
-     - Not built yet: a switched-capacitor detector.
-     - Listed in signoff/pending (cm_sense_swing)
+     - As U6. The detector's load on CH1 is 0.17 of 5 % of CS f, and its
+       kT/C is counted in the model's resets.
+     - ``cmfb_sense`` at tt, ss and ff (doc/blocks/cmfb.md); model bench
+       noise
    * - V5
      - Shifter plates pinned in power-down leave about 1 V across each off
        low-threshold switch.
      - Risks pd_current and RST in power-down
-     - Not built yet: each capacitor shorted across its own plates.
-     - Listed in signoff/pending (powerdown_state)
+     - Each capacitor shorted across its own plates, as U4. GIN's use
+       switch on the PMOS gate side is an hvt pfet, since a low-threshold one
+       held the floating pair at VDD and leaked 0.4 uA a shifter.
+     - pd_current row at ff (powerdown bench, CI run)
 
 Planted faults
 --------------

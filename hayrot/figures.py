@@ -67,6 +67,35 @@ def wakeup_us(waves, release, final_window):
     return 1e6 * settling_time(times, outputs, release, final, 0.01)
 
 
+# One level-shifter capacitor of each kind, by instance
+SHIFTERS = {
+    "gin_n": "xdut.xgm_in.xsidep.xlsna",
+    "gin_p": "xdut.xgm_in.xsidep.xlspa",
+    "gfb_n": "xdut.xgm_fb.xlsn1a",
+    "gfb_p": "xdut.xgm_fb.xlsp1a",
+}
+
+
+def shifter_across(waves, shifter):
+    """Voltage across a shifter capacitor, input plate less gate plate."""
+    return vector(waves, f"v({shifter}.plate_in)") - vector(waves, f"v({shifter}.plate_g)")
+
+
+def shifter_volts(waves, shifter, instant):
+    """Voltage across a shifter capacitor at an instant."""
+    return float(np.interp(instant, vector(waves, "time"), shifter_across(waves, shifter)))
+
+
+def power_down_state(waves, release):
+    """The filter's state at power-down release: the largest shifter voltage and the array."""
+    time = vector(waves, "time")
+    shifters = [abs(shifter_volts(waves, shifter, release)) for shifter in SHIFTERS.values()]
+    outputs = {node: float(np.interp(release, time, vector(waves, node))) for node in ("v(outp)", "v(outn)", "v(xdut.rst)")}
+    return {"release_shifter_max_mv": 1e3 * max(shifters),
+            "release_array_diff_mv": 1e3 * (outputs["v(outp)"] - outputs["v(outn)"]),
+            "release_array_cm_mv": 1e3 * ((outputs["v(outp)"] + outputs["v(outn)"]) / 2 - outputs["v(xdut.rst)"])}
+
+
 def residual_pct(waves):
     """Peak-to-peak of the held output 4 to 5 us after the step, in % of the step."""
     _, before = held(waves, "v(holdp)", "v(holdn)", *plan.STABILITY_BEFORE)
@@ -77,13 +106,13 @@ def residual_pct(waves):
     return 100 * float(np.ptp(judged)) / step
 
 
-def array_common_mode_mv(waves, window, reference="v(xdut.rst)"):
-    """Mean of the output common mode less the reset level over a window."""
+def array_common_mode_mv(waves, window, reference="v(xdut.rst)", nodes=("v(outp)", "v(outn)")):
+    """Mean of a node pair's common mode less the reset level over a window (the output by default)."""
     time = vector(waves, "time")
     inside = (time >= window[0]) & (time < window[1])
     if np.count_nonzero(inside) < 2:
         raise ValueError("no data in the common-mode window")
-    common = (vector(waves, "v(outp)") + vector(waves, "v(outn)")) / 2 - vector(waves, reference)
+    common = (vector(waves, nodes[0]) + vector(waves, nodes[1])) / 2 - vector(waves, reference)
     return 1e3 * float(common[inside].mean())
 
 

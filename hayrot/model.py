@@ -97,6 +97,7 @@ class Parameters:
     sampling: float = 0.5e-12              # CS
     adc: float = 1e-12                     # ADC sampling capacitor
     ch1_load: float = 0.0                  # GIN, GFB and loop capacitance on CH1
+    ch1_refresh: float = 0.0               # loop's refresh load on CH1, S
     ch4_load: float = 0.0                  # GFB level shifters' switched load on CH4, S
     switch: float = 0.0                    # R_on of an array gate
     gin: tuple = (linear(245e-6 / 2), linear(-245e-6 / 2))  # of the differential input
@@ -191,7 +192,8 @@ def simulate(params, source, periods, substeps=8):
         def slope(time, v):
             drive = source(time)
             current = np.array([params.gin[side].current(drive, v[side]) +
-                                params.gfb[side].current(feedback_input, v[side]) for side in (0, 1)])
+                                params.gfb[side].current(feedback_input, v[side]) -
+                                params.ch1_refresh * v[side] for side in (0, 1)])
             return (current - current.mean()) / ch1_total
 
         for index in range(substeps):
@@ -261,7 +263,7 @@ def linearise(params):
     gin = params.gin[0].slope(0) - params.gin[1].slope(0)
     gfb = params.gfb[0].slope(0) - params.gfb[1].slope(0)
     output = 0.5 * (params.gin[0].slope(1) + params.gin[1].slope(1) +
-                    params.gfb[0].slope(1) + params.gfb[1].slope(1))
+                    params.gfb[0].slope(1) + params.gfb[1].slope(1)) - params.ch1_refresh
     return Linear(history=params.history, sampling=params.sampling, adc=params.adc,
                   ch1_total=params.history[0] + params.sampling + params.ch1_load,
                   ch4_load=params.ch4_load, gin=gin, gfb=gfb, output=output, period=params.period)
@@ -413,6 +415,11 @@ def sampled_sources(params, filt):
                 vector[4] = vector[3]
             series = cs * ch[node] / (cs + ch[node])
             sources.append(("resets", frame_period, "switch", vector, 2 * kt * series))
+
+        # Loop's refresh pair, emptied at RST and then parted from CH1
+        vector = np.zeros(5)
+        vector[0] = 1 / filt.ch1_total
+        sources.append(("resets", frame_period, "switch", vector, 4 * kt * params.ch1_refresh * period))
 
         # Level-shifter refreshes: GIN's two gates and GFB's four, a period each
         vector = np.zeros(5)

@@ -30,6 +30,9 @@ GFB_GATES = ("gfb_gn1", "gfb_gn2", "gfb_gp1", "gfb_gp2")
 # Largest relative error of the lone resistor's .noise against 4kTR
 RESISTOR_NOISE_TOLERANCE = 0.1
 
+# The loop's refresh pair joins CH1 in P1 and is emptied in P3 (spice/hayrot.spice)
+CM_REFRESH_PERIODS = 5
+
 
 def block_deck(name, header, netlist, code=None):
     """One of the model's block decks behind signoff's header and cells, at a trim code if it has one."""
@@ -107,10 +110,15 @@ def run_transconductors(folder, header, netlist, operating, code):
             sides.append(polynomial)
         fits[name] = tuple(sides)
 
-    loads = {name: printed(output, f"ch1_load_{name}") for name in ("gin", "gfb", "cm")}
+    loads = {name: printed(output, f"ch1_load_{name}") for name in ("gin", "gfb", "cm", "cm_joined")}
     for name, value in loads.items():
         if not 0 < value < 1e-12:
             raise BenchError(f"CH1 load of {name} is {value:.3g} F, outside 0 to 1 pF")
+    # The loop's refresh pair takes what it holds on CH1 once a rotation
+    emptied = loads.pop("cm_joined") - loads["cm"]
+    if not 0 < emptied < 0.1e-12:
+        raise BenchError(f"the loop's refresh pair holds {emptied:.3g} F on CH1, outside 0 to 0.1 pF")
+    loads["cm_refresh"] = emptied / (CM_REFRESH_PERIODS * model.PERIOD)
 
     # Resistor check: res_high_po must make thermal noise
     resistance = printed(output, "rcheck_ohm")
@@ -174,7 +182,8 @@ def parameters(operating, fits, loads, densities, array, temperature):
     """The model of the corner from its block runs."""
     return model.Parameters(
         history=array["history"], sampling=array["sampling"], adc=array["adc"],
-        ch1_load=loads["gin"] + loads["gfb"] + loads["cm"], ch4_load=operating["ch4_load"],
+        ch1_load=loads["gin"] + loads["gfb"] + loads["cm"], ch1_refresh=loads["cm_refresh"],
+        ch4_load=operating["ch4_load"],
         switch=array["switch"], gin=fits["gin"], gfb=fits["gfb"], temperature=temperature,
         gin_shifter=array["gin_shifter"], gfb_shifter=array["adc"],
         noise_frequencies=tuple(densities["frequency"]), gin_noise=tuple(densities["gin"]),
@@ -201,7 +210,8 @@ def run(environment):
     filt = model.linearise(params)
     print(f"model: GIN {filt.gin * 1e6:.1f} uA/V, GFB {-filt.gfb * 1e6:.2f} uA/V, output {filt.output * 1e6:.2f} uA/V "
           f"differential; CH1 {params.history[0] * 1e12 + params.sampling * 1e12 + params.ch1_load * 1e12:.3f} pF, "
-          f"CS {params.sampling * 1e12:.3f} pF, CH4 load {params.ch4_load * 1e6:.2f} uA/V", flush=True)
+          f"CS {params.sampling * 1e12:.3f} pF, CH1 refresh load {params.ch1_refresh * 1e6:.3f} uA/V, "
+          f"CH4 load {params.ch4_load * 1e6:.2f} uA/V", flush=True)
 
     # Poly resistors make noise, or the GFB estimate would lack its degeneration's share
     print(f"resistor_noise_ratio = {resistor_ratio:.4g}", flush=True)

@@ -20,9 +20,13 @@ HARNESS_SOURCE_OHM = 1e3
 HARNESS_PIN_F = 100e-15
 
 
+CH1 = ("v(xdut.ch1p)", "v(xdut.ch1n)")
+
+
 def function(waves):
     yield lambda: {"gain_db": figures.function_gain_db(waves)}
     yield lambda: {"startup_us": figures.startup_us(waves)}
+    yield lambda: {"ch1_cm_mv": figures.array_common_mode_mv(waves, plan.FUNCTION_WINDOW, nodes=CH1)}
 
 
 def trim_run(waves):
@@ -113,26 +117,71 @@ def wakeup_long(waves):
         supply = figures.extremes(waves, ["v(vdd)"], (release - 1e-6, release))[0]
         return {"rst_in_power_down_mv": 1e3 * ((low + high) / 2 - supply / 2)}
 
+    def shifters():
+        entry = plan.TIMING["wakeup_long_entry"]
+        values = {}
+        for name, shifter in figures.SHIFTERS.items():
+            values[f"{name}_shifter_at_entry_mv"] = 1e3 * figures.shifter_volts(waves, shifter, entry)
+            values[f"{name}_shifter_at_release_mv"] = 1e3 * figures.shifter_volts(waves, shifter, release)
+        return values
+
     yield lambda: {"wakeup_us": figures.wakeup_us(waves, release, plan.WAKEUP_LONG_FINAL_WINDOW)}
     yield reset_node
+    yield shifters
 
 
-# Each stage settles within 2 % (reference) or 1 % of its final value.
+# Nodes that a capacitor can lift beyond a rail during the wake-up
+COUPLED = ["v(xdut.xgm_in.xsidep.gn)", "v(xdut.xgm_in.xsidep.gp)", "v(xdut.xgm_in.xsiden.gn)",
+           "v(xdut.xgm_in.xsiden.gp)", "v(xdut.xgm_fb.gn1)", "v(xdut.xgm_fb.gp1)", "v(xdut.xgm_fb.gn2)",
+           "v(xdut.xgm_fb.gp2)", "v(xdut.ifbn2)", "v(xdut.ifbp2)", "v(xdut.xgm_in.vbn)", "v(xdut.xgm_in.vbp)",
+           "v(xdut.xgm_in.mid)", "v(xdut.ch1p)", "v(xdut.ch1n)", "v(outp)", "v(outn)"] + [
+    f"v({shifter}.{plate})" for shifter in figures.SHIFTERS.values() for plate in ("plate_in", "plate_g")]
+
+
+# Each stage settles within 2 % (reference) or 1 % of its final value. The
+# gates carry the signal, so a level shifter's stage is its capacitor's
+# voltage, within 1 % of the bias that it sets on its gate (gate to VSS for an
+# NMOS, VDD to gate for a PMOS).
 STAGES = {
-    "reference": ("v(xdut.xbias.nres)", 0.02),
-    "rst": ("v(xdut.rst)", 0.01),
-    "gin_gate_n": ("v(xdut.xgm_in.xsidep.gn)", 0.01),
-    "gin_gate_p": ("v(xdut.xgm_in.xsidep.gp)", 0.01),
-    "gfb_gate_n": ("v(xdut.xgm_fb.gn1)", 0.01),
-    "gfb_gate_p": ("v(xdut.xgm_fb.gp1)", 0.01),
+    "reference": (lambda waves: vector(waves, "v(xdut.xbias.nres)"), 0.02, None),
+    "rst": (lambda waves: vector(waves, "v(xdut.rst)"), 0.01, None),
 }
+SHIFTER_GATES = {
+    "gin_n": lambda waves: vector(waves, "v(xdut.xgm_in.xsidep.gn)"),
+    "gin_p": lambda waves: vector(waves, "v(vdd)") - vector(waves, "v(xdut.xgm_in.xsidep.gp)"),
+    "gfb_n": lambda waves: vector(waves, "v(xdut.xgm_fb.gn1)"),
+    "gfb_p": lambda waves: vector(waves, "v(vdd)") - vector(waves, "v(xdut.xgm_fb.gp1)"),
+}
+STAGES.update({f"{name}_shifter": (lambda waves, shifter=shifter: figures.shifter_across(waves, shifter), 0.01,
+                                   SHIFTER_GATES[name])
+               for name, shifter in figures.SHIFTERS.items()})
 
 
-def stage_us(waves, node, tolerance, release, final_start):
-    """Release to the node's five-period mean staying within tolerance of its final mean."""
+def beyond_rails_v(waves, nodes, start):
+    """Worst excursion of any node above VDD or below VSS after start."""
     time = vector(waves, "time")
-    centres, means = figures.window_means(time, vector(waves, node), 5 * plan.CLOCK_PERIOD)
+    later = time >= start
+    if not np.any(later):
+        raise ValueError("no data after the start time")
+    supply = vector(waves, "v(vdd)")[later]
+    worst = 0.0
+    for node in nodes:
+        values = vector(waves, node)[later]
+        worst = max(worst, float(np.max(values - supply)), float(np.max(-values)))
+    return worst
+
+
+def stage_us(waves, values, tolerance, release, final_start, scale=None):
+    """Release to the two-period mean of values staying within tolerance of its final mean.
+
+    With a scale, the band is tolerance times the scale's final mean instead.
+    """
+    time = vector(waves, "time")
+    centres, means = figures.window_means(time, values, 2 * plan.CLOCK_PERIOD)
     final = means[centres >= final_start].mean()
+    if scale is not None:
+        scale_centres, scale_means = figures.window_means(time, scale, 2 * plan.CLOCK_PERIOD)
+        tolerance *= abs(scale_means[scale_centres >= final_start].mean() / final)
     return 1e6 * figures.settling_time(centres, means, release, final, tolerance)
 
 
@@ -155,9 +204,10 @@ def wakeup_block(waves):
     release = plan.TIMING["wakeup_block_release"]
     final_start = plan.TIMING["wakeup_block_final_start"]
     final_window = (final_start, plan.TIMING["wakeup_block_stop"])
-    for name, (node, tolerance) in STAGES.items():
-        yield lambda name=name, node=node, tolerance=tolerance: {
-            f"{name}_us": stage_us(waves, node, tolerance, release, final_start)}
+    for name, (values, tolerance, scale) in STAGES.items():
+        yield lambda name=name, values=values, tolerance=tolerance, scale=scale: {
+            f"{name}_us": stage_us(waves, values(waves), tolerance, release, final_start,
+                                   None if scale is None else scale(waves))}
 
     def common_mode():
         settle, offset = common_mode_us(waves, release, final_start)
@@ -167,8 +217,16 @@ def wakeup_block(waves):
         _, outputs = held(waves, "v(holdp)", "v(holdn)", *final_window)
         return {"output_us": figures.wakeup_us(waves, release, final_window), "output_final_mv": 1e3 * outputs.mean()}
 
+    def power_down_state():
+        values = {f"{name}_shifter_at_release_mv": 1e3 * figures.shifter_volts(waves, shifter, release)
+                  for name, shifter in figures.SHIFTERS.items()}
+        values.update(figures.power_down_state(waves, release))
+        values["beyond_rails_v"] = beyond_rails_v(waves, COUPLED, release)
+        return values
+
     yield common_mode
     yield output
+    yield power_down_state
 
 
 def fullscale(waves):

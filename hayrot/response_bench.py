@@ -125,6 +125,7 @@ def run(environment):
     groups = [
         lambda: response(waves, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW, plan.RESPONSE_TONE_WINDOW),
         lambda: {"wakeup_us": figures.wakeup_us(waves, plan.RESPONSE_PD[1], plan.RESPONSE_FINAL_WINDOW)},
+        lambda: figures.power_down_state(waves, plan.RESPONSE_PD[1]),
         lambda: {"power_mw": printed(output, "power_mw")},
         lambda: agreement(folder, header, netlist, temp, code, waves),
     ]

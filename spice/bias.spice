@@ -40,15 +40,12 @@ Xdumpb capb LA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 Xdummyb nres LBB nres VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcapb capb VSS sky130_fd_pr__cap_mim_m3_1 w=12.44 l=12.44
 
-* hold and gate capacitors
-* A large hold capacitor makes the reference relax.
-* The gates must be slower than nres, so the wide devices stay degenerated at every frequency.
-* 0.5 pF on nres. The larger mirror gates add about 0.3 pF to vn and vp, so
-* their capacitors are 0.22 pF and 0.16 pF. Each gate node keeps about the
-* 0.6 pF it had, and the start-up time stays as it was.
+* hold capacitor
+* A large hold capacitor makes the reference relax. The gates carry only the
+* mirrors' 0.3 pF, so the reference settles within 2 % about 0.23 us after
+* power-down release at ss and ff; extra gate capacitors of 0.22 and 0.16 pF
+* stretched that to 0.4 us for 1 mV less ripple on vn.
 Xhold nres VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-Xgaten vn VSS sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
-Xgatep VDD vp sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * reference power-down
 Xpdvp vp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -81,12 +78,12 @@ Xcm ICM vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 Xfbn1 IFBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfbn2 IFBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* IFBN2 source 8 uA
-* four units, so the feedback level shifters charge within 1 us of power-up
-Xfbntwo1 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfbntwo2 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfbntwo3 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfbntwo4 IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IFBN2 source 32 uA
+* The feedback level shifters draw about 2 pC from IFBN2 after power-down,
+* which this source must deliver within 0.1 us. Half-length units carry about
+* 5 uA each for a unit's gate area, since more area on vp slowed the
+* reference's wake-up from 0.23 to 0.6 us; the stack needs no precise current.
+Xfbntwo IFBN2 vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7
 
 * IGINP sink 2 uA
 Xginp IGINP vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -95,11 +92,9 @@ Xginp IGINP vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 Xfbp1 IFBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfbp2 IFBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* IFBP2 sink 8 uA
-Xfbptwo1 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfbptwo2 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfbptwo3 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfbptwo4 IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IFBP2 sink 32 uA
+* half-length units of about 2.9 uA, as IFBN2
+Xfbptwo IFBP2 vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11
 
 * VCM divider
 * 2 x 600 kOhm draws 1.5 uA
@@ -168,17 +163,39 @@ Xvcmlinkn VCM PD RST VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 Xvcmlinkp VCM pdb RST VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-on detector
-* A weak, long pfet charges 1 pF behind the supply ramp, and POR stays high
-* until the capacitor passes the first inverter's threshold. It draws no
-* current once the capacitor has reached VDD.
-Xporpull porcap VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xporcap porcap VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* three inverters square the slow edge
-Xporinv1p pora porcap VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xporinv1n pora porcap VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xporinv2p porb pora VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xporinv2n porb pora VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xporinv3p POR porb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xporinv3n POR porb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A pfet with its gate on VSS pulls the flag up against a long nfet with its
+* gate on the supply. Below the pfet's threshold the nfet wins, since the kit's
+* nfet threshold is 0.4 V lower, so the flag stays low from the first volts of
+* the ramp and after any dip, whatever the slope. PD turns the sink off.
+* 18 um of pfet length sets the rising trip near 1.4 V at ss and 1.15 V at ff
+Xporlevel1 porlevela VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporlevel2 porlevelb VSS porlevela VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporlevel3 porgood VSS porlevelb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* shorts one third of the pull-up once the supply is good, for hysteresis
+Xporhold porlevela porbad VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sink, 192 um in all, about 0.36 uA at ff and 1.98 V while PD is low
+Xporsink1 porgood pdb porsink1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink2 porsink1 pdb porsink2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink3 porsink2 pdb porsink3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink4 porsink3 pdb porsink4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink5 porsink4 pdb porsink5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink6 porsink5 pdb porsink6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink7 porsink6 pdb porsink7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink8 porsink7 pdb porsink8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink9 porsink8 pdb porsink9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink10 porsink9 pdb porsink10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink11 porsink10 pdb porsink11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporsink12 porsink11 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds the flag against the pull-up's coupling during a fast ramp
+Xporgoodcap porgood VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* the long nfet raises the first threshold toward half the supply
+* The pfets that are off in power-down are hvt, since pfet_01v8 with the
+* full supply across it leaks about 57 nA/um at ff and 85 C.
+Xporinv1p porbad porgood VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xporinv1n porbad porgood VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporinv2p porgoodb porbad VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xporinv2n porgoodb porbad VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xporinv3p POR porgoodb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xporinv3n POR porgoodb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias

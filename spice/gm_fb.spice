@@ -17,13 +17,14 @@ xsteerdp ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 
 * Pair gate bias
 * An input device at the pair's current density stacked on a head, which
-* leaves about 0.45 V across each tail. 8 uA, so the level shifters charge
-* within 1 us of power-up.
-xrepin IBN2 IBN2 HEADN VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xheadn HEADN HEADN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* a PMOS diode would drop 1 V here, so the PMOS head is 54 kOhm, 0.43 V at 8 uA
-xrepip IBP2 IBP2 HEADP HEADP sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=11.18 ps=11.18
-xheadp VDD HEADP VSS sky130_fd_pr__res_high_po w=0.35 l=53.2
+* leaves about 0.45 V across each tail. 32 uA, so the level shifters are
+* restored within 0.25 us of power-down release.
+xrepin IBN2 IBN2 HEADN VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4
+xheadn HEADN HEADN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=4
+* a PMOS diode would drop 1 V here, so the PMOS head is about 13.5 kOhm with its
+* contacts, 0.43 V at 32 uA
+xrepip IBP2 IBP2 HEADP HEADP sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=11.18 ps=11.18 m=4
+xheadp VDD HEADP VSS sky130_fd_pr__res_high_po w=0.35 l=11.85
 xdecfn IBN2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xdecfp IBP2 VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
@@ -54,14 +55,14 @@ xinv2 TRIMB2 TRIM2 VDD VSS gm_fb_inverter
 xinv3 TRIMB3 TRIM3 VDD VSS gm_fb_inverter
 
 * Level shifters, refreshed from the reset node
-xlsn1a VDD VSS OUTP RST GN1 IBN2 LB LBB LA LAB gm_fb_shift
-xlsn1b VDD VSS OUTP RST GN1 IBN2 LA LAB LB LBB gm_fb_shift
-xlsn2a VDD VSS OUTN RST GN2 IBN2 LB LBB LA LAB gm_fb_shift
-xlsn2b VDD VSS OUTN RST GN2 IBN2 LA LAB LB LBB gm_fb_shift
-xlsp1a VDD VSS OUTP RST GP1 IBP2 LB LBB LA LAB gm_fb_shift
-xlsp1b VDD VSS OUTP RST GP1 IBP2 LA LAB LB LBB gm_fb_shift
-xlsp2a VDD VSS OUTN RST GP2 IBP2 LB LBB LA LAB gm_fb_shift
-xlsp2b VDD VSS OUTN RST GP2 IBP2 LA LAB LB LBB gm_fb_shift
+xlsn1a VDD VSS OUTP RST GN1 IBN2 LB LBB LA LAB CLAMP CLAMPB gm_fb_shift
+xlsn1b VDD VSS OUTP RST GN1 IBN2 LA LAB LB LBB CLAMP CLAMPB gm_fb_shift
+xlsn2a VDD VSS OUTN RST GN2 IBN2 LB LBB LA LAB CLAMP CLAMPB gm_fb_shift
+xlsn2b VDD VSS OUTN RST GN2 IBN2 LA LAB LB LBB CLAMP CLAMPB gm_fb_shift
+xlsp1a VDD VSS OUTP RST GP1 IBP2 LB LBB LA LAB CLAMP CLAMPB gm_fb_shift
+xlsp1b VDD VSS OUTP RST GP1 IBP2 LA LAB LB LBB CLAMP CLAMPB gm_fb_shift
+xlsp2a VDD VSS OUTN RST GP2 IBP2 LB LBB LA LAB CLAMP CLAMPB gm_fb_shift
+xlsp2b VDD VSS OUTN RST GP2 IBP2 LA LAB LB LBB CLAMP CLAMPB gm_fb_shift
 
 * Power-down clamps
 xclampn1 GN1 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -138,7 +139,7 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 p
 .ends gm_fb_inverter
 
 
-.subckt gm_fb_shift VDD VSS IN REF GATE VREF USE USEB REFRESH REFRESHB
+.subckt gm_fb_shift VDD VSS IN REF GATE VREF USE USEB REFRESH REFRESHB HOLD HOLDB
 * 1 pF is 50 times the pair's gate capacitance
 xcap PLATE_IN PLATE_G sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
@@ -156,6 +157,11 @@ xug_n GATE USE PLATE_G VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=
 xug_p GATE USEB PLATE_G VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrg_n VREF REFRESH PLATE_G VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrg_p VREF REFRESHB PLATE_G VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Power-down short
+* holds the capacitor empty, so every wake-up starts from the same charge
+* whatever the length of power-down; the shorted pair floats
+xhold_n PLATE_IN HOLD PLATE_G VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhold_p PLATE_IN HOLDB PLATE_G VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_plate_in PLATE_IN VSS 5f
 cw_plate_g PLATE_G VSS 5f
 .ends gm_fb_shift

@@ -20,7 +20,7 @@ xgm_in VDD VSS INP INN CH1P CH1N IGINN IGINP LA LAB LB LBB CLAMP CLAMPB gm_in
 xgm_fb VDD VSS OUTP OUTN CH1P CH1N RST IFBN IFBP IFBN2 IFBP2 ICMN ICMP TRIM0 TRIM1 TRIM2 TRIM3 LA LAB LB LBB CLAMP CLAMPB gm_fb
 
 * Common-mode loop on CH1
-xcmfb VDD VSS CH1P CH1N RST ICM ICMN ICMP cmfb
+xcmfb VDD VSS CH1P CH1N RST ICM ICMN ICMP P1 P1B P3 P3B cmfb
 
 * Capacitor array, CH4 is the output
 xcaparray VDD VSS CH1P CH2P CH3P OUTP CH1N CH2N CH3N OUTN RST P1 P2 P3 P4 P5 P1B P2B P3B P4B P5B caparray

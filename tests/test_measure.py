@@ -136,6 +136,10 @@ def test_array_common_mode_against_the_reset_level():
     data = {"time": time, "v(outp)": np.full_like(time, 0.95), "v(outn)": np.full_like(time, 0.91),
             "v(xdut.rst)": np.full_like(time, 0.90)}
     assert figures.array_common_mode_mv(data, (1e-6, 3e-6)) == pytest.approx(30.0, abs=1e-9)
+    data["v(xdut.ch1p)"] = np.full_like(time, 0.85)
+    data["v(xdut.ch1n)"] = np.full_like(time, 0.91)
+    found = figures.array_common_mode_mv(data, (1e-6, 3e-6), nodes=("v(xdut.ch1p)", "v(xdut.ch1n)"))
+    assert found == pytest.approx(-20.0, abs=1e-9)
     del data["v(xdut.rst)"]
     with pytest.raises(ValueError):
         figures.array_common_mode_mv(data, (1e-6, 3e-6))
@@ -213,7 +217,9 @@ def test_post_prints_figures(tmp_path, monkeypatch, capsys):
     tone = lambda t: plan.FUNCTION_AMPLITUDE * np.sin(2 * np.pi * plan.FUNCTION_TONE * t)
     time = np.arange(0, 8e-6, 0.5e-9)
     extra = {"v(vdd)": np.minimum(time / 1e-6, 1.0) * 1.8,
-             "v(xdut.xbias.nres)": 0.3 * (1 - np.exp(-time / 0.3e-6))}
+             "v(xdut.xbias.nres)": 0.3 * (1 - np.exp(-time / 0.3e-6)),
+             "v(xdut.ch1p)": np.full_like(time, 0.93), "v(xdut.ch1n)": np.full_like(time, 0.89),
+             "v(xdut.rst)": np.full_like(time, 0.90)}
     data = make_waves(tone, lambda t: 4 * tone(t), 8e-6, extra)
     names = list(data)
     np.savetxt(tmp_path / "function.dat", np.column_stack([data[n] for n in names]), header=" ".join(names), comments="")
@@ -223,6 +229,7 @@ def test_post_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["gain_db"]) == pytest.approx(20 * np.log10(4), abs=1e-3)
     # 2 % of 0.3 is reached at ln(50) time constants after the 1 us ramp
     assert float(printed["startup_us"]) == pytest.approx(0.3 * np.log(50) - 1.0, abs=0.05)
+    assert float(printed["ch1_cm_mv"]) == pytest.approx(10.0, abs=1e-6)
 
 
 def test_post_prints_what_it_can_and_fails(tmp_path, monkeypatch, capsys):

@@ -81,6 +81,25 @@ def test_linear_filter_has_no_im3():
     assert model.im3_dbc(model.ideal()) < -120
 
 
+def test_loop_refresh_load_acts_as_a_conductance_on_ch1():
+    # 20 fF emptied every period, against the same conductance built into GIN
+    refresh = 20e-15 / charge.PERIOD
+    loaded = model.Parameters(ch1_refresh=refresh)
+    conductive = model.Parameters(gin=(model.linear(245e-6 / 2, -refresh), model.linear(-245e-6 / 2, -refresh)))
+    for frequency in (0.0, 200e3, 1e6):
+        assert linear_db(loaded, frequency) == pytest.approx(linear_db(conductive, frequency), abs=1e-9)
+    assert linear_db(model.Parameters(), 0.0) - linear_db(loaded, 0.0) > 0.1
+    stepped = model.gain_at(loaded, 200e3, 0.005, 4e-6, 9e-6)
+    assert stepped == pytest.approx(linear_db(loaded, 200e3), abs=0.05)
+
+
+def test_loop_refresh_adds_its_kt_c():
+    quiet = dict(noise_frequencies=(1e4, 1e6, 1e8), gin_noise=(0.0,) * 3, gfb_noise=(0.0,) * 3)
+    plain = model.noise(model.Parameters(**quiet))[1]["resets"]
+    loaded = model.noise(model.Parameters(ch1_refresh=20e-15 / charge.PERIOD, **quiet))[1]["resets"]
+    assert loaded > plain
+
+
 def test_white_current_noise_refers_to_the_input_by_gin():
     density = 1e-23
     params = model.Parameters(noise_frequencies=(1e4, 1e6, 1e8), gin_noise=(density,) * 3,

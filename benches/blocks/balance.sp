@@ -33,7 +33,7 @@ vch1n ch1n 0 {vdd/2}
 vch4 ch4 0 {vdd/2}
 
 xbias vdd 0 pd la lab lb lbb iginn iginp ifbn ifbp ifbn2 ifbp2 icm vcm rst por bias
-xcmfb vdd 0 ch1p ch1n rst icm icmn icmp cmfb
+xcmfb vdd 0 ch1p ch1n rst icm icmn icmp la lab lb lbb cmfb
 xgin vdd 0 inp inn ch1p ch1n iginn iginp la lab lb lbb clamp clampb gm_in
 xgfb vdd 0 ch4 ch4 ch1p ch1n rst ifbn ifbp ifbn2 ifbp2 icmn icmp t0 t1 t2 t3 la lab lb lbb clamp clampb gm_fb
 

@@ -70,7 +70,7 @@ istepn 0 ch1n pwl(0 0 3u 0 3.01u {step} 5u {step} 5.01u 0)
 xbias vdd 0 pd la lab lb lbb iginn iginp ifbn ifbp ifbn2 ifbp2 icm vcm rst por bias
 xgin vdd 0 inp inn ch1p ch1n iginn iginp la lab lb lbb clamp clampb gm_in
 xgfb vdd 0 ch4p ch4n ch1p ch1n rst ifbn ifbp ifbn2 ifbp2 icmn icmp t0 t1 t2 t3 la lab lb lbb clamp clampb gm_fb
-xcmfb vdd 0 ch1p ch1n rst icm icmn icmp cmfb
+xcmfb vdd 0 ch1p ch1n rst icm icmn icmp p1 p1b p3 p3b cmfb
 xarray vdd 0 ch1p ch2p ch3p ch4p ch1n ch2n ch3n ch4n rst p1 p2 p3 p4 p5 p1b p2b p3b p4b p5b caparray
 
 * common mode of CH1 and of the output against RST
@@ -100,8 +100,30 @@ let cm1_peak_mv = 1e3*cm1_peak
 let steer_n_ua = 1e6*steer_n
 let steer_p_ua = 1e6*abs(steer_p)
 print cm1_before_mv cm4_before_mv cm1_step_mv cm4_step_mv cm1_after_mv cm1_peak_mv steer_n_ua steer_p_ua
+* per side, the 5 uA step over the common-mode change, with the array's resets
+let step_gm_ua_per_v = 5/(cm1_step - cm1_before)
+print step_gm_ua_per_v
 set wr_singlescale
 set wr_vecnames
 wrdata cmfb_step.dat v(cm1) v(cm4)
+
+* Overshoot
+* highest five-period mean after the step, on a 1 ns grid
+set step_level = "$&cm1_step"
+set before_level = "$&cm1_before"
+linearize v(cm1)
+let highest = -1
+let k = 0
+while k < 25
+  let first = 3000 + floor(78.125*k)
+  let last = first + 77
+  let window = mean(v(cm1)[first,last])
+  if window > highest
+    let highest = window
+  end
+  let k = k + 1
+end
+let overshoot_pct = 100*(highest - $step_level)/($step_level - $before_level)
+print overshoot_pct
 .endc
 .end

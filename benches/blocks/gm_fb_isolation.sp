@@ -22,8 +22,8 @@ vlbb lbb 0 0
 * bias currents and reset level
 ibn vdd ibn 4u
 ibp ibp 0 4u
-ibn2 vdd ibn2 8u
-ibp2 ibp2 0 8u
+ibn2 vdd ibn2 32u
+ibp2 ibp2 0 32u
 icmn vdd icmn 1.5u
 icmp icmp 0 1.5u
 vrst rst 0 {vdd/2}

@@ -35,7 +35,7 @@ vch1p ch1p 0 {vdd/2}
 vch1n ch1n 0 {vdd/2}
 
 xbias vdd 0 pd la lab lb lbb iginn iginp ifbn ifbp ifbn2 ifbp2 icm vcm rst por bias
-xcmfb vdd 0 ch1p ch1n rst icm icmn icmp cmfb
+xcmfb vdd 0 ch1p ch1n rst icm icmn icmp la lab lb lbb cmfb
 xgfb vdd 0 ch4p ch4n ch1p ch1n rst ifbn ifbp ifbn2 ifbp2 icmn icmp t0 t1 t2 t3 la lab lb lbb clamp clampb gm_fb
 
 * GIN replica loads keep the bias block's outputs in compliance

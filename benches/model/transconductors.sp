@@ -71,7 +71,13 @@ hgfbp gfb_sense_p 0 vgfbp 1
 hgfbn gfb_sense_n 0 vgfbn 1
 
 xgin vdd 0 inp inn ginp ginn iginn iginp la lab lb lbb clamp clampb gm_in
-xcmfb vdd 0 cmp cmn rst icmbias icmn_open icmp_open cmfb
+* The loop's refresh pair on phases of its own: joined first, then parted, so
+* the difference is the capacitance that a refresh empties
+xcmfb vdd 0 cmp cmn rst icmbias icmn_open icmp_open cmjoin cmjoinb cmempty cmemptyb cmfb
+vcmjoin cmjoin 0 {vdd}
+vcmjoinb cmjoinb 0 0
+vcmempty cmempty 0 0
+vcmemptyb cmemptyb 0 {vdd}
 vicmbias icmbias 0 {icm_v}
 xgfb vdd 0 ch4 ch4 gfbp gfbn rst ifbn ifbp ifbn2 ifbp2 icmn icmp t0 t1 t2 t3 la lab lb lbb clamp clampb gm_fb
 
@@ -80,6 +86,8 @@ xgfb vdd 0 ch4 ch4 gfbp gfbn rst ifbn ifbp ifbn2 ifbp2 icmn icmp t0 t1 t2 t3 la 
 xrcheck rcheck 0 0 sky130_fd_pr__res_high_po w=0.35 l=20
 icheck 0 rcheck 1u
 
+* supply for the control section
+.csparam supply={vdd}
 .control
 set num_threads=1
 set wr_singlescale
@@ -112,7 +120,12 @@ alter vy acmag=1
 ac lin 1 1meg 1meg
 let ch1_load_gin = -(imag(i(vginp)) - imag(i(vginn)))/(2*2*pi*1e6)
 let ch1_load_gfb = -(imag(i(vgfbp)) - imag(i(vgfbn)))/(2*2*pi*1e6)
+let ch1_load_cm_joined = -(imag(i(vcmp)) - imag(i(vcmn)))/(2*2*pi*1e6)
+print ch1_load_gin ch1_load_gfb ch1_load_cm_joined
+alter vcmjoin dc=0
+alter vcmjoinb dc=$&supply
+ac lin 1 1meg 1meg
 let ch1_load_cm = -(imag(i(vcmp)) - imag(i(vcmn)))/(2*2*pi*1e6)
-print ch1_load_gin ch1_load_gfb ch1_load_cm
+print ch1_load_cm
 .endc
 .end

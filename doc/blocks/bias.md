@@ -83,6 +83,61 @@ At tt the deck takes 40 s of analysis for 8 us, or 5 s of CPU per simulated micr
 
 `bias_rout.sp` injects 2 uA peak at 1 MHz into RST with the switched load present and reads the 1 MHz part of v(RST) over two periods.
 
+## Power-on
+
+The power-on detector compares the supply with the threshold of a pfet. A pfet pull-up of W=0.42 and L=18 (three devices of L=6), gate on VSS, pulls the flag `porgood` up against a sink of twelve nfets of W=0.42 and L=16 in series, gates on `pdb`. Below the pfet's threshold the nfet wins, because the kit's nfet threshold is about 0.4 V lower than the pfet's, so the flag stays low from the first few hundred millivolts of a ramp and after any dip, whatever the slope. Above the trip the pfet wins, and three inverters turn the flag into POR. Once the flag is high, a short pfet shorts one of the three pull-up devices, which lowers the falling trip by 0.2 to 0.25 V. A 32 fF MIM capacitor holds the flag against the coupling of the first inverter's gate during a fast ramp. The pfets that are off in power-down, in the first and third inverters, are pfet_01v8_hvt.
+
+The detector does not use the bias reference, so it cannot lock out its own release. While POR is high, LA stays off and the switched-capacitor resistor does not conduct, so the reference cannot reach its running state until POR falls. The start-up's `sense` node is no supply monitor either. With the kick on, the reference diode carries more than the 0.3 uA pull-up at any supply, so `sense` stayed low at 0.8 V at ss and at ff in a scratch deck of the block with the supply swept slowly down.
+
+| Property | Value |
+|---|---|
+| Rising trip, bench ramps of 10 us to 1 ms | 1.17 to 1.40 V at ss, 1.00 to 1.17 V at ff |
+| Rising trip, 40 us ramp (scratch deck of the block) | 1.42 V at ss, 0.85 V at ff |
+| Falling trip, 30 us fall (scratch deck of the block) | 1.17 V at ss, 0.96 V at ff |
+| Current while PD is low | the sink's, about 0.36 uA at ff and 1.98 V (DC sweep of the pair) |
+| Current in power-down | off-state leakage only, since PD takes `pdb` and the sink's gates low and the flag then sits at VDD |
+| POR after a PD release | stays low, because the flag is already high |
+
+In power-down the flag is high and POR is low. When PD falls the sink turns on while the supply is already above the trip, so POR does not extend the clear after a power-down. The sequencer is cleared by PD alone then, and the reference's own 0.23 us settling stays the only delay.
+
+`benches/blocks/power_on.sp` runs the detector inside the bias block, with the clock generator giving the sequencer CLKG and the sequencer's routed netlist in Icarus through d_cosim. PD is low from time zero, so only POR can clear the logic. The supply ramps from 0 V to the corner's value in `ramp`. With `dip=1` it later falls to 0.8 V in 1 us, stays there for 1 us and returns in 1 us. With `pdcycle=1` PD is high for 2 us once the supply has settled. Each run holds one case, because the co-simulated logic does not start again from unknown states after an ngspice reset. The clock runs at 64 MHz from the first nanosecond, and ramps slower than 15.6 us take a clock period of a thousandth of the ramp (100 ns for 100 us, 1 us for 1 ms). The logic counts edges only, so a slower clock does not change what the ring check sees.
+
+The bench prints these figures.
+
+| Figure | What it is |
+|---|---|
+| `por_peak_v` | Highest POR over the case (from the dip's start in the dip case) |
+| `por_width_us` | Time with POR above half the supply while the supply is above 0.9 V. The detector fires when this is above zero. |
+| `por_fall_supply_v` | Supply where POR last falls through half the supply |
+| `ring_onehot` | 1 when, over ten clock periods from the sixth after POR falls, exactly one of Q1 to Q5 is high and it moves on by one each period |
+| `ring_cleared` | 1 when Q1 to Q5 are all low two clock periods after POR rises. In the dip case only this shows that POR reached the logic, since Icarus keeps the ring's state through the dip. |
+| `por_after_pd_us` | Time with POR above half the supply after the PD release of the `pdcycle` case, 0 in the other cases |
+
+The 0.9 V level is just above the 0.8 V dip, which the plan counts as below the logic's threshold. The bridges read POR against half the actual supply, so a pulse that ends below 0.9 V still clears the simulated logic, and the ring checks run whenever POR crossed half the supply at all.
+
+The table holds the detector above, schematic, one run per case, made with `signoff sim benches/blocks/blocks.toml power_on --corner ss --samples 0 --at ramp=1e-3 --out RUN -j 1`, with the corner and `ramp=` changed for each row. The dip rows add `--at dip=1` to `--at ramp=1e-6`.
+
+| Case | Corner | POR peak | POR width above 0.9 V | POR falls at supply | Ring one-hot | Ring cleared |
+|---|---|---|---|---|---|---|
+| Ramp 1 us | ss | 1.50 V | 0.35 us | 1.47 V | yes | yes |
+| Ramp 10 us | ss | 1.20 V | 1.68 us | 1.17 V | yes | yes |
+| Ramp 100 us | ss | 1.41 V | 30.9 us | 1.40 V | yes | yes |
+| Ramp 1 ms | ss | 1.38 V | 296 us | 1.38 V | yes | yes |
+| Dip to 0.8 V | ss | 1.55 V | 0.77 us | 1.53 V | yes | yes |
+| Ramp 1 us | ff | 1.39 V | 0.25 us | 1.39 V | yes | yes |
+| Ramp 10 us | ff | 1.00 V | 0.48 us | 1.00 V | yes | yes |
+| Ramp 100 us | ff | 1.17 V | 13.7 us | 1.17 V | yes | yes |
+| Ramp 1 ms | ff | 1.13 V | 119 us | 1.13 V | yes | yes |
+| Dip to 0.8 V | ff | 1.51 V | 0.54 us | 1.51 V | yes | no, see below |
+
+With `--at ramp=1e-6 --at pdcycle=1` the bench reads `por_after_pd_us = 0` at ss and at ff. In the bench POR falls with the supply at 1.00 V or more at ff, above the 0.9 V logic level and above half of the final supply's 1.98 V. The 40 us ramp of the scratch deck released it at 0.85 V at ff, below that level, so the trip is not yet safe at every ramp rate. On fast ramps and on the dip's 1 us return POR falls later, at 1.39 to 1.53 V, because the flag's node charges through the weak pull-up.
+
+In the ff dip POR rose at 4.518 us, with the supply at 0.93 V on its way down, and reached the supply. The ring check then read Q3 high 31 ns later. A rerun of the same run deck with one `wrdata` line added, which changes the time steps, showed Q3 falling within 2 ns of POR's rise and read `ring_cleared = 1`. The check is therefore on a race between POR's rise and a ring edge. POR rises that late because the falling trip at ff, 0.93 V on this 1 us fall, sits only just above the 0.9 V logic level.
+
+The power-down current of the block at ff, 85 C and 1.98 V is 148.5 nA in `signoff sim benches/blocks/blocks.toml bias_function --corner ff --samples 0 -j 1` (schematic, 0.9 to 1.4 us after PD). In a scratch deck of the block alone at the same corner, 3.5 to 4 us after PD, the block drew 238.5 nA with the former detector and 201.6 nA with this one. The two hvt pfets remove more leakage than the new devices add. At ss the same deck read 1.0 and 5.2 nA.
+
+The former detector, a pfet of W=0.42 L=6 charging 1 pF followed by three inverters, gave no pulse on the dip at ss or ff, because only the pfet's drain junction could discharge its capacitor when the supply fell. On the 1 ms ramp at ff its POR ended with the supply at 0.79 V. The trip of the new detector still drifts with the ramp rate, from 1.17 V at 10 us to 1.40 V at 100 us at ss, because the sink's twelve gates couple charge onto its inner nodes on a fast ramp, and that charge drains through the flag.
+
 ## Open points
 
 - The slow-corner faults of the first bias (sinking outputs 38% low, late start-up, 113 mV of ripple) came from the start-up kick staying on. They are gone with the new start-up.

@@ -5,8 +5,10 @@ onto CH1 and the sampling capacitor that sits on CH1. Each gate is AC-coupled
 through a pair of 4 pF level-shifter capacitors that swap every clock period:
 one drives the gate while the other is refreshed, its gate plate to the bias
 reference and its input plate to the midpoint of INP and INN. Input common mode
-is therefore differenced away at every refresh. The subcircuit is `gm_in` in
-`spice/gm_in.spice`.
+is therefore differenced away at every refresh. In power-down each shifter
+capacitor is held empty by a switch across its own plates, and after the
+release a timed bypass and stiffer references restore them within 0.4 us. The
+subcircuit is `gm_in` in `spice/gm_in.spice`.
 
 ## Ports
 
@@ -18,7 +20,7 @@ is therefore differenced away at every refresh. The subcircuit is `gm_in` in
 | IBN | in | 2 uA from the bias block into the NMOS replica stack |
 | IBP | in | 2 uA drawn by the bias block from the PMOS replica diode |
 | LA, LAB, LB, LBB | in | Level-shifter phases and complements. Capacitor A refreshes in LA, B in LB |
-| CLAMP, CLAMPB | in | Gate clamps, NMOS gates to VSS and PMOS gates to VDD |
+| CLAMP, CLAMPB | in | High from power-down until the fourth clock after the release. Clamps the NMOS gates to VSS and the PMOS gates to VDD, shorts every shifter capacitor, holds every shifter switch open and resets the bypass timer |
 
 ## Design
 
@@ -28,14 +30,28 @@ is therefore differenced away at every refresh. The subcircuit is `gm_in` in
 | Inverter PMOS | 5 fingers of pfet_01v8_lvt W=8 L=2 | Same current density as its replica, and four times the first area. Low threshold, so that VBP sits near 0.9 V at ss, -20 C and its follower leaves the bias sink in saturation |
 | Current | 10 uA a side | About 256 uA/V at tt in the model bench's DC sweep (differential current per differential volt at the source, through the 1 kOhm source and the midpoint) |
 | Level-shifter capacitors | 4 pF | Gate attenuation near 1 % and small refresh kT/C |
-| Midpoint resistors | 2 x 20 kOhm | Recharges the level shifters within about 1 us of power-up. It costs 0.4 dB from a 1 kOhm source |
-| References | replica diode, level device and follower on each of VBN and VBP, with a diode load | A diode alone moves its node fast in one direction only, and about 11 pC must flow after power-up. With a follower and a diode load each reference moves fast both ways |
-| Level-shifter switches | nfet_01v8_lvt W=2 L=0.15 and pfet_01v8_lvt W=4 L=0.35 on both plates | The plates sit near mid-supply, where only the low-threshold pair conducts at ss. At 0.5 um and 1 um a refresh restored only a few percent of a capacitor's error |
-| Followers | nfet_01v8_lvt W=16 L=0.5, pfet_01v8_lvt W=32 L=0.5 | Twice their former area, which halves the offset between VBNR and VBN (and VBP), and the lower VGS keeps the bias outputs' headroom at ss |
+| Midpoint resistors | 2 x 20 kOhm | It costs 0.4 dB from a 1 kOhm source |
+| Midpoint bypass | nfet_01v8_lvt W=8 L=0.15 and pfet_01v8_lvt W=16 L=0.35 across each resistor | Through 10 kOhm a refresh restores only about 8% of a capacitor's error. While the bypass is on, the shifters see the midpoint through about 1.5 kOhm over 0.7 to 1.1 V at ss |
+| Bypass timer | 0.5 pF held at VDD under CLAMP, shared each LA period with an emptied 40 fF step capacitor through a low-threshold gate, and a minimum inverter | The timer falls by a fixed ratio per period, so the bypass ends about nine LA periods after CLAMP falls at every corner (about 0.31 us after the release at ss and 0.35 us at tt and ff in the wake-up runs). A pfet alone stopped passing near 0.85 V at ss and held the bypass on |
+| References | replica diode, level device and follower on each of VBN and VBP, with a diode load | A diode alone moves its node fast in one direction only |
+| Followers | nfet_01v8_lvt 6 x W=16 L=0.5 and pfet_01v8_lvt 6 x W=32 L=0.5, each six times its level device | 12 uA each from loads of six replica fingers, so VBN and VBP equal their replicas while the follower's gm carries the shifters' charge. At 8 uA the gates settled 0.06 us later at ss |
+| Level devices | nfet_01v8_lvt W=16 L=0.5, pfet_01v8_lvt W=32 L=0.5 at 2 uA | Large area, since the offset between replica and reference moves GIN's NMOS and PMOS currents apart |
+| Reservoirs | 2 pF MIM on each of VBN and VBP | A quarter of the two shifter capacitors that refresh from each reference at a time |
+| Shifter switches, input plate | nfet_01v8_lvt W=8 L=0.15 and pfet_01v8_lvt W=16 L=0.35, for use and refresh | The plate passes 0.7 to 1.1 V, where only the low-threshold pair conducts at ss. Four times the first widths halves the switches' series noise |
+| Shifter switches, NMOS gate plate | nfet_01v8_lvt W=8 L=0.15 alone | VBN stays below 0.8 V, where an nfet alone gives about 0.7 kOhm at ss and a pfet adds almost nothing |
+| Shifter switches, PMOS gate plate | nfet_01v8_lvt W=4 L=0.15 and pfet_01v8_lvt W=16 L=0.35 | VBP sits at 0.86 V at ss, -20 C and near 1.2 V elsewhere, where the pfet carries it |
+| Power-down short | nfet_01v8_lvt W=1 L=0.15 and pfet_01v8_lvt W=1 L=0.35 across each capacitor, on CLAMP | Holds the capacitor empty and leaves the pair floating, so no off switch keeps a driven node across it. Low-threshold, since the plates may float near mid-supply |
+| Phase drivers | NAND or NOR with CLAMP, then an inverter of W=8/4 (LA, LB) or W=20/10 (LAB, LBB) | LB rises as soon as PD falls, while the capacitors are still shorted, so every switch is held open until CLAMP falls. The drivers also carry the wider switches' gates, which the clock generator's lines would not switch in 0.3 ns |
 
-In power-down every level-shifter switch is open (LA and LB are both low), so the
-capacitors keep their charge and only the gates are clamped. The first refreshed
-capacitor goes into use when CLAMP falls.
+In power-down CLAMP shorts every shifter capacitor and opens every shifter
+switch, so each capacitor is empty whatever the power-down lasted. When CLAMP
+falls, LB is high: capacitors B refresh while capacitors A, still empty, drive
+the gates for one period. The bypass comes on with the release of CLAMP and
+ends when the timer expires. From then on the midpoint resistors alone set the
+refresh level, and the inputs see 2 x 20 kOhm again. While the bypass is on,
+the inputs are shorted through the source resistance and the switches, so GIN
+sees only part of the differential input, and the filter settles to the whole
+of it from the end of the bypass.
 
 ## Results
 
@@ -59,3 +75,63 @@ The spread of GIN's currents under mismatch and its share of the NMOS-PMOS
 imbalance are in the Matching section of the common-mode loop notes. GIN's
 replicas are still single fingers at 2 uA, and with the followers they are
 the largest part of what is left.
+
+### Wake-up
+
+`benches/blocks/gm_in_wakeup.sp` runs the bias block and GIN with bench phases
+in the sequencer's order (LB from the release, LA from the third clock, CLAMP
+falling on the fourth). The input is half full scale, 25 mV a side through
+1 kOhm from VDD/2, and each output has 4.5 pF to ground and 31 kOhm to VDD/2.
+GIN runs for 1.85 us, stays in power-down for 1 us and is released. The
+settling time is the end of the last five-period window of a gate's mean that
+is more than 1% from the mean of the last ten periods, 2.2 us after the
+release. The restore fraction is the mean over the first eight refreshes of a
+capacitor A from empty, its error being its voltage at the end of a refresh
+less that at the end of the run. GIN's power is read on its own supply and
+includes its phase drivers. All runs are schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Worst gate within 1%, from the release | 0.367 us | 0.367 us | 0.383 us |
+| Restore per refresh, NMOS shifters | 40.4% | 31.4% | 40.8% |
+| Restore per refresh, PMOS shifters | 42.0% | 48.9% | 46.0% |
+| Largest excursion above VDD, power-down entry on | 22.7 mV | 24.6 mV | 23.0 mV |
+| Largest excursion below VSS | 8.4 mV | 7.6 mV | 21.7 mV |
+| GIN's power with its phase drivers | 184 uW | 135 uW | 250 uW |
+
+The excursions are on the phase drivers' outputs and the bypass line; no
+analog node passes a rail by more than 10 mV. The largest voltage left on a
+shifter capacitor at the end of the power-down was 0.025 mV at tt. The NMOS
+shifters miss a restore of 44% per refresh, most of all at ss, where the bias
+block's own current is still settling after 0.25 us and VBN follows it; the
+gates still reach 1% inside 0.5 us at every corner. The present design took
+0.82 to 0.91 us at tt and 0.74 to 1.01 us at ss on the same bench, with
+capacitors that floated through the power-down.
+
+### Noise
+
+`benches/blocks/gm_in_noise.sp` holds LA high and CLAMP low, so capacitor B
+drives each gate through its closed use switches while capacitor A refreshes.
+Each gate is tied to its reference at DC through a 1 MH inductor, the bias
+currents are ideal and the 1 kOhm source resistors noiseless. The output is
+the differential output current. Every density is averaged in power over
+100 kHz to 1 MHz and referred to the input by dividing by GIN's gm, the
+output current per volt at the differential source. The thermal and flicker
+parts of the inverter are separated on the model's own noise generators:
+the flicker part is the sum of the inverter devices' `1overf` sources, and the
+thermal part is the rest of their noise (channel `id` and the terminal and
+body resistances).
+
+| Figure | tt | ss, 85 C |
+|---|---|---|
+| GIN's gm | 248.6 uA/V | 223.5 uA/V |
+| Shifter switches | 2.97 nV/rtHz | 4.65 nV/rtHz |
+| Inverter, thermal | 15.30 nV/rtHz | 17.80 nV/rtHz |
+| Inverter, flicker | 14.11 nV/rtHz | 14.23 nV/rtHz |
+| Everything else in GIN | 1.29 nV/rtHz | 1.43 nV/rtHz |
+| Total | 21.07 nV/rtHz | 23.31 nV/rtHz |
+
+The same bench on the previous netlist gave 9.51 nV/rtHz from the switches at
+ss and 85 C, 17.67 thermal, 14.13 flicker and a gm of 225.1 uA/V. The wider
+switches' capacitance on the gates lowers gm by 0.7% there. The current moved
+from 2 uA to 12 uA in each follower, 20 uA more for GIN in all.
