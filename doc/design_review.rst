@@ -542,7 +542,8 @@ GFB reverse isolation
 
 T3 and T8, wake-up from empty level shifters
     ``signoff sim benches/review/review.toml wakeup_block --corner tt --at
-    bypass_time=0,0.5u`` ramps the supply with PD high, so every level-shifter
+    bypass_time=0,0.5u``, with the deck of that time (it now starts from the
+    power-down state and has no ideal bypass), ramps the supply with PD high, so every level-shifter
     capacitor is empty, and releases PD at 1.5 us (schematic array). Without
     the bypass, from the release: reference within 2 % after 0.41 us, RST
     within 1 % after 1.12 us, GIN's gates after 2.29 and 2.13 us, GFB's after
@@ -601,3 +602,154 @@ Crossed corners, block benches
     array's gate stays below 1.33 kOhm (ss at 85 C, from edited copies of
     ``caparray_tg_sweep.sp``). The loop and the balance are given above.
     Nothing stopped working or missed a budget at the crossings.
+
+
+Runs of the third circuit
+-------------------------
+
+These runs were made on 2026-12-22 on the schematic with the defined
+power-down state, the switched-capacitor common-mode detector and the level
+power-on detector, with ``signoff sim`` under ``benches/review/review.toml`` or
+``benches/blocks/blocks.toml``. The array is the schematic one in these
+configurations.
+
+U4, U5 and V5, wake-up by stage from the power-down state
+    ``signoff sim benches/review/review.toml wakeup_block --corner tt,ss,ff
+    --samples 0``. The filter runs from the supply ramp with half full scale
+    at its input, enters power-down at 2.5 us and is released at 3.5 us. Each
+    stage is the time from the release until its two-period mean stays within
+    its band of the final mean (8.5 to 9.5 us): the reference within 2 %, RST
+    within 1 %, each level shifter's voltage within 1 % of the bias that it
+    sets on its gate, and CH1's common mode within 1 % of VDD/2 of its final
+    offset from RST.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Stage (us after release)
+         - tt
+         - ss
+         - ff
+       * - Reference (plan: 0.25)
+         - 0.20
+         - 0.23
+         - 0.27
+       * - RST (plan: 0.5)
+         - 0.27
+         - 0.27
+         - 0.23
+       * - GIN NMOS and PMOS shifters (plan: 0.5)
+         - 0.23, 0.30
+         - 0.36, 0.23
+         - 0.23, 0.33
+       * - GFB NMOS and PMOS shifters (plan: 0.5)
+         - 0.27, 0.33
+         - 0.27, 0.39
+         - 0.27, 0.36
+       * - CH1 common mode (plan: 0.5)
+         - 0.76
+         - 0.29
+         - 0.60
+       * - Held output within 1 % (plan: 2.4, limit 3)
+         - 1.58
+         - 1.58
+         - 1.95
+       * - Largest shifter voltage at the release (mV)
+         - 0.004
+         - 0.0002
+         - 0.23
+       * - Worst excursion of a watched node beyond a rail (V)
+         - 0.008
+         - 0.111
+         - 0.010
+
+    The watched nodes are the gates of GIN and GFB, their bias lines, GIN's
+    midpoint, CH1, CH4 and the plates of one shifter of each kind; none passes
+    a rail by 0.3 V. The reference misses its 0.25 us at ff by 0.02 us, and
+    the common mode misses 0.5 us at tt and ff; both are listed
+    (wakeup_stages) with their attempts in doc/failures.md.
+
+U4 and V5, 100 us of power-down
+    ``signoff sim benches/review/review.toml wakeup_long --corner ff,ss_hot
+    --samples 0``. The filter runs at negative full scale, enters power-down
+    at 4 us, the input steps to +50 mV at 5 us, and PD is released at 104 us.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - ff (1.98 V, 85 C)
+         - ss (1.62 V, 85 C)
+       * - GIN NMOS and PMOS shifter at entry (mV)
+         - +348, -543
+         - +110, -188
+       * - GFB NMOS and PMOS shifter at entry (mV)
+         - -338, +376
+         - -631, +684
+       * - Largest shifter voltage at the release (mV)
+         - 0.28
+         - 0.004
+       * - RST less VDD/2 over the last microsecond of power-down (mV)
+         - +13.7
+         - -0.1
+       * - Held output within 1 % after the release (us)
+         - 1.95
+         - 1.58
+
+    Every shifter is empty at the release, and the wake-up takes the same
+    time as after the wake-up block bench's 1 us of power-down at the same
+    process corner (1.95 us at ff, 1.58 us at ss), so the length of
+    power-down no longer matters. Before the shorts, GFB's PMOS shifter
+    drifted from -0.355 V to +0.372 V over 1 ms at ff and 85 C.
+
+GIN's wake-up and switch noise
+    ``gm_in_wakeup`` and ``gm_in_noise`` (doc/blocks/gm_in.md). GIN's gates
+    are within 1 % 0.40, 0.43 and 0.41 us after the release at tt, ss and ff;
+    its shifters restore 28 to 43 % of their error per refresh, against the
+    plan's 44 %. The shifter switches add 5.14 nV/rtHz to GIN's input-referred
+    noise at ss and 85 C and 3.02 at tt, against 9.51 and about 5.8 before.
+
+U6 and V4, common-mode detector
+    ``cmfb_sense``, ``cmfb_step`` and ``cmfb_clamp`` at tt, ss and ff
+    (doc/blocks/cmfb.md). The loop's common-mode transconductance is 117.9,
+    117.6 and 107.1 uA/V per side at rest and within 0.5 % of that up to
+    0.45 V of half-swing at every corner. The refresh load is 0.27, 0.31 and
+    0.23 uS per side, 0.16 to 0.17 of 5 % of CS f. The step overshoots by
+    0.7, 0.1 and 1.3 %.
+
+T2, common-mode loop against the differential response
+    ``signoff sim benches/review/review.toml function function_open_cm
+    --corner tt --samples 0``. With the loop the gain at 200 kHz reads 11.48 dB
+    and CH1's common mode sits 7.6 mV above RST; with the loop removed and its
+    outputs replaced by fixed 1.5 uA sources it reads 11.50 dB, with the array
+    19.1 mV above RST. The loop with its detector moves the differential gain
+    by 0.03 dB.
+
+R10, full-scale tone at 0.8 MHz, ss and ff
+    ``signoff sim benches/review/review.toml fullscale --corner ss,ff
+    --samples 0``, 100 mV peak differential, held samples over 3 to 8 us. CH1's
+    common mode less RST over that window reads 3.8 mV at ss and 14.9 mV at ff,
+    against 77 mV at ff with the earlier loop. At ss: gain 9.79 dB, HD2 -88.9
+    dBc, HD3 -50.0 dBc, CH1 from 0.520 to 1.103 V and CH4 from 0.655 to 0.971
+    V. At ff: gain 11.10 dB, HD2 -98.8 dBc, HD3 -65.6 dBc, CH1 from 0.648 to
+    1.364 V and CH4 from 0.817 to 1.187 V. HD3 at full scale and 0.8 MHz at ss
+    is 1.5 dB below the earlier -51.5 dBc; the transistor two-tone run is not
+    made yet (transistor_im3).
+
+U11, power-on detector
+    ``power_on`` at ss and ff over ramps of 1 us, 10 us, 100 us and 1 ms and
+    a dip to 0.8 V (doc/blocks/bias.md, section Power-on). POR fires in every
+    case, with the supply at 1.00 V or more at its fall in the bench's cases,
+    and the ring starts one-hot after every ramp. On the dip at ff the ring's
+    clearing was read once as missed and once as met, a race between POR and
+    a ring edge; it is listed (power_on_dip_ff).
+
+Power-down current
+    ``signoff sim signoff/hayrot.toml powerdown --corner ff --samples 0``:
+    0.55 uA, against 0.89 uA before the shorts. A first version of the new
+    GIN read 3.09 uA (doc/failures.md, Power-down current of the new GIN).
+
+Model's IM3 with the detector
+    ``signoff sim signoff/hayrot.toml model --corner ss --samples 0``: -61.1
+    dBc at ss, against -61.8 before the detector and -59.7 with its first
+    sizes (doc/failures.md, Detector load that cost IM3 at ss).

@@ -246,6 +246,7 @@ def fullscale(waves):
 
     yield tone
     yield nodes
+    yield lambda: {"ch1_cm_mv": figures.array_common_mode_mv(waves, window, nodes=CH1)}
 
 
 BENCHES = {"function": function, "function_open_cm": function_open_cm, "trim": trim_run, "untrimmed": untrimmed,

@@ -179,13 +179,16 @@ xrin_n MID REFRESH PLATE_IN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 a
 xrin_p MID REFRESHB PLATE_IN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Gate plate
-* VBP sits at 0.86 V at ss, -20 C and near 1.2 V elsewhere, where the nfet
-* still has about 0.6 V of gate drive. The use switch's pfet is hvt: in
+* VBP sits at 0.86 V at ss, -20 C, where the nfet carries it, and near 1.2 to
+* 1.5 V elsewhere, where the pfet does. The use switch's pfet is hvt: in
 * power-down the gate is clamped to VDD, and a low-threshold pfet there held
 * the floating pair at VDD and leaked 0.4 uA a shifter at ff and 85 C through
-* the input plate's switches.
-xug_n GATE USE PLATE_G VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xug_p GATE USEB PLATE_G VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the input plate's switches. W=32 L=0.15 keeps about the channel area of
+* the low-threshold W=16 L=0.35, so the charge it leaves on the plates, which
+* shifted the midpoint by 10 mV at W=16, and its series noise (5.2 nV/rtHz of
+* GIN's input at ss and 85 C with the other switches) stay near that gate's.
+xug_n GATE USE PLATE_G VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xug_p GATE USEB PLATE_G VDD sky130_fd_pr__pfet_01v8_hvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrg_n VREF REFRESH PLATE_G VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrg_p VREF REFRESHB PLATE_G VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -16,11 +16,11 @@ vinn sign 0 sin({vdd/2} -50m {fullscale_tone})
 
 .tran 1n {fullscale_stop} 0 2n
 .control
-save v(holdp) v(holdn) v(sigp) v(sign) v(outp) v(outn) v(xdut.ch1p) v(xdut.ch1n)
+save v(holdp) v(holdn) v(sigp) v(sign) v(outp) v(outn) v(xdut.ch1p) v(xdut.ch1n) v(xdut.rst)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata fullscale.dat v(holdp) v(holdn) v(sigp) v(sign) v(outp) v(outn) v(xdut.ch1p) v(xdut.ch1n)
+wrdata fullscale.dat v(holdp) v(holdn) v(sigp) v(sign) v(outp) v(outn) v(xdut.ch1p) v(xdut.ch1n) v(xdut.rst)
 .endc
 .end

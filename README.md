@@ -29,7 +29,8 @@ biased through switched-capacitor level shifters. It integrates its current on C
 Five sampling capacitors per side rotate through CH1 to CH4 and a reset, one step
 per clock period. The feedback transconductor (GFB) is a pair of complementary
 degenerated differential pairs whose res_high_po degeneration is selected by TRIM.
-A common-mode loop (CMFB) holds CH1 at the reset level RST by steering GFB's tails.
+A common-mode loop (CMFB) holds CH1 at the reset level RST by steering GFB's tails;
+its switched-capacitor detector senses CH1 linearly over the whole swing.
 The sequencer is SystemVerilog, taken through the stock OpenROAD flow on
 sky130hd, and its routed netlist runs in every simulation through ngspice's
 d_cosim with Icarus, behind transistor clock drivers. A power-on detector in the
@@ -122,6 +123,20 @@ every reading so far lies 7 dB or more above the limit.
 The power-down current is read 1 to 2 us after power-down is entered from a
 running filter, and it is still falling at the end of that window
 (doc/design_review.rst).
+
+### Power-down and wake-up
+
+In power-down every phase is on, so the array joins RST, every level-shifter
+capacitor of GIN and GFB is shorted across its own plates, and the common-mode
+detector is tied to RST. Every wake-up therefore starts from the same state,
+whatever the power-down lasted. The wakeup row is measured on the response
+bench from that state: the filter runs from the supply ramp, PD is held for
+1 us, which empties the shifters and leaves the array at RST, and the final
+value is read 5 to 6 us after the release. The review runs with 100 us of
+power-down at ff and at ss with 85 C, and the wake-up block bench with each
+stage, are in doc/design_review.rst (Runs of the third circuit). After each
+release GIN's input midpoint is bypassed for about 0.3 us, which joins INP
+and INN through about 3 kOhm for that time (datasheet, Input).
 
 The six mismatch samples of the untrimmed bench at tt (default code, before
 trim) give:
@@ -237,16 +252,16 @@ sequencer has its own testbench, reset test and OpenROAD flow, the four planted
 faults are in tests/faults/, and doc/datasheet.md is the user's guide.
 
 The review of the first complete design (design review, U1 to U14 and V1 to V5)
-asks for changes that are not built yet: each level-shifter capacitor held
-empty in power-down and the wake-up judged from that state, a
-switched-capacitor common-mode detector, a bench of the power-on detector over
-slow supply ramps, GFB's tails rebuilt for noise with GIN raised to 12 dB, and
-the model's missing noise sources and ADC read gain. signoff/pending lists each
-of them, and every figure not met with its reason: the noise estimate and, at
-ss, the model's agreement with the transistors (both after three recorded
-attempts), the matching of the transconductors' currents, GFB's linear range,
-the wake-up of each stage from empty level shifters, the buffer of GIN's input
-midpoint and the drift budget's output-conductance share.
+asked for a defined power-down state, the wake-up judged from it, a
+switched-capacitor common-mode detector and a power-on detector for slow
+ramps; these are built. It also asks for GFB's tails rebuilt for noise with
+GIN raised to 12 dB, and the model's missing noise sources and ADC read gain,
+which are not built yet. signoff/pending lists each of them, and every figure
+not met with its reason: the noise estimate and, at ss, the model's agreement
+with the transistors (both after three recorded attempts), the matching of the
+transconductors' currents, GFB's linear range, the wake-up stages that still
+miss the plan's per-stage budget, the power-on bench's dip at ff, and the
+drift budget's output-conductance share.
 
 `signoff run --release` was run on a fresh clone of commit 2f2009c on
 2026-12-21. signoff/caparray.toml ended with SIGNOFF PASS. signoff/hayrot.toml

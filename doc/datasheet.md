@@ -125,6 +125,15 @@ Each clock period also moves about 4 fC into each pin and back out within a
 few nanoseconds after the level-shifter phases switch, mostly in common mode,
 from the switches as they open and close.
 
+For about 0.3 us after each power-down release (nine LA periods after CLAMP
+falls, 0.31 us at ss and 0.35 us at tt and ff in GIN's wake-up block bench),
+switches short both midpoint resistors, so the pins are joined through the
+switches, about 1.5 kOhm each over 0.7 to 1.1 V at ss. During that time your
+driver sees a low differential load, and GIN sees only part of the input. The
+level shifters then refresh from the driver's common mode directly, which
+restores them in time for the filter to settle. After the bypass the pins see
+the divider again.
+
 The ADC reset review runs at tt (ADC reset level section, default code,
 schematic of every block including the array) measure the whole input,
 divider and shifters together, from the pins' voltages behind the benches'
@@ -291,19 +300,20 @@ synchroniser, on the next rising clock edge. The ring starts on the second edge,
 the level shifters' LA phase first rises on the third, and the gate clamps
 release on the fourth, 52 ns after PD falls in the clock generator's block
 bench at tt (clock generator notes, section Results). The held output is then
-within 1 % of its final value 1.70 to 1.95 us after PD falls (Power-down and
+within 1 % of its final value WAKEUP_RANGE us after PD falls (Power-down and
 wake-up). CLK must run for the filter to wake up. A fall of PD close to a clock
 edge may start the filter one period later, and the synchroniser's
 metastability cannot appear in the co-simulation, whose logic is ideal.
 
-The shortest power-down simulated on the transistors is the response bench's
-0.5 us, and the longest is the 50 us of the design review's run R4. No minimum
-pulse was derived, so hold PD high for at least 0.5 us. PD may be low from
-power-up, since the power-on detector of the bias block then clears the
-sequencer while the supply ramps. With PD high from power-up, only the keeper
-charges RST and the array, which takes tens of microseconds, and a wake-up
-before that starts from empty level shifters (2.45 us to within 1 % at tt in
-the design review's run T3, schematic).
+Hold PD high for at least 1 us, the response bench's power-down, which
+empties the level shifters and leaves the array at RST; the longest simulated
+is 100 us (design review, section Runs of the third circuit). A shorter pulse
+may leave a shifter partly charged, and the wake-up from that state was not
+simulated. PD may be low from power-up, since the power-on detector of the
+bias block then clears the sequencer while the supply ramps, for supply ramps
+of 1 us to 1 ms and after a dip to 0.8 V (bias notes, section Power-on). With
+PD high from power-up, only the keeper charges RST and the array, which takes
+tens of microseconds.
 
 ### TRIM
 
@@ -382,38 +392,48 @@ peaking before and after trim, are plotted below.
 PD high gates the clock, switches off the reference, the VCM divider, the
 common-mode loop, GIN and GFB, and holds every phase on, so every capacitor of
 both sides joins RST, which a keeper holds at VDD/2. The array therefore wakes
-up from zero differential and from the right common mode however long
-power-down lasted. The level-shifter capacitors of GIN and GFB are not held in
-power-down. They float between off switches and drift, so after a long
-power-down they start from a charge that depends on its length, and the
-wake-up figures below, taken after 0.5 us of power-down, do not cover that
-case.
+up from zero differential and from the right common mode. Every level-shifter
+capacitor of GIN and GFB is shorted across its own plates in power-down, and
+the common-mode detector's capacitors are tied to RST, so every capacitor that
+holds a bias is empty at the release too. Each wake-up therefore starts from
+the same state, however long power-down lasted. In the review runs with 100 us
+of power-down at ff and at ss with 85 C, the largest shifter voltage at the
+release was 0.28 mV and the held output was within 1 % after 1.95 and 1.58 us,
+the same as after 1 us of power-down (design review, section Runs of the third
+circuit).
 
-After PD falls, the reference starts, the level shifters refresh from stiff
-references, the common-mode loop settles and the filter settles at its trimmed
-code. In the response bench the held output is within 1 % of its final value
-1.70 to 1.95 us after PD falls, against 3 us.
+After PD falls, the reference restarts, GIN's midpoint is bypassed for about
+0.3 us (Input), the level shifters refresh from empty, the common-mode loop
+settles and the filter settles at its trimmed code. The wakeup row is measured
+on the response bench from that state: the filter runs from the supply ramp,
+PD is held for 1 us, which empties the shifters and leaves the array at RST,
+and the final value is read 5 to 6 us after the release. The held output is
+within 1 % of it WAKEUP_RANGE us after PD falls, against 3 us.
 
-The supply current in power-down is 0.89 uA at ff in the CI run of commit
-f26c0fd (power-down bench, schematic with the extracted array), against the
+The wake-up block bench reads each stage from the same state (schematic,
+half full scale DC input, default code, runs of 2026-12-22).
+
+| Stage, time after PD falls | tt | ss | ff |
+|---|---|---|---|
+| Reference within 2 % | 0.20 us | 0.23 us | 0.27 us |
+| RST within 1 % | 0.27 us | 0.27 us | 0.23 us |
+| Level shifters within 1 % of their gates' bias | 0.33 us | 0.39 us | 0.36 us |
+| CH1's common mode within 1 % of VDD/2 of its final offset | 0.76 us | 0.29 us | 0.60 us |
+| Held output within 1 % | 1.58 us | 1.58 us | 1.95 us |
+
+The supply current in power-down is PD_UA uA at ff in the CI run of commit
+CI_COMMIT (power-down bench, schematic with the extracted array), against the
 stretch limit of 1 uA. The bench runs the filter with its clock for 2.5 us,
 raises PD and keeps the clock running, and averages the supply current from
-1 to 2 us after that. The current is still falling in that window. An earlier
-run of the same bench read 0.905 uA, falling from 0.967 to 0.875 uA over
-quarter-microsecond windows across it (design review, section Runs of the
-second circuit, "Power-down current, entered from a running filter"). A part
-that stays in power-down longer therefore draws less, by an amount that was
-not simulated. Only ff was run, where leakage is highest. With PD high from
-power-up, the same bench read 3.22 uA, because the keeper was still charging
-RST and the array (design failures, "Power-down current read while the keeper
-charged the array"). The current into CLK, PD and TRIM is not included.
+1 to 2 us after that. Only ff was run, where leakage is highest. The current
+into CLK, PD and TRIM is not included.
 
 ![Wake-up from power-down](wakeup.png)
 
-The very first power-up starts with the level shifters empty and takes longer
-(2.45 us to within 1 % at tt in the design review's wake-up block run T3,
-schematic), which is outside the wakeup row since that row starts from
-power-down.
+The first power-up also starts with empty level shifters, but with RST and the
+array at 0 V if PD is high during the supply ramp: the keeper then takes tens
+of microseconds to lift them to VDD/2. Hold PD low during the ramp, so that the
+power-on detector clears the sequencer and the RST buffer charges the array.
 
 ## Low-threshold switches
 

@@ -350,3 +350,169 @@ tests replaced the simulation with a stub, so they passed, and the first
 response runs at tt and ss stopped with a NameError after their 16 us trim
 runs. The runner now imports the reader, and tests/test_model.py runs it
 against a stand-in ngspice that writes, fails or writes nothing.
+
+## Level shifters that floated in power-down
+
+In power-down every switch of the level shifters was off, so each capacitor
+floated between off low-threshold switches and drifted. At ff and 85 C GFB's
+PMOS shifter moved from -0.355 V at entry to +0.372 V after 1 ms, further from
+its running value than an empty capacitor, so the wake-up depended on how long
+power-down had lasted. Each shifter capacitor of GIN and GFB now has a small
+low-threshold gate across its own plates on CLAMP, so it is empty at every
+release and the shorted pair floats. Pinning the plates to a driven node
+instead would have left about 1 V across every off switch.
+
+## Shifter switches closed on shorted capacitors
+
+LB rises as soon as PD falls, about 50 ns before CLAMP falls, so for that time a
+shifter's refresh or drive switches closed while its plates were still
+shorted. In GIN that tied the gates to the input. GIN's shifters now take their
+phases from local drivers that hold every switch open while CLAMP is high.
+
+## Gate lines of the reference that slowed its wake-up
+
+From the power-down state the reference overshot by 50 to 150 % after release
+and relaxed with a time constant near 110 ns, so it came within 2 % only 0.4 us
+after release at tt, ss and ff against 0.25 us. Its gate capacitors of 0.22 pF
+and 0.16 pF set that time constant. Without them the gates carry only the
+mirrors' 0.3 pF, the reference settles in about 0.23 us, and the ripple on vn
+grows from 1.6 to 2.4 mV peak to peak (bias block deck at ss, plain phases).
+A weaker start-up kick lowered the overshoot but settled later (0.55 us).
+
+## Feedback gate references too weak for empty shifters
+
+The empty GFB shifters draw about 0.55 pC each from IBN2 and IBP2 after a
+release, but those nodes were fed by 8 uA and held by diode stacks that act
+only in the other direction. IBP2 took 1.4 us to come back at tt. Holding each
+line at its far rail in power-down (with the stacks cut) made it worse, since
+the empty capacitors then restored to the wrong level first. Raising the
+sources to 32 uA with sixteen unit devices on the reference's gate lines brought
+the shifters to 0.5 to 0.8 us but slowed the reference to 0.6 us through the
+added gate area. The sources are now 32 uA from half-length devices with the
+gate area of the old four units, and the stacks are four times wider, so the
+shifters settle in 0.37 to 0.52 us from release and the reference keeps its
+0.23 us.
+
+## Wake-up stages read on the gates
+
+The wake-up block bench read each level-shifter stage on the gate it drives.
+GFB's gates carry the output, so they settle with the filter and not with the
+shifter: GFB's PMOS gate read 1.4 us where its shifter had settled. The stages
+are now read on the shifter capacitors' voltage.
+
+## Input midpoint too weak for empty shifters
+
+GIN's shifters refresh their input plates from the input midpoint, 2 x 20 kOhm
+from the pins, which restores about 8 % of a capacitor's error per refresh
+from a 1 kOhm source. From empty shifters GIN's gates took 0.74 to 1.0 us at
+ss (GIN wake-up block bench, previous netlist). For about 0.3 us after each
+release, gates now short the two midpoint resistors, so the shifters see the
+source through about 1 kOhm. A timer of switched capacitors ends the bypass
+after about nine LA periods. Its first share switch was a pfet alone, which
+stopped passing near 0.85 V at ss, -20 C, so the bypass never ended; it is now
+a low-threshold gate.
+
+## GIN's references too weak for the refresh charge
+
+With the midpoint bypassed, the VBN and VBP followers at 2 uA (and at 8 uA in
+a trial) still let the gates settle 0.48 us after release at ss. They now run
+at 12 uA each with 2 pF reservoirs, and the gates settle within 0.37 us at tt,
+ss and ff (GIN wake-up block bench).
+
+## Floating shifter pairs and the operating point
+
+With every shifter pair shorted and floating in power-down, the GIN wake-up
+bench's operating point did not converge. The bench sets rshunt=1e12, which
+gives each floating pair a path to ground far above any device's leakage.
+
+## Common-mode sense that lost its gain over the swing
+
+The first loop sensed CH1P and CH1N against RST with differential-difference
+pairs on 1.5 uA tails. Their common-mode transconductance fell from 128 uA/V
+at rest to 9.4 at 0.2 V and 0.32 at 0.4 V of CH1 half-swing at tt, so the
+loop was open over most of a full-scale cycle and CH1's midpoint sat 77 mV
+above RST at ff. No transistor pair stays linear over plus or minus 0.45 V at
+ss. The sense is now a switched-capacitor detector: capacitors from CH1P and
+CH1N to a common node, whose DC level a refresh pair sets against RST, so the
+comparison pairs see only the common-mode error. Its transconductance stays
+within 0.4 % of rest up to 0.45 V of half-swing (common-mode loop notes).
+
+## Detector step with a slow tail
+
+The first detector (100 fF sense capacitors, 20 fF refresh capacitors) gave a
+step overshoot of 16 % at tt, mostly a slow tail over about 20 periods. Its
+capacitors passed 0.72 of a step at once while the refresh held the DC gain at
+0.90, since the shared plates' parasitics pull toward RST. A 9.3 fF capacitor
+from the shared plate to VSS brings the DC gain down to the fast share.
+
+## Detector load that cost IM3 at ss
+
+With 150 fF sense capacitors and a refresh pair joined every period, the
+model's IM3 at ss fell from -61.8 to -59.7 dBc, past the -60 dBc limit. The
+refresh load (1.3 uS per side) cost about 1.2 dB and the sense capacitors about
+0.9 dB, from the model with each load swapped in and out. One refresh pair now
+joins CH1 in P1 and is emptied in P3, once every five periods (0.27 uS per
+side), and the sense capacitors are 80 fF with smaller comparison devices. The
+model reads -61.1 dBc at ss.
+
+## Gate-bias head shortened with its current
+
+Raising GFB's gate-bias stacks from 8 to 32 uA with a quarter-length head
+resistor put IBP2 47 mV low at tt, since the resistor's contacts do not scale
+with its length. The PMOS tails lost that much headroom, and the model's IM3
+at tt fell from -69.0 to -65.8 dBc. The head is now 11.85 um long, which puts
+IBP2 within 8 mV of its old level.
+
+## Power-on detector that missed slow ramps and dips
+
+The first detector charged 1 pF behind the supply through a weak pfet and held
+POR until the capacitor passed an inverter's threshold. On a dip to 0.8 V at
+ss and ff it gave no pulse, since the capacitor stayed charged when the supply
+fell, and on a 1 ms ramp at ff POR ended with the supply at 0.79 V, since the
+capacitor followed the slow supply (power-on block bench). A supply monitor
+built on the start-up's sense node did not work either: the start-up kick
+makes the reference diode beat the pull-up at any supply, so the node stays
+low down to 0.8 V. The detector is now a level detector, a pfet pull-up
+against a long nfet sink with hysteresis. Its first version leaked 57 nA at ff
+and 85 C through a standard pfet off in power-down, now hvt, and released
+early on fast ramps from coupling through the first inverter's gate, now held
+by 32 fF on the flag.
+
+## Power-down current of the new GIN
+
+With the new GIN the power-down current at ff and 85 C read 3.09 uA against
+0.89 uA before (power-down bench, schematic), of which GIN drew 2.63 uA
+(per-block supply sources in a scratch copy). The six-times followers of
+low-threshold devices leaked with their gates at VSS, the phase drivers' and
+the bypass logic's standard pfets were off with the full supply across them,
+and the low-threshold pfet of each PMOS-side use switch held its floating
+shifter pair at VDD, where the input plate's pfets leaked 0.4 uA a shifter.
+The followers now have high-threshold switches in their drains, the pfets off
+in power-down are hvt, and the PMOS-side use switch is an hvt pfet beside a
+wider low-threshold nfet. The bench now reads 0.55 uA.
+
+## Wake-up stages
+
+The plan gives the reference 0.25 us after a power-down release, and the level
+shifters, RST and the common-mode loop 0.25 us more. From the power-down state
+the wake-up block bench (schematic, runs of 2026-12-22) has every shifter and
+RST settled by 0.39 us at tt, ss and ff, but two stages miss.
+
+The reference settles within 2 % 0.20, 0.23 and 0.27 us after the release at
+tt, ss and ff, 0.02 us late at ff. Attempts, in a deck of the bias block with
+plain phases: removing the 0.22 and 0.16 pF gate capacitors (0.40 us to
+0.23 us at ss, the design), a weaker start-up kick of L=2 and L=4 (0.48 and
+0.55 us at ss, less overshoot but a slower start), and a sense device of two
+and four times the width (0.24 us at ff but 0.32 us at ss). The overshoot that
+the kick leaves, 50 to 150 %, relaxes with the reference's own loop.
+
+CH1's common mode comes within 1 % of VDD/2 of its final offset 0.76, 0.29 and
+0.60 us after the release. When the clamps release GIN and GFB, their currents
+push CH1's common mode up by 0.17 to 0.54 V (tt to ff), since GFB's PMOS gate
+line starts high and overshoots, and the loop pulls it back at the limit of
+its range. Attempts: two refresh pairs every period (0.60, 0.29 and 0.60 us,
+but the model's IM3 at ss fell to -59.7 dBc), one pair once per rotation with
+the detector tied to RST until CLAMP fell (0.99 us at ss and 1.62 us at ff,
+since the kick's first part stayed on the detector as an offset), and the
+design, with the detector free from the end of the all-on state. The held
+output is within 1 % after 1.58, 1.58 and 1.95 us, inside the 2.4 us budget.

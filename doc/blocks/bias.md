@@ -14,8 +14,8 @@ The bias block gives you the six bias currents of GIN and GFB, the VCM pin and t
 | IGINP | current in | Sinks 2 uA from the GIN pmos replica diode (W=4 L=1) |
 | IFBN | current out | Sources 4 uA into the GFB nmos tail replica |
 | IFBP | current in | Sinks 4 uA from the GFB pmos tail replica |
-| IFBN2 | current out | Sources 8 uA (four units) into a stack whose top sits at 0.9 to 1.3 V |
-| IFBP2 | current in | Sinks 8 uA (four units) from a stack whose bottom sits at 0.5 to 0.9 V |
+| IFBN2 | current out | Sources 32 uA into a stack whose top sits at 1.3 to 1.52 V |
+| IFBP2 | current in | Sinks 32 uA from a stack whose bottom sits at 0.09 to 0.6 V |
 | VCM | analog out | VDD/2 from a 2 x 600 kOhm res_high_po divider. Load it with a gate only. In power-down it is switched to RST. |
 | RST | analog out | VDD/2 from a two-stage buffer of VCM, with 2 pF of MIM decoupling inside. In power-down a keeper of two pmos diodes holds it. |
 | ICM | current out | Sources 2 uA into the common-mode loop's tail diode |
@@ -25,11 +25,11 @@ The bias block gives you the six bias currents of GIN and GFB, the VCM pin and t
 
 The reference diode is an nfet W=1 L=2 at 2 uA. Four such units in parallel, each its own instance, form the wide device, whose source node is `nres`. Two 0.317 pF capacitors take turns between `nres` and VSS, one transfer per CLK period, so the resistor is 1/(C x 64 MHz), about 50 kOhm. You can probe `v(x....xbias.nres)` for the start-up.
 
-The hold capacitor on `nres` is only 0.5 pF, and both mirror gates carry 0.5 pF. Keep it that way. With a 4 pF hold capacitor the positive loop of the two nmos devices ran faster than the degeneration and the reference relaxed in bursts of about 0.4 us.
+The hold capacitor on `nres` is only 0.5 pF, and the mirror gates carry only their own 0.3 pF or so. Keep it that way. With a 4 pF hold capacitor the positive loop of the two nmos devices ran faster than the degeneration and the reference relaxed in bursts of about 0.4 us. With 0.22 pF and 0.16 pF more on the gates the reference came within 2 % only 0.4 us after a power-down release; without them it takes 0.20 to 0.27 us (wake-up block bench, tt, ss and ff), at the cost of 0.8 mV more ripple on `vn`.
 
 The start-up pulls the pmos gate down while the reference diode is off. Its pull-up is an always-on pmos of W=0.42 L=12 (about 0.3 uA at tt) against a sense device that copies the reference diode, so the sense node falls as soon as the reference carries its 2 uA. The first pull-up, a weak pmos with its gate on VCM, ran in weak inversion at ss, -20 C and started the reference 3.4 us after the ramp (doc/failures.md).
 
-The power-on detector charges 1 pF through a pmos of W=0.42 L=6 behind the supply ramp, and three inverters square the edge. POR falls 0.08 to 0.52 us after the end of a 1 us ramp (ff to ss, a block run of the detector alone) and draws no current once the capacitor has reached VDD.
+The power-on detector compares the supply with a pfet's threshold and holds POR high until the supply carries it (section Power-on).
 
 Since the sequencer is cleared by POR, LA and LB do not switch until it falls, and the switched-capacitor resistor starts with them. The whole filter's start-up row therefore includes the detector's delay.
 
@@ -37,7 +37,7 @@ Every current output is a copy of a reference unit at L=2 (pmos W=4, nmos W=1), 
 
 ## Matching
 
-The nmos outputs copy the current of `refpmosn` through the reference diode, and the pmos outputs copy `refpmosp`, so every mirror on the way sets how far the NMOS and PMOS halves of GIN and GFB part under mismatch. The units therefore have four times their former area at the same W/L (pmos W=4 L=2, nmos W=1 L=2), and each copy is its own instance. The gate capacitors on `vn` and `vp` were cut to 0.22 pF and 0.16 pF, so that each gate node keeps about the 0.6 pF it had with the larger mirror gates. The RST buffer's pair is W=8 L=2 and its loads W=7.5 L=1.5, because the common-mode loop steers about 160 uA/V per side from any error of RST against CH1 in the balance bench.
+The nmos outputs copy the current of `refpmosn` through the reference diode, and the pmos outputs copy `refpmosp`, so every mirror on the way sets how far the NMOS and PMOS halves of GIN and GFB part under mismatch. The units therefore have four times their former area at the same W/L (pmos W=4 L=2, nmos W=1 L=2), and each copy is its own instance. The gate capacitors on `vn` and `vp` were later removed for the wake-up. The RST buffer's pair is W=8 L=2 and its loads W=7.5 L=1.5, because the common-mode loop steers about 160 uA/V per side from any error of RST against CH1 in the balance bench.
 
 | Figure (schematic, 16 mismatch samples at tt) | Before matching | Matched sizes |
 |---|---|---|
@@ -51,7 +51,7 @@ With these sizes `bias_function.sp` at ss without mismatch (`signoff sim benches
 
 With the new start-up, `benches/blocks/bias_function.sp` under `benches/blocks/blocks.toml` reads the start-up (end of ramp to nres within 2 %) as 0.25, 0.09 and 0.00 us at ss, tt and ff, and 0 to 0.25 us at the six crossed corners, with RST within 1.9 mV of VDD/2 and at most 22.6 mV of switching ripple (schematic, sizes before the matching work). With the matching sizes the start-up at ss reads 0.22 us. The older table below predates both changes.
 
-The table below was measured before IFBN2 and IFBP2 went from 2 uA to 8 uA and the RST sink from 12 uA to 40 uA; those rows and the supply current are from the earlier version.
+The table below was measured before IFBN2 and IFBP2 went from 2 uA to 8 uA and then to 32 uA, before the RST sink went from 12 uA to 40 uA and before the gate capacitors and the power-on detector changed; those rows, the start-up and the supply current are from the earlier version.
 
 All figures are from the schematic. The deck is `benches/blocks/bias_function.sp` unless the row names `bias_rout.sp`. For ss and ff the deck's `.lib` line, `vsup` and `.temp` were changed as its header says (plain corner sections, resistors and MIM not moved).
 

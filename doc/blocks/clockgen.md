@@ -13,8 +13,8 @@ You use these two blocks together. The clock generator (spice/clockgen.spice) ga
 | Q1 to Q5, QA | in | sequencer state |
 | P1 to P5 | out | phase lines, high closes the switch, 83 fF each with the extracted array at tt |
 | P1B to P5B | out | complements, 143 fF each with the extracted array at tt |
-| LA, LB | out | level-shifter phases, LA high while QA is 1, LB high while QA is 0, about 120 fF each |
-| LAB, LBB | out | complements of LA and LB, about 320 fF each |
+| LA, LB | out | level-shifter phases, LA high while QA is 1, LB high while QA is 0. They drive GFB's shifter switches, GIN's local phase drivers and the bias block's resistor |
+| LAB, LBB | out | complements of LA and LB |
 
 ## Ports of sequencer
 
@@ -65,4 +65,4 @@ The sequencer is above the target of about 200 transistors. Eight flip-flops wit
 
 ## Runs with the RTL sequencer
 
-The function bench now runs under `benches/blocks/blocks.toml` with the RTL sequencer, the extracted array's line loads (83 fF and 143 fF) and the larger level-shifter loads of the input transconductor (120 fF and 320 fF), for example `signoff sim benches/blocks/blocks.toml clock_function --corner ss --samples 0`. Every phase rotates in order at every corner of that file. The smallest non-overlap gap is 0.344 ns at tt, 0.516 ns at ss and 0.267 ns at ff, and 0.214 ns at the crossing of ff with -20 C, the smallest of all (schematic). The figures above the heading were made with the standard-cell sequencer and the old loads.
+The function bench now runs under `benches/blocks/blocks.toml` with the RTL sequencer, the extracted array's line loads (83 fF and 143 fF) and the level-shifter loads that the input transconductor had then (120 fF and 320 fF; it now has local phase drivers, so the lines carry less), for example `signoff sim benches/blocks/blocks.toml clock_function --corner ss --samples 0`. Every phase rotates in order at every corner of that file. The smallest non-overlap gap is 0.344 ns at tt, 0.516 ns at ss and 0.267 ns at ff, and 0.214 ns at the crossing of ff with -20 C, the smallest of all (schematic). The figures above the heading were made with the standard-cell sequencer and the old loads.

@@ -18,11 +18,11 @@ node RST. The subcircuit is `gm_fb` in `spice/gm_fb.spice`.
 | CH1P, CH1N | out | Feedback currents into CH1 |
 | RST | in | Reset node at VDD/2, the level shifters' input reference |
 | IBN, IBP | in | 4 uA into the NMOS tail replica, 4 uA drawn from the PMOS tail replica |
-| IBN2, IBP2 | in | 8 uA into the NMOS gate-bias stack, 8 uA drawn from the PMOS stack |
+| IBN2, IBP2 | in | 32 uA into the NMOS gate-bias stack, 32 uA drawn from the PMOS stack |
 | ICMN, ICMP | in | Common-mode loop currents, 1.5 uA each at balance, into the steering diodes |
 | TRIM0 to TRIM3 | in | Feedback code, 0 = least feedback |
 | LA, LAB, LB, LBB | in | Level-shifter phases |
-| CLAMP, CLAMPB | in | Gate clamps for power-down |
+| CLAMP, CLAMPB | in | Gate clamps and the shifters' shorts, high from power-down until the fourth clock after the release |
 
 ## Design
 
@@ -35,6 +35,8 @@ node RST. The subcircuit is `gm_fb` in `spice/gm_fb.spice`.
 | Degeneration | 2 x 58 kOhm fixed plus 9.35, 18.7, 37.4 and 74.8 kOhm segments | Each cleared bit adds its segment, which is designed to give steps under 8 % (7.5 % at code 15, by hand) |
 | Trim switches | NMOS W=2 on the NMOS string, PMOS W=4 on the PMOS string | A few hundred ohms against a 9.35 kOhm step |
 | Level shifters | 1 pF, switches of nfet_01v8_lvt W=0.5 and pfet_01v8_lvt W=1 L=0.35 | 50 times the pair's gate capacitance. The plates sit near mid-supply, where only the low-threshold pair conducts at ss |
+| Power-down shorts | nfet_01v8_lvt W=0.5 with pfet_01v8_lvt W=1 L=0.35 across each shifter capacitor, on CLAMP | Each capacitor is empty at every release, whatever the power-down lasted, and the shorted pair floats |
+| Gate-bias stacks | four times the replica and head at 32 uA, head resistor 11.85 um | Empty shifters draw about 0.55 pC each from IBN2 and IBP2 after a release, and at 8 uA the PMOS line took 1.4 us to return at tt. The head is not a quarter of the 8 uA head's length, since its contacts do not scale |
 
 No output cascodes are used. At ss, with CH1 swinging from 0.39 to 1.23 V, the
 stack of tail, input device and cascode does not fit. The reverse isolation from
@@ -72,3 +74,19 @@ The plan's nominal is 21 uA/V. Only codes 0, 8 and 15 were run, so monotonicity
 and the step size between neighbouring codes are not measured yet. In the same
 bench the NMOS pair's sources sit at 0.575 V and the PMOS pair's at
 1.383 V (VDD - 0.42 V).
+
+## Power-down and wake-up
+
+In power-down CLAMP clamps the pairs' gates to the rails and shorts every
+level-shifter capacitor, so each one is empty when PD falls. After the
+release the refreshes restore them from RST and the gate-bias lines, and the
+wake-up block bench reads each capacitor's voltage within 1 % of the gate bias
+it sets 0.27 to 0.36 us after the release at tt, ss and ff (design review,
+section Runs of the third circuit).
+
+At ss, -20 C and 1.62 V the gate-bias lines sit near the rails: IBN2 at 1.52 V
+and IBP2 at 0.09 V in the same bench, so their 32 uA sources have about 0.1 V
+across them and run below their current. The pairs' gates still follow, since
+the tails set the pairs' currents, but the NMOS pair's gate then sits at the
+supply with CH4 at rest and goes beyond it with the signal.
+

@@ -35,13 +35,14 @@ subcircuit is `gm_in` in `spice/gm_in.spice`.
 | Bypass timer | 0.5 pF held at VDD under CLAMP, shared each LA period with an emptied 40 fF step capacitor through a low-threshold gate, and a minimum inverter | The timer falls by a fixed ratio per period, so the bypass ends about nine LA periods after CLAMP falls at every corner (about 0.31 us after the release at ss and 0.35 us at tt and ff in the wake-up runs). A pfet alone stopped passing near 0.85 V at ss and held the bypass on |
 | References | replica diode, level device and follower on each of VBN and VBP, with a diode load | A diode alone moves its node fast in one direction only |
 | Followers | nfet_01v8_lvt 6 x W=16 L=0.5 and pfet_01v8_lvt 6 x W=32 L=0.5, each six times its level device | 12 uA each from loads of six replica fingers, so VBN and VBP equal their replicas while the follower's gm carries the shifters' charge. At 8 uA the gates settled 0.06 us later at ss |
+| Follower cuts | pfet_01v8_hvt W=4 in the NMOS follower's drain on CLAMP, nfet_01v8 W=2 in the PMOS follower's drain on CLAMPB | The wide low-threshold followers leaked about 1 uA at ff and 85 C in power-down. About 10 mV at 12 uA while running |
 | Level devices | nfet_01v8_lvt W=16 L=0.5, pfet_01v8_lvt W=32 L=0.5 at 2 uA | Large area, since the offset between replica and reference moves GIN's NMOS and PMOS currents apart |
 | Reservoirs | 2 pF MIM on each of VBN and VBP | A quarter of the two shifter capacitors that refresh from each reference at a time |
 | Shifter switches, input plate | nfet_01v8_lvt W=8 L=0.15 and pfet_01v8_lvt W=16 L=0.35, for use and refresh | The plate passes 0.7 to 1.1 V, where only the low-threshold pair conducts at ss. Four times the first widths halves the switches' series noise |
 | Shifter switches, NMOS gate plate | nfet_01v8_lvt W=8 L=0.15 alone | VBN stays below 0.8 V, where an nfet alone gives about 0.7 kOhm at ss and a pfet adds almost nothing |
-| Shifter switches, PMOS gate plate | nfet_01v8_lvt W=4 L=0.15 and pfet_01v8_lvt W=16 L=0.35 | VBP sits at 0.86 V at ss, -20 C and near 1.2 V elsewhere, where the pfet carries it |
+| Shifter switches, PMOS gate plate | refresh: nfet_01v8_lvt W=4 L=0.15 and pfet_01v8_lvt W=16 L=0.35; use: nfet_01v8_lvt W=4 L=0.15 and pfet_01v8_hvt W=32 L=0.15 | VBP sits at 0.86 V at ss, -20 C, where the nfet carries it, and near 1.2 to 1.5 V elsewhere, where the pfet does. In power-down the gate is clamped to VDD, and a low-threshold use pfet held the floating pair at VDD, where the input plate's pfets leaked 0.4 uA a shifter at ff and 85 C. The hvt use pfet has about the channel area of the low-threshold one, so it leaves about the same charge; at W=16 the midpoint moved by 10 mV |
 | Power-down short | nfet_01v8_lvt W=1 L=0.15 and pfet_01v8_lvt W=1 L=0.35 across each capacitor, on CLAMP | Holds the capacitor empty and leaves the pair floating, so no off switch keeps a driven node across it. Low-threshold, since the plates may float near mid-supply |
-| Phase drivers | NAND or NOR with CLAMP, then an inverter of W=8/4 (LA, LB) or W=20/10 (LAB, LBB) | LB rises as soon as PD falls, while the capacitors are still shorted, so every switch is held open until CLAMP falls. The drivers also carry the wider switches' gates, which the clock generator's lines would not switch in 0.3 ns |
+| Phase drivers | NAND or NOR with CLAMP, then an inverter of W=12/4 (LA, LB) or W=20/10 (LAB, LBB) | LB rises as soon as PD falls, while the capacitors are still shorted, so every switch is held open until CLAMP falls. The drivers also carry the wider switches' gates, which the clock generator's lines would not switch in 0.3 ns. Every pfet that is off in power-down with the full supply across it is hvt, as in the bypass logic |
 
 In power-down CLAMP shorts every shifter capacitor and opens every shifter
 switch, so each capacitor is empty whatever the power-down lasted. When CLAMP
@@ -92,19 +93,21 @@ includes its phase drivers. All runs are schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst gate within 1%, from the release | 0.367 us | 0.367 us | 0.383 us |
-| Restore per refresh, NMOS shifters | 40.4% | 31.4% | 40.8% |
-| Restore per refresh, PMOS shifters | 42.0% | 48.9% | 46.0% |
-| Largest excursion above VDD, power-down entry on | 22.7 mV | 24.6 mV | 23.0 mV |
-| Largest excursion below VSS | 8.4 mV | 7.6 mV | 21.7 mV |
-| GIN's power with its phase drivers | 184 uW | 135 uW | 250 uW |
+| Worst gate within 1%, from the release | 0.398 us | 0.430 us | 0.414 us |
+| Restore per refresh, NMOS shifters | 39.9% | 27.8% | 38.8% |
+| Restore per refresh, PMOS shifters | 41.7% | 32.7% | 43.3% |
+| Largest excursion above VDD, power-down entry on | 21.1 mV | 21.5 mV | 25.3 mV |
+| Largest excursion below VSS | 10.1 mV | 17.7 mV | 26.9 mV |
+| GIN's power with its phase drivers | 191 uW | 139 uW | 251 uW |
 
-The excursions are on the phase drivers' outputs and the bypass line; no
-analog node passes a rail by more than 10 mV. The largest voltage left on a
-shifter capacitor at the end of the power-down was 0.025 mV at tt. The NMOS
-shifters miss a restore of 44% per refresh, most of all at ss, where the bias
-block's own current is still settling after 0.25 us and VBN follows it; the
-gates still reach 1% inside 0.5 us at every corner. The present design took
+The table is from the runs of 2026-12-22 with the final switches (`signoff sim
+benches/blocks/blocks.toml gm_in_wakeup --corner tt,ss,ff --samples 0 -j 1`).
+The excursions are on the phase drivers' outputs and the bypass line. The
+largest voltage left on a shifter capacitor at the end of the power-down was
+0.05 mV (ff). The shifters miss a restore of 44% per refresh, most of all at
+ss, where the bias block's own current is still settling after 0.25 us and VBN
+follows it, and where the PMOS side's use pfet, an hvt device, barely
+conducts; the gates still reach 1% inside 0.5 us at every corner. The previous design took
 0.82 to 0.91 us at tt and 0.74 to 1.01 us at ss on the same bench, with
 capacitors that floated through the power-down.
 
@@ -135,3 +138,21 @@ The same bench on the previous netlist gave 9.51 nV/rtHz from the switches at
 ss and 85 C, 17.67 thermal, 14.13 flicker and a gm of 225.1 uA/V. The wider
 switches' capacitance on the gates lowers gm by 0.7% there. The current moved
 from 2 uA to 12 uA in each follower, 20 uA more for GIN in all.
+
+The table above was made before the PMOS-side use switch became an hvt pfet
+and the followers got their cuts. With those, the same bench reads the
+switches at 5.14 nV/rtHz at ss and 85 C and 3.02 nV/rtHz at tt, GIN's gm at
+223.0 and 248.1 uA/V, and GIN's total at 23.44 and 21.11 nV/rtHz (runs of
+2026-12-22, schematic). An hvt use pfet of W=16 L=0.35 read 13.9 nV/rtHz from
+the switches at ss and 85 C, and one of W=16 L=0.15 moved the midpoint by
+10 mV at ff.
+
+### Power-down current
+
+With the shorts, the wider switches and the six-times followers, GIN drew
+2.63 uA of the macro's 3.09 uA in power-down at ff and 85 C (power-down bench
+with a supply source per block, scratch copy). The followers' cuts, hvt pfets
+wherever a pfet is off in power-down with the supply across it, and the hvt
+use pfet on the PMOS gate side bring GIN to 0.12 uA in a DC operating point of
+GIN alone in power-down at that corner, and the macro to 0.55 uA in the
+power-down bench.
