@@ -233,7 +233,7 @@ Findings
      - Risks the CI time
      - A relative budget and the RTL sequencer.
      - CPU table in the README and .ci/run's own total (CI run of commit
-       f26c0fd: 71.7 CPU minutes, met)
+       0600d66: 127.8 CPU minutes, within 180)
    * - T10
      - A loop of plus or minus 4 uA saturates in 9 % of parts, and at ss the
        first bias left 7.7 uA per side.
@@ -289,9 +289,10 @@ Findings
        about 0.3 us after each release, GIN's references run at 12 uA with
        2 pF, GFB's gate-bias lines at 32 uA, and the reference's gate
        capacitors are gone.
-     - wakeup row on the response bench at tt, ss and ff (CI run);
-       ``wakeup_block`` per stage at tt, ss and ff (Runs of the third
-       circuit)
+     - wakeup row on the response bench at tt, ss and ff (1.58 us at each
+       in the CI run of commit 0600d66); ``wakeup_block`` per stage at tt,
+       ss and ff (Runs of the third circuit); the stages that still miss
+       are listed (wakeup_stages)
    * - U6
      - The common-mode sense loses its transconductance over CH1's swing
        (0.32 uA/V at 0.4 V of half-swing at tt), so the loop is open most of
@@ -300,8 +301,9 @@ Findings
      - A switched-capacitor detector: 80 fF sense capacitors to a common
        node, one refresh pair emptied at RST once per rotation.
      - ``cmfb_sense`` at tt, ss and ff (within 0.5 % of rest up to 0.45 V);
-       the ch1_common_mode row on the function bench at tt, ss and ff (CI
-       run); ``fullscale`` at ss and ff (Runs of the third circuit)
+       the ch1_common_mode row on the function bench at tt, ss and ff (7.1,
+       3.1 and 10.4 mV in the CI run of commit 0600d66); ``fullscale`` at ss
+       and ff (Runs of the third circuit)
    * - U7
      - CI took 284.6 CPU minutes, about 142 minutes on 2 cores, over CI's
        120.
@@ -312,8 +314,9 @@ Findings
        microsecond (doc/cpu.md).
      - .ci/run prints its own CPU total (ci_cpu_minutes) beside the CPU
        table: 71.7 CPU minutes and 13.8 minutes on 8 cores in the CI run of
-       commit f26c0fd, the longest simulation 301 s; the figures before and
-       after the tolerance in doc/cpu.md
+       commit f26c0fd, the longest simulation 301 s; 127.8 CPU minutes and
+       23.4 minutes in the CI run of commit 0600d66, with the longer response
+       bench; the figures before and after the tolerance in doc/cpu.md
    * - U8
      - The trim accepted gains in V/V and a negative frequency, refused a
        byte-order mark and read a 160 MB file whole.
@@ -404,13 +407,13 @@ Findings
      - Each capacitor shorted across its own plates, as U4. GIN's use
        switch on the PMOS gate side is an hvt pfet, since a low-threshold one
        held the floating pair at VDD and leaked 0.4 uA a shifter.
-     - pd_current row at ff (powerdown bench, CI run)
+     - pd_current row at ff (0.55 uA in the CI run of commit 0600d66)
 
 Planted faults
 --------------
 
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy
-of the project. In the CI run of commit f26c0fd every one was caught.
+of the project. In the CI run of commit 0600d66 every one was caught.
 
 .. list-table::
    :header-rows: 1
@@ -421,10 +424,10 @@ of the project. In the CI run of commit f26c0fd every one was caught.
      - Figure with the fault
    * - GFB's outputs crossed to the other side (gfb_crossed.patch)
      - function row at tt
-     - 16.72 dB against 9 to 15
+     - 16.50 dB against 9 to 15
    * - GIN's inverter devices at minimum length (gin_min_length.patch)
      - im3 row on the model
-     - -40.5 to -35.9 dBc over tt, ss and ff against -60
+     - -41.2 to -36.1 dBc over tt, ss and ff against -60
    * - The ring reset to two hot states (ring_two_hot.patch)
      - logic_bench row
      - 333 failed checks

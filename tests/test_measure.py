@@ -320,3 +320,56 @@ def test_quick_response_carries_the_offset_and_catches_a_factor_of_two():
     assert values["gain_dc_db"] == pytest.approx(20 * np.log10(4.4), abs=1e-3)
     with pytest.raises(ValueError):
         response.quick_response(quick_waves(-4.0))
+
+
+def wakeup_waves():
+    """A release at 1 us: one shifter empty at the release, one node 0.2 V above VDD after it."""
+    time = np.linspace(0, 3e-6, 3001)
+    data = {"time": time, "v(vdd)": np.full_like(time, 1.8)}
+    for name, shifter in figures.SHIFTERS.items():
+        data[f"v({shifter}.plate_in)"] = np.full_like(time, 0.9)
+        data[f"v({shifter}.plate_g)"] = np.where(time < 1e-6, 0.9, 0.6)
+    data["v(outp)"] = np.full_like(time, 0.95)
+    data["v(outn)"] = np.full_like(time, 0.93)
+    data["v(xdut.rst)"] = np.full_like(time, 0.90)
+    return data
+
+
+def test_shifter_voltage_and_power_down_state_at_the_release():
+    data = wakeup_waves()
+    shifter = figures.SHIFTERS["gfb_p"]
+    assert figures.shifter_volts(data, shifter, 0.5e-6) == pytest.approx(0.0, abs=1e-12)
+    assert figures.shifter_volts(data, shifter, 2e-6) == pytest.approx(0.3, abs=1e-12)
+    state = figures.power_down_state(data, 0.5e-6)
+    assert state["release_shifter_max_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert state["release_array_diff_mv"] == pytest.approx(20.0, abs=1e-9)
+    assert state["release_array_cm_mv"] == pytest.approx(40.0, abs=1e-9)
+    del data[f"v({shifter}.plate_g)"]
+    with pytest.raises(ValueError):
+        figures.power_down_state(data, 0.5e-6)
+
+
+def test_excursion_beyond_either_rail_after_the_release():
+    data = wakeup_waves()
+    time = data["time"]
+    data["v(high)"] = np.where((time > 1.5e-6) & (time < 1.6e-6), 2.0, 1.0)
+    data["v(low)"] = np.where((time > 0.2e-6) & (time < 0.3e-6), -0.5, 0.1)
+    # the dip below VSS comes before the release, so only the rise above VDD counts
+    assert post.beyond_rails_v(data, ["v(high)", "v(low)"], 1e-6) == pytest.approx(0.2, abs=1e-9)
+    assert post.beyond_rails_v(data, ["v(low)", "v(high)"], 0.0) == pytest.approx(0.5, abs=1e-9)
+    with pytest.raises(ValueError):
+        post.beyond_rails_v(data, ["v(missing)"], 1e-6)
+
+
+def test_stage_band_taken_from_the_gate_bias():
+    # a shifter voltage of 0.1 V settling exponentially with 100 ns; its gate's bias is 0.7 V
+    time = np.linspace(0, 6e-6, 60001)
+    data = {"time": time}
+    values = np.where(time < 1e-6, 0.0, 0.1 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 100e-9)))
+    gate = np.full_like(time, 0.7)
+    own = post.stage_us(data, values, 0.01, 1e-6, 5e-6)
+    scaled = post.stage_us(data, values, 0.01, 1e-6, 5e-6, gate)
+    # within 1 % of 0.1 V takes ln(100) time constants, within 1 % of 0.7 V ln(100/7)
+    assert own == pytest.approx(0.1 * np.log(100), abs=0.04)
+    assert scaled == pytest.approx(0.1 * np.log(100 / 7), abs=0.04)
+    assert scaled < own

@@ -63,8 +63,8 @@ near a rail and power-down switches stay standard or high-threshold.
 
 ## Results
 
-All figures below come from the CI run of a clean clone of commit f26c0fd on
-2026-12-21 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
+All figures below come from the CI run of a clean clone of commit 0600d66 on
+2026-12-22 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
 else running). The transistor rows are simulated on the schematic with the drawn
 capacitor array extracted (capacitance only) and the sequencer's routed netlist
 in d_cosim; no other block is drawn. The response rows come from the response
@@ -76,22 +76,23 @@ response bench's judged run.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Gain at 200 kHz, half full scale (function) | 9 to 15 dB | 11.27 | 11.60 | 11.09 | schematic |
-| Start-up, end of supply ramp to reference within 2 % (startup) | at most 3 us | 0.58 | 1.11 | 0.45 | schematic |
-| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.025 | 0.020 | 0.043 | schematic |
-| Trim code chosen at 27 C and 1.8 V | 0 to 15 | 8 | 12 | 3 | schematic |
-| DC gain after trim (gain_dc) | 9 to 15 dB | 11.21 | 11.11 | 11.52 | schematic |
-| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.16 | 0.05 | 0.11 | schematic |
-| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.015 | 0.969 | 1.033 | schematic |
-| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 58.9 | 59.9 | 62.4 | schematic |
-| Wake-up from power-down (wakeup) | at most 3 us | 1.70 | 1.95 | 1.70 | schematic |
-| Active power (power, tt only) | at most 0.8 mW | 0.394 | 0.328 | 0.461 | schematic |
-| IM3, 2 x 50 mV at 200 and 220 kHz (im3) | at most -60 dBc | -69.0 | -61.8 | -62.6 | model |
-| Input-referred noise, 100 kHz to 1 MHz (noise, ss at 85 C) | at most 25 nV/rtHz | | 40.1 | | model |
-| Model against transistors at 1 MHz, trimmed code (model_agreement) | at most 0.5 dB | 0.34 | 0.82 | 0.36 | model and schematic |
-| Peaking before trim, default code (stretch, reported) | none | 0.16 | 0.03 | 0.45 | schematic |
-| Power-down current (stretch, ff only) | at most 1 uA | | | 0.89 | schematic |
-| IM3 (stretch) | at most -70 dBc | -69.0 | -61.8 | -62.6 | model |
+| Gain at 200 kHz, half full scale (function) | 9 to 15 dB | 11.12 | 11.61 | 10.98 | schematic |
+| CH1's common mode less RST over the function bench's tone (ch1_common_mode, project row) | -30 to +30 mV | 7.1 | 3.1 | 10.4 | schematic |
+| Start-up, end of supply ramp to reference within 2 % (startup) | at most 3 us | 0.11 | 0.33 | 0.05 | schematic |
+| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.035 | 0.019 | 0.040 | schematic |
+| Trim code chosen at 27 C and 1.8 V | 0 to 15 | 9 | 12 | 4 | schematic |
+| DC gain after trim (gain_dc) | 9 to 15 dB | 10.96 | 11.08 | 11.31 | schematic |
+| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.19 | 0.05 | 0.17 | schematic |
+| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.024 | 0.970 | 1.035 | schematic |
+| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 59.8 | 58.4 | 61.1 | schematic |
+| Wake-up from the power-down state (wakeup) | at most 3 us | 1.58 | 1.58 | 1.58 | schematic |
+| Active power (power, tt only) | at most 0.8 mW | 0.601 | 0.475 | 0.720 | schematic |
+| IM3, 2 x 50 mV at 200 and 220 kHz (im3) | at most -60 dBc | -68.4 | -60.7 | -65.4 | model |
+| Input-referred noise, 100 kHz to 1 MHz (noise, ss at 85 C) | at most 25 nV/rtHz | | 40.3 | | model |
+| Model against transistors at 1 MHz, trimmed code (model_agreement) | at most 0.5 dB | 0.37 | 0.93 | 0.35 | model and schematic |
+| Peaking before trim, default code (stretch, reported) | none | 0.14 | 0.03 | 0.45 | schematic |
+| Power-down current (stretch, ff only) | at most 1 uA | | | 0.55 | schematic |
+| IM3 (stretch) | at most -70 dBc | -68.4 | -60.7 | -65.4 | model |
 
 | Logic and flow row | Limit | Figure |
 |---|---|---|
@@ -105,20 +106,28 @@ Every binding transistor row is met at tt, ss and ff; power binds at tt only.
 The run ended with SIGNOFF OPEN: its only failing items are the noise estimate
 at ss and 85 C and the model's agreement at ss, both listed in signoff/pending
 with their attempts. All four planted faults were caught: GFB crossed by the
-function row (16.72 dB at tt), GIN at minimum length by IM3 on the model
-(-40.5 to -35.9 dBc over tt, ss and ff), the ring reset to two hot states by
+function row (16.50 dB at tt), GIN at minimum length by IM3 on the model
+(-41.2 to -36.1 dBc over tt, ss and ff), the ring reset to two hot states by
 the logic bench (333 failed checks), and one CH1 unit wired to CH2 by the
 array's LVS. The capacitor array's own configuration ended with SIGNOFF PASS.
+The run took 23.4 min and 127.8 CPU minutes, within CI's budget of 180.
 
-The model's agreement is now read at each corner's trimmed code against the
-judged run's 1 MHz tone. The transistors read 8.40, 7.71 and 8.90 dB there at
-tt, ss and ff, and the model 8.06, 6.88 and 8.53 dB.
+The model's agreement is read at each corner's trimmed code against the
+judged run's 1 MHz tone. The transistors read 8.24, 7.69 and 8.72 dB there at
+tt, ss and ff, and the model 7.87, 6.76 and 8.37 dB.
+
+Active power rose from 0.394 to 0.601 mW at tt with this version: GIN's
+references run at 12 uA with local phase drivers for its wider level-shifter
+switches (GIN draws about 0.19 mW at tt in its wake-up block bench), and GFB's
+gate-bias lines at 32 uA. The common-mode detector's load on CH1 and its sense
+capacitors lower the gain at 200 kHz by about 0.15 dB, and IM3 at ss reads
+-60.7 dBc, 0.7 dB inside its limit (doc/failures.md, Detector load that cost
+IM3 at ss).
 
 The rejection figure depends on small things at its -60 dB level: the 10 MHz
 tone folds to 2 MHz, where sums of the grid tones also land, and the mismatch
-samples spread it over 5 dB. With the interleaved array at tt it reads 58.9 dB,
-against 62.5 dB with the earlier drawing in the CI run of commit b622e46, and
-every reading so far lies 7 dB or more above the limit.
+samples spread it over 5 dB. Every reading so far lies 7 dB or more above the
+limit.
 
 The power-down current is read 1 to 2 us after power-down is entered from a
 running filter, and it is still falling at the end of that window
@@ -143,20 +152,20 @@ trim) give:
 
 | Sample | DC gain (dB) | Peaking (dB) | -3 dB (MHz) | Rejection (dB) | Common mode less RST (mV) | Offset (mV) |
 |---|---|---|---|---|---|---|
-| 1 | 11.42 | 0.142 | 1.017 | 62.4 | 15.2 | 7.0 |
-| 2 | 10.84 | 0.140 | 1.013 | 60.4 | -2.1 | -1.6 |
-| 3 | 11.22 | 0.159 | 1.013 | 59.1 | -14.2 | 4.3 |
-| 4 | 10.44 | 0.146 | 1.009 | 57.0 | -6.7 | -10.9 |
-| 5 | 10.88 | 0.163 | 1.016 | 59.0 | 1.3 | -35.4 |
-| 6 | 11.87 | 0.157 | 1.015 | 59.5 | 4.3 | -16.7 |
+| 1 | 11.24 | 0.132 | 1.007 | 60.1 | 10.1 | 14.9 |
+| 2 | 10.73 | 0.155 | 1.008 | 59.6 | -0.9 | -5.2 |
+| 3 | 10.94 | 0.144 | 1.009 | 65.0 | 8.0 | -12.9 |
+| 4 | 10.66 | 0.124 | 1.018 | 61.5 | 4.5 | 15.5 |
+| 5 | 10.89 | 0.127 | 1.010 | 61.0 | 3.9 | -10.6 |
+| 6 | 11.67 | 0.135 | 1.009 | 61.4 | 21.4 | 5.8 |
 
 All six lie within the project's rows: common mode within plus or minus 30 mV
 of RST, DC gain 9 to 15 dB, offset within plus or minus 40 mV.
 
-The noise estimate splits into GFB with its tails (32.5 nV/rtHz), GIN's white
-noise (17.9) and flicker noise (12.1), the kT/C of the resets and transfers
-(7.4) and of the level-shifter refreshes (6.0), whose squares add up to the
-total. The datasheet has the breakdown at every corner.
+The noise estimate splits into GFB with its tails (32.8 nV/rtHz), GIN's white
+noise (17.8) and flicker noise (11.7), the kT/C of the resets, transfers and
+the common-mode detector's refreshes (7.6) and of the level-shifter refreshes
+(6.0), whose squares add up to the total. The datasheet has the breakdown at every corner.
 
 ## Trim
 
@@ -296,18 +305,19 @@ runs its own quick deck, benches/sim.sp: a power-up with a tone set on a
 250 kHz grid (0.25 to 1.5 MHz and 10 MHz, 5 mV peak each) riding on +50 mV DC,
 fitted over one 4 us period of the grid from 3 to 7 us. It prints
 `sim: N of 7 us simulated` every microsecond while it runs. In a new user's
-run on a fresh clone of commit 5d5744b with an empty HOME and nothing else
-running (2026-12-21), after `make test` had built the flow (1.6 minutes, 150
-tests passed), `make sim` took 130 CPU s (2.2 minutes) and printed a DC gain of
-11.21 dB, peaking of 0.17 dB, a -3 dB bandwidth of 1.017 MHz, rejection of
-51.7 dB and 0.394 mW.
+run on a fresh clone of commit 0600d66 with an empty HOME and nothing else
+running (2026-12-22), after `make test` had built the flow (1.7 minutes, 155
+tests passed), `make sim` took 191 CPU s (3.2 minutes) and printed a DC gain of
+11.06 dB, peaking of 0.15 dB, a -3 dB bandwidth of 1.011 MHz, rejection of
+68.9 dB and 0.601 mW. doc/response_tt.png is its plot.
 
 Its figures are a quick look, not the sign-off's. The sign-off's response
 bench trims the part first, fits its tones on a 200 kHz grid over 5 us, and
 takes the DC gain from +50 mV and -50 mV windows so that the offset cancels.
 make sim takes the DC gain from the one +DC window, offset included, and reads
-no wake-up. Its rejection also reads lower: 51.7 dB in the run above, against
-62.3 to 62.5 dB for the response bench at tt at the same code. The 10 MHz tone
+no wake-up. Its rejection also differs: 68.9 dB in the run above, against
+59.8 dB for the response bench at tt at code 9, and 51.7 dB in an earlier
+version's run. The 10 MHz tone
 folds to 2 MHz at the ADC's 8 MS/s, where products of the grid tones on +DC
 land too, and the figure at its -60 dB level moves with them.
 
@@ -369,7 +379,10 @@ transient of the bias, GIN, GFB and the common-mode loop for the operating
 point and each level shifter's gain (benches/model/operating.sp), DC sweeps,
 CH1 loads and .noise of GIN and GFB with their gates forced to that operating
 point (benches/model/transconductors.sp, with KLU off), and AC runs of the
-array for its node capacitances (benches/model/array.sp). hayrot/model.py then
+array for its node capacitances (benches/model/array.sp). The same
+transconductor deck reads the common-mode detector's load on CH1 twice, with
+its refresh pair joined and parted, and the model takes the difference,
+emptied once every five periods, as a conductance on CH1 with its kT/C. hayrot/model.py then
 steps the charge equations period by period with those polynomials and
 capacitances for IM3, and runs the same equations, linearised, for the noise
 estimate. The bench runs no whole filter, so the GIN fault, which reruns it at
@@ -389,26 +402,20 @@ example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --sample
 
 ## Simulation time
 
-The CI run of commit f26c0fd took 13.8 minutes and 71.7 CPU minutes on 8 cores
+The CI run of commit 0600d66 took 23.4 minutes and 127.8 CPU minutes on 8 cores
 with nothing else running, as .ci/run printed it (`ci_cpu_minutes`, the user
 and system time of the run and every child), against the budget of 3 CPU
-hours. On a 2-core machine that is about 36 minutes of simulation, within CI's
-120. The longest single simulation, a trim run of 16 us, took 301 s, against
-15 CPU minutes. doc/cpu.md tells what was cut: the model's whole-filter run,
-a second run of the flow, and a third of the cost per microsecond from the
-solver's charge and truncation tolerances, chosen so that the trim run's ratio
-moves by 0.001 dB. A second CI run on the same machine, of commit ee7243d,
-which changes only documents, comments and pending reasons, gave the same
-figures to the last digit but took 20.6 minutes and 112.4 CPU minutes, at 25.4
-CPU s per microsecond, with its longest simulation at 494 s. A third, of commit
-d296f8a, which also reorders the command benches' code without changing what
-they simulate, gave the same figures again in 21.4 minutes and 113.8 CPU
-minutes. The CI run of
-commit b622e46 took 284.6 CPU minutes at 58 to 75 s per microsecond. Without
-its model runs of the whole filter and its second flow, and with a third off,
-that would be about 165 CPU minutes, more than either run here. The same work
-thus cost 1.6 times as much in one run as in the other, and a slower or busier
-machine may cost more than these figures.
+hours. On a 2-core machine that is about 64 minutes of simulation, within CI's
+120. The simulations ran at 27.7 CPU s per microsecond on average, and the
+longest, the trim run at ss (16 us), took 533 s, against 15 CPU minutes. The
+response bench's judged run grew from 12.5 to 15.5 us with this version, since
+its wake-up is now read 5 to 6 us after a release from the power-down state.
+doc/cpu.md tells what was cut earlier: the model's whole-filter run, a second
+run of the flow, and a third of the cost per microsecond from the solver's
+charge and truncation tolerances. The CPU cost of the same work has varied by
+1.6 times between CI runs on this machine (71.7 and 113.8 CPU minutes for
+identical figures in the runs of commits f26c0fd and d296f8a), so a slower or
+busier machine may cost more than these figures.
 
 The table below is the analysis time of each simulation in that run, as CI
 printed it. The model bench's DC, AC and noise runs print no analysis time and
@@ -417,43 +424,43 @@ are not in it; each takes seconds.
 | Run | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|
 | caparray/faults/caparray_ch1_unit | none (no analysis time in its log) | | |
-| caparray/spec/caparray/ff | 13 | 2.0 | 6.5 |
-| caparray/spec/caparray/ss | 12 | 2.0 | 6.1 |
-| caparray/spec/caparray/tt | 13 | 2.0 | 6.3 |
-| hayrot/faults/gfb_crossed/run/spec/function/tt | 143 | 8.0 | 17.9 |
+| caparray/spec/caparray/ff | 13 | 2.0 | 6.6 |
+| caparray/spec/caparray/ss | 13 | 2.0 | 6.5 |
+| caparray/spec/caparray/tt | 13 | 2.0 | 6.7 |
+| hayrot/faults/gfb_crossed/run/spec/function/tt | 205 | 8.0 | 25.7 |
 | hayrot/faults/gfb_crossed | none (no analysis time in its log) | | |
-| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 16 | 3.5 | 4.6 |
-| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 16 | 3.5 | 4.6 |
-| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 16 | 3.5 | 4.7 |
+| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 33 | 3.5 | 9.4 |
+| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 33 | 3.5 | 9.5 |
+| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 31 | 3.5 | 9.0 |
 | hayrot/faults/gin_min_length | none (no analysis time in its log) | | |
 | hayrot/faults/ring_two_hot | none (no analysis time in its log) | | |
-| hayrot/spec/function/ff | 135 | 8.0 | 16.9 |
-| hayrot/spec/function/ss | 135 | 8.0 | 16.9 |
-| hayrot/spec/function/tt | 136 | 8.0 | 17.0 |
-| hayrot/spec/model/ff/operating | 15 | 3.5 | 4.4 |
-| hayrot/spec/model/ss/operating | 14 | 3.5 | 4.1 |
-| hayrot/spec/model/ss_temp_85/operating | 15 | 3.5 | 4.2 |
-| hayrot/spec/model/tt/operating | 15 | 3.5 | 4.2 |
-| hayrot/spec/powerdown/ff | 58 | 4.5 | 12.9 |
-| hayrot/spec/response/ff/operating | 17 | 3.5 | 4.7 |
-| hayrot/spec/response/ff/response_run | 226 | 12.5 | 18.1 |
-| hayrot/spec/response/ff/trim_run | 298 | 16.0 | 18.6 |
-| hayrot/spec/response/ss/operating | 15 | 3.5 | 4.4 |
-| hayrot/spec/response/ss/response_run | 227 | 12.5 | 18.2 |
-| hayrot/spec/response/ss/trim_run | 301 | 16.0 | 18.8 |
-| hayrot/spec/response/tt/operating | 16 | 3.5 | 4.6 |
-| hayrot/spec/response/tt/response_run | 231 | 12.5 | 18.5 |
-| hayrot/spec/response/tt/trim_run | 293 | 16.0 | 18.3 |
-| hayrot/spec/stability/ff | 145 | 8.0 | 18.2 |
-| hayrot/spec/stability/ss | 147 | 8.0 | 18.4 |
-| hayrot/spec/stability/tt | 147 | 8.0 | 18.4 |
-| hayrot/spec/untrimmed/tt_sample_1 | 207 | 11.0 | 18.8 |
-| hayrot/spec/untrimmed/tt_sample_2 | 195 | 11.0 | 17.7 |
-| hayrot/spec/untrimmed/tt_sample_3 | 213 | 11.0 | 19.3 |
-| hayrot/spec/untrimmed/tt_sample_4 | 203 | 11.0 | 18.5 |
-| hayrot/spec/untrimmed/tt_sample_5 | 210 | 11.0 | 19.0 |
-| hayrot/spec/untrimmed/tt_sample_6 | 209 | 11.0 | 19.0 |
-| total | 4053 | 253.0 | 16.0 |
+| hayrot/spec/function/ff | 251 | 8.0 | 31.4 |
+| hayrot/spec/function/ss | 248 | 8.0 | 31.0 |
+| hayrot/spec/function/tt | 269 | 8.0 | 33.7 |
+| hayrot/spec/model/ff/operating | 39 | 3.5 | 11.1 |
+| hayrot/spec/model/ss/operating | 35 | 3.5 | 10.0 |
+| hayrot/spec/model/ss_temp_85/operating | 34 | 3.5 | 9.8 |
+| hayrot/spec/model/tt/operating | 33 | 3.5 | 9.3 |
+| hayrot/spec/powerdown/ff | 107 | 4.5 | 23.8 |
+| hayrot/spec/response/ff/operating | 36 | 3.5 | 10.2 |
+| hayrot/spec/response/ff/response_run | 457 | 15.5 | 29.5 |
+| hayrot/spec/response/ff/trim_run | 519 | 16.0 | 32.4 |
+| hayrot/spec/response/ss/operating | 32 | 3.5 | 9.1 |
+| hayrot/spec/response/ss/response_run | 464 | 15.5 | 30.0 |
+| hayrot/spec/response/ss/trim_run | 533 | 16.0 | 33.3 |
+| hayrot/spec/response/tt/operating | 32 | 3.5 | 9.2 |
+| hayrot/spec/response/tt/response_run | 450 | 15.5 | 29.0 |
+| hayrot/spec/response/tt/trim_run | 501 | 16.0 | 31.3 |
+| hayrot/spec/stability/ff | 264 | 8.0 | 33.0 |
+| hayrot/spec/stability/ss | 255 | 8.0 | 31.9 |
+| hayrot/spec/stability/tt | 276 | 8.0 | 34.5 |
+| hayrot/spec/untrimmed/tt_sample_1 | 363 | 11.0 | 33.0 |
+| hayrot/spec/untrimmed/tt_sample_2 | 337 | 11.0 | 30.7 |
+| hayrot/spec/untrimmed/tt_sample_3 | 335 | 11.0 | 30.4 |
+| hayrot/spec/untrimmed/tt_sample_4 | 354 | 11.0 | 32.2 |
+| hayrot/spec/untrimmed/tt_sample_5 | 345 | 11.0 | 31.4 |
+| hayrot/spec/untrimmed/tt_sample_6 | 336 | 11.0 | 30.6 |
+| total | 7248 | 262.0 | 27.7 |
 
 The whole filter runs at 16.9 to 19.3 CPU s per microsecond in this table, and
 the flow runs once, in `make rtl`.

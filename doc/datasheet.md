@@ -3,9 +3,9 @@
 HAYROT is a SKY130 hard macro for the channel-select filter of a receive
 baseband. It is a differential fourth-order passive charge-rotating
 switched-capacitor low-pass filter, 1 MHz wide at 64 MS/s, and it drives the
-1 pF sampling capacitor of an 8 MS/s ADC directly. Its gain at 200 kHz is 11.1
+1 pF sampling capacitor of an 8 MS/s ADC directly. Its gain at 200 kHz is 11.0
 to 11.6 dB over the process corners at the default code, in the CI run of commit
-f26c0fd (schematic with the extracted array). A 4-bit code on pins trims its
+0600d66 (schematic with the extracted array). A 4-bit code on pins trims its
 feedback after production test, so that the response keeps its shape over
 process.
 
@@ -64,7 +64,7 @@ capacitance). The noise estimate is taken at ss and 85 C.
 
 ## Results
 
-Every figure below comes from the CI run of commit f26c0fd on 2026-12-21. The
+Every figure below comes from the CI run of commit 0600d66 on 2026-12-22. The
 transistor rows are simulated on the schematic of each block with the drawn
 capacitor array extracted and the sequencer's routed netlist. No other block is
 drawn. Each corner is trimmed at 27 C and 1.8 V and then judged at its own
@@ -73,20 +73,20 @@ The noise and IM3 rows are estimates from the model.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Gain at 200 kHz, half full scale, default code | 9 to 15 dB | 11.27 | 11.60 | 11.09 | schematic |
-| Trim code | 0 to 15 | 8 | 12 | 3 | schematic |
-| DC gain after trim | 9 to 15 dB | 11.21 | 11.11 | 11.52 | schematic |
-| Peaking after trim, DC to 0.8 MHz | 0 to 1 dB | 0.16 | 0.05 | 0.11 | schematic |
-| -3 dB bandwidth after trim | 0.85 to 1.2 MHz | 1.015 | 0.969 | 1.033 | schematic |
-| Rejection at 10 MHz after trim | at least 50 dB | 58.9 | 59.9 | 62.4 | schematic |
-| Start-up after the supply ramp | at most 3 us | 0.58 | 1.11 | 0.45 | schematic |
-| Wake-up from power-down | at most 3 us | 1.70 | 1.95 | 1.70 | schematic |
-| Residual 4 to 5 us after a step at code 15 | at most 1 % | 0.025 | 0.020 | 0.043 | schematic |
-| Active power | at most 0.8 mW at tt | 0.394 | 0.328 | 0.461 | schematic |
-| Power-down current (stretch) | at most 1 uA at ff | | | 0.89 | schematic |
-| IM3, 2 x 50 mV peak at 200 and 220 kHz | at most -60 dBc | -69.0 | -61.8 | -62.6 | model |
-| Input-referred noise, 100 kHz to 1 MHz, ss at 85 C | at most 25 nV/rtHz | | 40.1 | | model |
-| Model against transistors at 1 MHz, trimmed code | at most 0.5 dB | 0.34 | 0.82 | 0.36 | model and schematic |
+| Gain at 200 kHz, half full scale, default code | 9 to 15 dB | 11.12 | 11.61 | 10.98 | schematic |
+| Trim code | 0 to 15 | 9 | 12 | 4 | schematic |
+| DC gain after trim | 9 to 15 dB | 10.96 | 11.08 | 11.31 | schematic |
+| Peaking after trim, DC to 0.8 MHz | 0 to 1 dB | 0.19 | 0.05 | 0.17 | schematic |
+| -3 dB bandwidth after trim | 0.85 to 1.2 MHz | 1.024 | 0.970 | 1.035 | schematic |
+| Rejection at 10 MHz after trim | at least 50 dB | 59.8 | 58.4 | 61.1 | schematic |
+| Start-up after the supply ramp | at most 3 us | 0.11 | 0.33 | 0.05 | schematic |
+| Wake-up from power-down | at most 3 us | 1.58 | 1.58 | 1.58 | schematic |
+| Residual 4 to 5 us after a step at code 15 | at most 1 % | 0.035 | 0.019 | 0.040 | schematic |
+| Active power | at most 0.8 mW at tt | 0.601 | 0.475 | 0.720 | schematic |
+| Power-down current (stretch) | at most 1 uA at ff | | | 0.55 | schematic |
+| IM3, 2 x 50 mV peak at 200 and 220 kHz | at most -60 dBc | -68.4 | -60.7 | -65.4 | model |
+| Input-referred noise, 100 kHz to 1 MHz, ss at 85 C | at most 25 nV/rtHz | | 40.3 | | model |
+| Model against transistors at 1 MHz, trimmed code | at most 0.5 dB | 0.37 | 0.93 | 0.35 | model and schematic |
 
 Two rows are not met: the noise estimate, by 15 nV/rtHz, and the model's
 agreement with the transistors at ss. The README's Status section and the
@@ -152,14 +152,14 @@ the precision shown, except the common-mode peak-to-peak, 27 to 28 mV.
 The gain with another source resistance Rs per side follows from that input
 resistance as a divider, 20 log10((36.2 kOhm + 2 x 1 kOhm) / (36.2 kOhm + 2 Rs))
 relative to the benches' 1 kOhm. The last column adds that to the function
-row's 11.09 to 11.60 dB over corners (CI run of commit f26c0fd), although the
+row's 10.98 to 11.61 dB over corners (CI run of commit 0600d66), although the
 input resistance was measured at tt only. No run used 50 Ohm or 5 kOhm.
 
 | Source per side | Loss from the source to the pins | Gain against a 1 kOhm source | Gain at 200 kHz, default code |
 |---|---|---|---|
-| 50 Ohm | 0.02 dB | +0.44 dB | 11.5 to 12.0 dB |
-| 1 kOhm, every bench | 0.47 dB | 0 | 11.1 to 11.6 dB |
-| 5 kOhm | 2.12 dB | -1.65 dB | 9.4 to 9.9 dB |
+| 50 Ohm | 0.02 dB | +0.44 dB | 11.4 to 12.1 dB |
+| 1 kOhm, every bench | 0.47 dB | 0 | 11.0 to 11.6 dB |
+| 5 kOhm | 2.12 dB | -1.65 dB | 9.3 to 10.0 dB |
 
 A 5 kOhm source brings the gain close to the specification's 9 dB.
 
@@ -182,17 +182,17 @@ sampling capacitor onto CH4. No other load, timing or ADC rate was simulated,
 and no other reset level than those of the ADC reset level section.
 
 The six mismatch samples of the untrimmed bench at tt (CI run of commit
-f26c0fd, default code, schematic with the extracted array) give the output
+0600d66, default code, schematic with the extracted array) give the output
 common mode and offset:
 
 | Figure | Six samples | Mean | Standard deviation |
 |---|---|---|---|
-| CH4 common mode less RST | -14.2 to +15.2 mV | -0.4 mV | 10.0 mV |
-| Differential offset at the held samples | -35.4 to +7.0 mV | -8.9 mV | 15.8 mV |
-| DC gain before trim | 10.44 to 11.87 dB | 11.11 dB | 0.50 dB |
+| CH4 common mode less RST | -0.9 to +21.4 mV | +7.8 mV | 7.6 mV |
+| Differential offset at the held samples | -12.9 to +15.5 mV | +1.2 mV | 12.6 mV |
+| DC gain before trim | 10.66 to 11.67 dB | 11.02 dB | 0.38 dB |
 
-Referred to the input, the largest offset is about 10 mV (-35.4 mV over that
-sample's gain of 3.5). Six samples do not bound the spread, and their standard
+Referred to the input, the largest offset is about 4.4 mV (+15.5 mV over that
+sample's gain of 3.4). Six samples do not bound the spread, and their standard
 deviation suggests that some parts exceed the project's budget of plus or
 minus 40 mV at the output. Plan to remove the offset after the ADC. RST itself
 is VDD/2 from VCM through a unity-gain buffer. It lies within 1.9 mV of VDD/2
@@ -300,7 +300,7 @@ synchroniser, on the next rising clock edge. The ring starts on the second edge,
 the level shifters' LA phase first rises on the third, and the gate clamps
 release on the fourth, 52 ns after PD falls in the clock generator's block
 bench at tt (clock generator notes, section Results). The held output is then
-within 1 % of its final value WAKEUP_RANGE us after PD falls (Power-down and
+within 1 % of its final value 1.58 us after PD falls (Power-down and
 wake-up). CLK must run for the filter to wake up. A fall of PD close to a clock
 edge may start the filter one period later, and the synchroniser's
 metastability cannot appear in the co-simulation, whose logic is ideal.
@@ -333,16 +333,21 @@ equations, linearised, with the transconductors' output current densities from
 .noise and the kT/C of every reset, transfer and level-shifter refresh, and
 divides by the signal's gain. The kit's res_high_po makes thermal noise in
 .noise (within 0.01 % of 4kTR), so GFB's degeneration is counted. The table
-comes from the model bench of the CI run of commit f26c0fd.
+comes from the model bench of the CI run of commit 0600d66.
 
 | Source (nV/rtHz, 100 kHz to 1 MHz) | tt, 27 C | ss, -20 C | ss, 85 C | ff, 85 C |
 |---|---|---|---|---|
-| GFB and its tails | 29.8 | 29.5 | 32.5 | 31.2 |
-| GIN, white | 16.5 | 15.2 | 17.9 | 18.7 |
-| GIN, flicker | 11.3 | 11.5 | 12.1 | 11.4 |
-| Resets and transfers (kT/C) | 6.8 | 6.6 | 7.4 | 7.5 |
-| Level-shifter refreshes (kT/C) | 5.8 | 5.0 | 6.0 | 6.7 |
-| Total | 37.0 | 36.1 | 40.1 | 39.4 |
+| GFB and its tails | 30.3 | 29.5 | 32.8 | 31.6 |
+| GIN, white | 16.8 | 15.0 | 17.8 | 18.8 |
+| GIN, flicker | 11.6 | 11.0 | 11.7 | 11.6 |
+| Resets, transfers and the common-mode detector's refreshes (kT/C) | 6.9 | 6.7 | 7.6 | 7.6 |
+| Level-shifter refreshes (kT/C) | 5.8 | 5.0 | 6.0 | 6.8 |
+| Total | 37.6 | 35.8 | 40.3 | 39.9 |
+
+The estimate does not yet count the level-shifter switches' series noise while
+they drive the gates (5.1 nV/rtHz of GIN's input at ss and 85 C in GIN's block
+.noise, input transconductor notes) or the bias and loop lines' noise made
+differential by mismatch.
 
 The estimate misses the specification's 25 nV/rtHz. Most of it is the thermal
 noise of GFB's four tail sources, which carry the current that GFB's linear
@@ -408,7 +413,9 @@ settles and the filter settles at its trimmed code. The wakeup row is measured
 on the response bench from that state: the filter runs from the supply ramp,
 PD is held for 1 us, which empties the shifters and leaves the array at RST,
 and the final value is read 5 to 6 us after the release. The held output is
-within 1 % of it WAKEUP_RANGE us after PD falls, against 3 us.
+within 1 % of it 1.58 us after PD falls at tt, ss and ff in the CI run of
+commit 0600d66, against 3 us. The wake-up block bench below, with the array's
+schematic and a positive input, reads up to 1.95 us at ff.
 
 The wake-up block bench reads each stage from the same state (schematic,
 half full scale DC input, default code, runs of 2026-12-22).
@@ -421,8 +428,8 @@ half full scale DC input, default code, runs of 2026-12-22).
 | CH1's common mode within 1 % of VDD/2 of its final offset | 0.76 us | 0.29 us | 0.60 us |
 | Held output within 1 % | 1.58 us | 1.58 us | 1.95 us |
 
-The supply current in power-down is PD_UA uA at ff in the CI run of commit
-CI_COMMIT (power-down bench, schematic with the extracted array), against the
+The supply current in power-down is 0.55 uA at ff in the CI run of commit
+0600d66 (power-down bench, schematic with the extracted array), against the
 stretch limit of 1 uA. The bench runs the filter with its clock for 2.5 us,
 raises PD and keeps the clock running, and averages the supply current from
 1 to 2 us after that. Only ff was run, where leakage is highest. The current
@@ -471,10 +478,10 @@ The array is a common-centroid placement of 0.5 pF cap_mim_m3_1 units on a
 interleaved in one row (capacitor array notes). Magic checks it (no DRC
 errors) and extracts its capacitance, netgen matches it against
 spice/caparray.spice, and every whole-filter bench of the sign-off
-configuration simulates that extraction, as the CI run of commit f26c0fd did.
+configuration simulates that extraction, as the CI run of commit 0600d66 did.
 The sequencer's flow reports 1.06 ns of setup and 0.19 ns of hold slack at the
 slow and fast Liberty corners with a 5 % derate, and no routing, DRC or antenna
-violation (CI run of commit f26c0fd). In simulation its routed netlist runs
+violation (CI run of commit 0600d66). In simulation its routed netlist runs
 through d_cosim, behind transistor output stages sized as its buf_2 outputs.
 
 ![Capacitor array](caparray_layout.png)

@@ -161,11 +161,22 @@ The loop still moves CH1 by about half of its error per clock period.
 0.3 V apart and 30 mV above RST, enters power-down at 3 us (P1 and P3 on, CH1
 to RST) and releases it at 6 us.
 
-CLAMP_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| DETECTOR less RST while running (mV) | 21.9 | 20.8 | 22.4 |
+| DETECTOR less RST at the end of power-down (uV) | 5 | 24 | 2 |
+| Largest plate less RST at the end of power-down (uV) | 5 | 13 | 4 |
+| DETECTOR less RST 1.5 to 2 us after the release (mV) | -0.54 | -0.76 | +0.20 |
 
 ### Differential gain
 
-GAIN_TEXT
+At tt the function bench's gain at 200 kHz reads 11.48 dB with the loop and
+11.50 dB with the loop removed and its outputs replaced by fixed 1.5 uA sources
+(`signoff sim benches/review/review.toml function function_open_cm --corner tt
+--samples 0 -j 1`, schematic). With the loop the function bench reads CH1's
+common mode 7.6 mV above RST, and without it the array sits 19.1 mV above RST.
+The first detector, with two refresh pairs every period and 150 fF sense
+capacitors, cost 0.21 dB in the same comparison.
 
 ## Matching
 
