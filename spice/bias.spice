@@ -52,7 +52,7 @@ Xpdvp vp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 Xpdvn vn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
-* The pull-up is always on, and the sense device is a copy of the reference
+* The pull-up is on while PD is low, and the sense device is a copy of the reference
 * diode, which sinks 2 uA against it once the reference runs. A pull-up with
 * its gate on VCM was too weak at ss, -20 C and started the reference 3.4 us late.
 Xstartenable startsupply PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

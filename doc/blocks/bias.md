@@ -27,7 +27,7 @@ The reference diode is an nfet W=1 L=2 at 2 uA. Four such units in parallel, eac
 
 The hold capacitor on `nres` is only 0.5 pF, and the mirror gates carry only their own 0.3 pF or so. Keep it that way. With a 4 pF hold capacitor the positive loop of the two nmos devices ran faster than the degeneration and the reference relaxed in bursts of about 0.4 us. With 0.22 pF and 0.16 pF more on the gates the reference came within 2 % only 0.4 us after a power-down release; without them it takes 0.20 to 0.27 us (wake-up block bench, tt, ss and ff), at the cost of 0.8 mV more ripple on `vn`.
 
-The start-up pulls the pmos gate down while the reference diode is off. Its pull-up is an always-on pmos of W=0.42 L=12 (about 0.3 uA at tt) against a sense device that copies the reference diode, so the sense node falls as soon as the reference carries its 2 uA. The first pull-up, a weak pmos with its gate on VCM, ran in weak inversion at ss, -20 C and started the reference 3.4 us after the ramp (doc/failures.md).
+The start-up pulls the pmos gate down while the reference diode is off. Its pull-up is a pmos of W=0.42 L=12 (about 0.3 uA at tt), on while PD is low, against a sense device that copies the reference diode, so the sense node falls as soon as the reference carries its 2 uA. The first pull-up, a weak pmos with its gate on VCM, ran in weak inversion at ss, -20 C and started the reference 3.4 us after the ramp (doc/failures.md).
 
 The power-on detector compares the supply with a pfet's threshold and holds POR high until the supply carries it (section Power-on).
 
