@@ -410,6 +410,9 @@ hours. On a 2-core machine that is about 64 minutes of simulation, within CI's
 longest, the trim run at ss (16 us), took 533 s, against 15 CPU minutes. The
 response bench's judged run grew from 12.5 to 15.5 us with this version, since
 its wake-up is now read 5 to 6 us after a release from the power-down state.
+A second CI run, of commit 7a9bb85, which adds only documents, plots, pending
+reasons and three tests, gave the same figures to the last digit with 158
+tests passed, in 24.6 minutes and 131.7 CPU minutes.
 doc/cpu.md tells what was cut earlier: the model's whole-filter run, a second
 run of the flow, and a third of the cost per microsecond from the solver's
 charge and truncation tolerances. The CPU cost of the same work has varied by
