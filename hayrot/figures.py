@@ -86,12 +86,18 @@ def shifter_volts(waves, shifter, instant):
     return float(np.interp(instant, vector(waves, "time"), shifter_across(waves, shifter)))
 
 
+def shifters_mv(waves, instant, label):
+    """Each kind of shifter's voltage at an instant, as figures named after the instant."""
+    return {f"{name}_shifter_at_{label}_mv": 1e3 * shifter_volts(waves, shifter, instant)
+            for name, shifter in SHIFTERS.items()}
+
+
 def power_down_state(waves, release):
     """The filter's state at power-down release: the largest shifter voltage and the array."""
     time = vector(waves, "time")
-    shifters = [abs(shifter_volts(waves, shifter, release)) for shifter in SHIFTERS.values()]
+    shifters = shifters_mv(waves, release, "release").values()
     outputs = {node: float(np.interp(release, time, vector(waves, node))) for node in ("v(outp)", "v(outn)", "v(xdut.rst)")}
-    return {"release_shifter_max_mv": 1e3 * max(shifters),
+    return {"release_shifter_max_mv": max(abs(value) for value in shifters),
             "release_array_diff_mv": 1e3 * (outputs["v(outp)"] - outputs["v(outn)"]),
             "release_array_cm_mv": 1e3 * ((outputs["v(outp)"] + outputs["v(outn)"]) / 2 - outputs["v(xdut.rst)"])}
 

@@ -118,11 +118,8 @@ def wakeup_long(waves):
         return {"rst_in_power_down_mv": 1e3 * ((low + high) / 2 - supply / 2)}
 
     def shifters():
-        entry = plan.TIMING["wakeup_long_entry"]
-        values = {}
-        for name, shifter in figures.SHIFTERS.items():
-            values[f"{name}_shifter_at_entry_mv"] = 1e3 * figures.shifter_volts(waves, shifter, entry)
-            values[f"{name}_shifter_at_release_mv"] = 1e3 * figures.shifter_volts(waves, shifter, release)
+        values = figures.shifters_mv(waves, plan.TIMING["wakeup_long_entry"], "entry")
+        values.update(figures.shifters_mv(waves, release, "release"))
         return values
 
     yield lambda: {"wakeup_us": figures.wakeup_us(waves, release, plan.WAKEUP_LONG_FINAL_WINDOW)}
@@ -218,8 +215,7 @@ def wakeup_block(waves):
         return {"output_us": figures.wakeup_us(waves, release, final_window), "output_final_mv": 1e3 * outputs.mean()}
 
     def power_down_state():
-        values = {f"{name}_shifter_at_release_mv": 1e3 * figures.shifter_volts(waves, shifter, release)
-                  for name, shifter in figures.SHIFTERS.items()}
+        values = figures.shifters_mv(waves, release, "release")
         values.update(figures.power_down_state(waves, release))
         values["beyond_rails_v"] = beyond_rails_v(waves, COUPLED, release)
         return values

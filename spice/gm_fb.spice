@@ -139,7 +139,7 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 p
 .ends gm_fb_inverter
 
 
-.subckt gm_fb_shift VDD VSS IN REF GATE VREF USE USEB REFRESH REFRESHB HOLD HOLDB
+.subckt gm_fb_shift VDD VSS IN REF GATE VREF USE USEB REFRESH REFRESHB CLAMP CLAMPB
 * 1 pF is 50 times the pair's gate capacitance
 xcap PLATE_IN PLATE_G sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
@@ -160,8 +160,8 @@ xrg_p VREF REFRESHB PLATE_G VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 a
 * Power-down short
 * holds the capacitor empty, so every wake-up starts from the same charge
 * whatever the length of power-down; the shorted pair floats
-xhold_n PLATE_IN HOLD PLATE_G VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xhold_p PLATE_IN HOLDB PLATE_G VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort_n PLATE_IN CLAMP PLATE_G VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xshort_p PLATE_IN CLAMPB PLATE_G VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_plate_in PLATE_IN VSS 5f
 cw_plate_g PLATE_G VSS 5f
 .ends gm_fb_shift

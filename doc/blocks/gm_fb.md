@@ -84,6 +84,13 @@ wake-up block bench reads each capacitor's voltage within 1 % of the gate bias
 it sets 0.27 to 0.36 us after the release at tt, ss and ff (design review,
 section Runs of the third circuit).
 
+For about 52 ns after PD falls, LB is high while CLAMP still shorts the
+capacitors, so the shifters that refresh or drive in LB tie IBN2 and IBP2 to
+RST and the clamped gates to CH4 through their switches. The stage times above
+include that. GIN holds its switches open with local drivers instead; the
+clock generator would be the place to hold LB until CLAMP falls, which is not
+built (signoff/pending).
+
 At ss, -20 C and 1.62 V the gate-bias lines sit near the rails: IBN2 at 1.52 V
 and IBP2 at 0.09 V in the same bench, so their 32 uA sources have about 0.1 V
 across them and run below their current. The pairs' gates still follow, since
