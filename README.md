@@ -110,7 +110,8 @@ function row (16.50 dB at tt), GIN at minimum length by IM3 on the model
 (-41.2 to -36.1 dBc over tt, ss and ff), the ring reset to two hot states by
 the logic bench (333 failed checks), and one CH1 unit wired to CH2 by the
 array's LVS. The capacitor array's own configuration ended with SIGNOFF PASS.
-The run took 23.4 min and 127.8 CPU minutes, within CI's budget of 180.
+The run took 23.4 min and 127.8 CPU minutes, within CI's budget of 180; the
+CPU table under Simulation time is from a later CI run with the same figures.
 
 The model's agreement is read at each corner's trimmed code against the
 judged run's 1 MHz tone. The transistors read 8.24, 7.69 and 8.72 dB there at
@@ -309,7 +310,9 @@ run on a fresh clone of commit 0600d66 with an empty HOME and nothing else
 running (2026-12-22), after `make test` had built the flow (1.7 minutes, 155
 tests passed), `make sim` took 191 CPU s (3.2 minutes) and printed a DC gain of
 11.06 dB, peaking of 0.15 dB, a -3 dB bandwidth of 1.011 MHz, rejection of
-68.9 dB and 0.601 mW. doc/response_tt.png is its plot.
+68.9 dB and 0.601 mW. doc/response_tt.png is its plot. The same on a fresh
+clone of commit eb18b80 gave the same figures, with 158 tests in 1.8 minutes
+and `make sim` in 231 CPU s (3.9 minutes).
 
 Its figures are a quick look, not the sign-off's. The sign-off's response
 bench trims the part first, fits its tones on a 200 kHz grid over 5 us, and
@@ -402,68 +405,70 @@ example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --sample
 
 ## Simulation time
 
-The CI run of commit 0600d66 took 23.4 minutes and 127.8 CPU minutes on 8 cores
-with nothing else running, as .ci/run printed it (`ci_cpu_minutes`, the user
-and system time of the run and every child), against the budget of 3 CPU
-hours. On a 2-core machine that is about 64 minutes of simulation, within CI's
-120. The simulations ran at 27.7 CPU s per microsecond on average, and the
-longest, the trim run at ss (16 us), took 533 s, against 15 CPU minutes. The
-response bench's judged run grew from 12.5 to 15.5 us with this version, since
-its wake-up is now read 5 to 6 us after a release from the power-down state.
-A second CI run, of commit 7a9bb85, which adds only documents, plots, pending
-reasons and three tests, gave the same figures to the last digit with 158
-tests passed, in 24.6 minutes and 131.7 CPU minutes.
-doc/cpu.md tells what was cut earlier: the model's whole-filter run, a second
-run of the flow, and a third of the cost per microsecond from the solver's
-charge and truncation tolerances. The CPU cost of the same work has varied by
-1.6 times between CI runs on this machine (71.7 and 113.8 CPU minutes for
-identical figures in the runs of commits f26c0fd and d296f8a), so a slower or
-busier machine may cost more than these figures.
+The CI run of a fresh clone of commit eb18b80 (2026-12-22, empty HOME, nothing
+else running) took 26.8 minutes and 146.9 CPU minutes on 8 cores, as .ci/run
+printed it (`ci_cpu_minutes`, the user and system time of the run and every
+child), against the budget of 3 CPU hours. On a 2-core machine that is about
+73 minutes of simulation, within CI's 120. The simulations ran at 31.8 CPU s
+per microsecond on average, and the longest, the trim run at tt (16 us), took
+613 s, against 15 CPU minutes. Its figures are those of the CI run of commit
+0600d66 (Results) to the last digit; the commits between change documents,
+tests, pending reasons, the names of GFB's power-down switches and the code
+that prints the shifters' voltages. That run of 0600d66 took 23.4 minutes and
+127.8 CPU minutes, and one of 7a9bb85 took 24.6 minutes and 131.7 CPU minutes.
+The response bench's judged run grew from 12.5 to 15.5 us with this version,
+since its wake-up is now read 5 to 6 us after a release from the power-down
+state. doc/cpu.md tells what was cut earlier: the model's whole-filter run, a
+second run of the flow, and a third of the cost per microsecond from the
+solver's charge and truncation tolerances. The CPU cost of the same work has
+varied by up to 1.6 times between CI runs on this machine (71.7 and 113.8 CPU
+minutes for identical figures in the runs of commits f26c0fd and d296f8a), so a
+slower or busier machine may cost more than these figures.
 
-The table below is the analysis time of each simulation in that run, as CI
-printed it. The model bench's DC, AC and noise runs print no analysis time and
-are not in it; each takes seconds.
+The table below is the analysis time of each simulation in the run of eb18b80,
+as CI printed it. The model bench's DC, AC and noise runs print no analysis
+time and are not in it; each takes seconds.
 
 | Run | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|
 | caparray/faults/caparray_ch1_unit | none (no analysis time in its log) | | |
-| caparray/spec/caparray/ff | 13 | 2.0 | 6.6 |
-| caparray/spec/caparray/ss | 13 | 2.0 | 6.5 |
-| caparray/spec/caparray/tt | 13 | 2.0 | 6.7 |
-| hayrot/faults/gfb_crossed/run/spec/function/tt | 205 | 8.0 | 25.7 |
+| caparray/spec/caparray/ff | 15 | 2.0 | 7.7 |
+| caparray/spec/caparray/ss | 15 | 2.0 | 7.7 |
+| caparray/spec/caparray/tt | 16 | 2.0 | 7.8 |
+| hayrot/faults/gfb_crossed/run/spec/function/tt | 243 | 8.0 | 30.4 |
 | hayrot/faults/gfb_crossed | none (no analysis time in its log) | | |
-| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 33 | 3.5 | 9.4 |
-| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 33 | 3.5 | 9.5 |
-| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 31 | 3.5 | 9.0 |
+| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 37 | 3.5 | 10.6 |
+| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 33 | 3.5 | 9.4 |
+| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 37 | 3.5 | 10.6 |
 | hayrot/faults/gin_min_length | none (no analysis time in its log) | | |
 | hayrot/faults/ring_two_hot | none (no analysis time in its log) | | |
-| hayrot/spec/function/ff | 251 | 8.0 | 31.4 |
-| hayrot/spec/function/ss | 248 | 8.0 | 31.0 |
-| hayrot/spec/function/tt | 269 | 8.0 | 33.7 |
-| hayrot/spec/model/ff/operating | 39 | 3.5 | 11.1 |
-| hayrot/spec/model/ss/operating | 35 | 3.5 | 10.0 |
-| hayrot/spec/model/ss_temp_85/operating | 34 | 3.5 | 9.8 |
-| hayrot/spec/model/tt/operating | 33 | 3.5 | 9.3 |
-| hayrot/spec/powerdown/ff | 107 | 4.5 | 23.8 |
-| hayrot/spec/response/ff/operating | 36 | 3.5 | 10.2 |
-| hayrot/spec/response/ff/response_run | 457 | 15.5 | 29.5 |
-| hayrot/spec/response/ff/trim_run | 519 | 16.0 | 32.4 |
-| hayrot/spec/response/ss/operating | 32 | 3.5 | 9.1 |
-| hayrot/spec/response/ss/response_run | 464 | 15.5 | 30.0 |
-| hayrot/spec/response/ss/trim_run | 533 | 16.0 | 33.3 |
-| hayrot/spec/response/tt/operating | 32 | 3.5 | 9.2 |
-| hayrot/spec/response/tt/response_run | 450 | 15.5 | 29.0 |
-| hayrot/spec/response/tt/trim_run | 501 | 16.0 | 31.3 |
-| hayrot/spec/stability/ff | 264 | 8.0 | 33.0 |
-| hayrot/spec/stability/ss | 255 | 8.0 | 31.9 |
-| hayrot/spec/stability/tt | 276 | 8.0 | 34.5 |
-| hayrot/spec/untrimmed/tt_sample_1 | 363 | 11.0 | 33.0 |
-| hayrot/spec/untrimmed/tt_sample_2 | 337 | 11.0 | 30.7 |
-| hayrot/spec/untrimmed/tt_sample_3 | 335 | 11.0 | 30.4 |
-| hayrot/spec/untrimmed/tt_sample_4 | 354 | 11.0 | 32.2 |
-| hayrot/spec/untrimmed/tt_sample_5 | 345 | 11.0 | 31.4 |
-| hayrot/spec/untrimmed/tt_sample_6 | 336 | 11.0 | 30.6 |
-| total | 7248 | 262.0 | 27.7 |
+| hayrot/spec/function/ff | 279 | 8.0 | 34.9 |
+| hayrot/spec/function/ss | 290 | 8.0 | 36.2 |
+| hayrot/spec/function/tt | 284 | 8.0 | 35.5 |
+| hayrot/spec/model/ff/operating | 42 | 3.5 | 12.0 |
+| hayrot/spec/model/ss/operating | 43 | 3.5 | 12.3 |
+| hayrot/spec/model/ss_temp_85/operating | 38 | 3.5 | 11.0 |
+| hayrot/spec/model/tt/operating | 37 | 3.5 | 10.7 |
+| hayrot/spec/powerdown/ff | 120 | 4.5 | 26.7 |
+| hayrot/spec/response/ff/operating | 40 | 3.5 | 11.6 |
+| hayrot/spec/response/ff/response_run | 504 | 15.5 | 32.5 |
+| hayrot/spec/response/ff/trim_run | 611 | 16.0 | 38.2 |
+| hayrot/spec/response/ss/operating | 34 | 3.5 | 9.8 |
+| hayrot/spec/response/ss/response_run | 539 | 15.5 | 34.8 |
+| hayrot/spec/response/ss/trim_run | 599 | 16.0 | 37.5 |
+| hayrot/spec/response/tt/operating | 35 | 3.5 | 10.1 |
+| hayrot/spec/response/tt/response_run | 503 | 15.5 | 32.5 |
+| hayrot/spec/response/tt/trim_run | 613 | 16.0 | 38.3 |
+| hayrot/spec/stability/ff | 278 | 8.0 | 34.8 |
+| hayrot/spec/stability/ss | 293 | 8.0 | 36.7 |
+| hayrot/spec/stability/tt | 272 | 8.0 | 34.0 |
+| hayrot/spec/untrimmed/tt_sample_1 | 420 | 11.0 | 38.2 |
+| hayrot/spec/untrimmed/tt_sample_2 | 428 | 11.0 | 39.0 |
+| hayrot/spec/untrimmed/tt_sample_3 | 438 | 11.0 | 39.8 |
+| hayrot/spec/untrimmed/tt_sample_4 | 421 | 11.0 | 38.3 |
+| hayrot/spec/untrimmed/tt_sample_5 | 417 | 11.0 | 37.9 |
+| hayrot/spec/untrimmed/tt_sample_6 | 364 | 11.0 | 33.1 |
+| total | 8343 | 262.0 | 31.8 |
 
 The whole filter runs at 16.9 to 19.3 CPU s per microsecond in this table, and
 the flow runs once, in `make rtl`.
