@@ -68,8 +68,9 @@ All figures below come from the CI run of a clean clone of commit 0600d66 on
 else running). The transistor rows are simulated on the schematic with the drawn
 capacitor array extracted (capacitance only) and the sequencer's routed netlist
 in d_cosim; no other block is drawn. The response rows come from the response
-bench, which trims each process corner at 27 C and 1.8 V and then runs at the
-corner's own temperature and supply with that code. The model rows come from
+bench, read with 5 mV tones on a +50 mV DC input (half of full scale), not at
+small signal. That bench trims each process corner at 27 C and 1.8 V and then
+runs at the corner's own temperature and supply with that code. The model rows come from
 the model bench at each corner (estimates, from block simulations of the
 schematic with the extracted array), and the model's agreement from the
 response bench's judged run.

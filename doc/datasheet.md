@@ -69,6 +69,9 @@ transistor rows are simulated on the schematic of each block with the drawn
 capacitor array extracted and the sequencer's routed netlist. No other block is
 drawn. Each corner is trimmed at 27 C and 1.8 V and then judged at its own
 temperature and supply with that code, as a part trimmed on the tester would be.
+The trim code, DC gain, peaking, bandwidth and rejection rows come from the
+response bench, read with 5 mV tones on a +50 mV DC input (half of full scale),
+not at small signal.
 The noise and IM3 rows are estimates from the model.
 
 | Row | Limit | tt | ss | ff | Source |
