@@ -16,7 +16,7 @@ SYSTEM_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: help all test sim trim flow rtl layout signoff datasheet tools clean
+.PHONY: help all test sim trim flow rtl layout signoff im3 datasheet tools clean
 
 help:
 	@echo "make test              unit tests of the measurement code and the trim (installs $(VENV))"
@@ -26,6 +26,7 @@ help:
 	@echo "make rtl               build the sequencer's Icarus images, the routed netlist's for the co-simulation"
 	@echo "make layout            draw the capacitor array to build/layout/caparray.gds"
 	@echo "make signoff           every check at every corner, as CI runs it"
+	@echo "make im3 CORNER=ss     two-tone run on transistors at one corner, trimmed code (about 80 CPU minutes)"
 	@echo "make datasheet         datasheet plots from build/signoff/hayrot into doc/ (after make signoff)"
 	@echo "make clean             remove build/"
 
@@ -89,6 +90,13 @@ trim: $(VENV)/installed
 signoff: $(VENV)/installed tools rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/caparray.toml
+
+# Two-tone run on transistors at one corner, INCM=V for another input common mode
+CORNER ?= ss
+IM3_RUN := build/im3/$(CORNER)$(if $(INCM),-$(INCM))
+im3: $(VENV)/installed tools rtl layout
+	signoff sim benches/review/im3.toml im3 --corner $(CORNER) --samples 0 -j 1 --out $(IM3_RUN) $(if $(INCM),--at incm=$(INCM))
+	@cat $(IM3_RUN)/spec/table.md
 
 # Datasheet plots from a sign-off run, LABEL names the run in their titles
 datasheet: $(VENV)/installed

@@ -87,3 +87,11 @@
 .param wakeup_block_release=3.5u
 .param wakeup_block_final_start=8.5u
 .param wakeup_block_stop=9.5u
+
+* Two-tone run
+* The window is one period of the tones' 20 kHz spacing.
+.param im3_tone1=200k
+.param im3_tone2=220k
+.param im3_amplitude=50m
+.param im3_start=6u
+.param im3_stop=56u

@@ -80,16 +80,10 @@ def agreement(folder, header, netlist, temp, code, waves):
             "gain_1m_error_db": float(abs(to_db(modelled) - to_db(measured)))}
 
 
-def run(environment):
-    folder = pathlib.Path(environment["SIGNOFF_DIR"])
-    header = environment["SIGNOFF_HEADER"]
-    netlist = environment["SIGNOFF_NETLIST"]
-    temp = float(environment["SIGNOFF_TEMP"])
-    vdd = float(environment["SIGNOFF_VDD"])
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
-    # Trim run at the tester's conditions, default code
-    print(f"response: trim run at {TESTER_TEMP:g} C, {TESTER_VDD:g} V, code {charge.DEFAULT_CODE}", flush=True)
+def tester_trim(folder, header, netlist, bench="response"):
+    """Trim run at the tester's conditions and the trim procedure on its gains: the code."""
+    # Trim run, default code
+    print(f"{bench}: trim run at {TESTER_TEMP:g} C, {TESTER_VDD:g} V, code {charge.DEFAULT_CODE}", flush=True)
     text = deck_text("benches/trim.sp", header, netlist, charge.DEFAULT_CODE, folder, (TESTER_TEMP, TESTER_VDD))
     waves, output = simulate(folder, "trim_run", text, "trim.dat")
     check_conditions(output, waves, TESTER_TEMP, TESTER_VDD, "trim_run.sp")
@@ -109,10 +103,22 @@ def run(environment):
     trim.write_gains(tester_file, {charge.DEFAULT_CODE: {trim.LOW_HZ: untrimmed["gain_100k_db"],
                                                          trim.HIGH_HZ: untrimmed["gain_800k_db"]}})
     try:
-        code = trim.trim(tester_file, report=lambda line: print(f"response: trim: {line}", flush=True))
+        code = trim.trim(tester_file, report=lambda line: print(f"{bench}: trim: {line}", flush=True))
     except trim.TrimError as error:
         raise BenchError(f"trim: {error}; no code chosen") from None
     print(f"trim_code = {code}", flush=True)
+    return code
+
+
+def run(environment):
+    folder = pathlib.Path(environment["SIGNOFF_DIR"])
+    header = environment["SIGNOFF_HEADER"]
+    netlist = environment["SIGNOFF_NETLIST"]
+    temp = float(environment["SIGNOFF_TEMP"])
+    vdd = float(environment["SIGNOFF_VDD"])
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    code = tester_trim(folder, header, netlist)
 
     # Judged run at the corner's own conditions with that code
     print(f"response: judged run at {temp:g} C, {vdd:g} V, code {code}", flush=True)

@@ -373,3 +373,44 @@ def test_stage_band_taken_from_the_gate_bias():
     assert own == pytest.approx(0.1 * np.log(100), abs=0.04)
     assert scaled == pytest.approx(0.1 * np.log(100 / 7), abs=0.04)
     assert scaled < own
+
+
+def two_tone_waves(cubic):
+    """Two-tone bench waves of a stage with a known cubic term, held and at CH4."""
+    from hayrot import im3_bench
+
+    def output(t):
+        drive = sum(np.sin(2 * np.pi * f * t) for f in im3_bench.TONES) * 0.1
+        return drive + cubic * drive**3
+
+    result = make_waves(output, output, im3_bench.WINDOW[1] + 1e-6)
+    time = result["time"]
+    result["v(outp)"] = 0.9 + output(time) / 2
+    result["v(outn)"] = 0.9 - output(time) / 2
+    return result
+
+
+@pytest.mark.parametrize("cubic", [0.5, -2.0])
+def test_two_tone_products_of_a_known_cubic(cubic):
+    from hayrot import im3_bench
+
+    # each product of a + c a^3 with two tones of a is 3/4 c a^3 against a + 9/4 c a^3
+    amplitude = 0.1
+    expected = 20 * np.log10(abs(0.75 * cubic * amplitude**3) / abs(amplitude + 2.25 * cubic * amplitude**3))
+    found = im3_bench.distortion(two_tone_waves(cubic))
+    assert found["im3_low_dbc"] == pytest.approx(expected, abs=0.05)
+    assert found["im3_high_dbc"] == pytest.approx(expected, abs=0.05)
+    assert found["ch4_im3_dbc"] == pytest.approx(expected, abs=0.05)
+    assert found["im3_dbc"] == max(found["im3_low_dbc"], found["im3_high_dbc"])
+
+
+def test_ch4_is_read_before_each_clock_rise():
+    from hayrot import im3_bench
+
+    time = np.arange(0, 2e-6, 1e-9)
+    instants = im3_bench.clock_rises({"time": time}, 0.5e-6, 1e-6)
+    rises = plan.FIRST_EDGE + plan.CLOCK_PERIOD * np.round((instants + im3_bench.CH4_READ_LEAD - plan.FIRST_EDGE)
+                                                          / plan.CLOCK_PERIOD)
+    assert np.allclose(rises - instants, im3_bench.CH4_READ_LEAD)
+    assert len(instants) == 32
+    assert instants.min() >= 0.5e-6 and instants.max() < 1e-6
