@@ -371,15 +371,17 @@ Findings
      - At ss and code 15 GFB's NMOS input devices are in triode at full
        scale, and the only transistor distortion figure is HD3 of -51.5 dBc.
      - Risks im3 at ss
-     - Not built yet: the margins in gm_fb_range and a transistor two-tone
-       run at ss.
-     - Listed in signoff/pending (transistor_im3)
+     - Margins recorded; the -46 dBc two-tone miss at ss came from the ADC
+       model's reset, now low-threshold. A GFB with every margin above 0.17 V
+       read worse IM3 (doc/failures.md) and was not kept.
+     - make im3 (ss -66.6 dBc); benches/blocks/gm_fb_headroom.sp; ff listed
+       in signoff/pending (transistor_im3)
    * - V1
      - The NMOS stack at ss and full scale has 0.20 V too little headroom
        for a 0.13 V tail resistor, so every GFB device cannot stay saturated.
      - Risks im3 at ss
-     - Not built yet, as U14.
-     - Listed in signoff/pending (transistor_im3)
+     - No tail resistor was added; see U14.
+     - As U14
    * - V2
      - The recomputed noise budget comes to 27 nV/rtHz.
      - Blocks noise

@@ -1,4 +1,4 @@
-"""Charge model of the filter with fitted transconductors.
+"""Charge model of the filter with the transconductors' DC characteristics.
 
 The array is stepped one clock period at a time. In period k, sampling
 capacitor j sits on node (k - j) mod 5 of each side (CH1 to CH4, then the
@@ -14,7 +14,7 @@ kT/C of every reset, transfer and level-shifter refresh, each carried to the
 held samples and divided by the signal's gain.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -25,14 +25,13 @@ BOLTZMANN = 1.380649e-23
 NODES = 4
 SAMPLING = 5
 
-# Terms of the transconductor polynomials, as powers of (input, CH1): fifth order
-# in the input and third in CH1
+# Terms of a polynomial transconductor, as powers of (input, CH1)
 TERMS = tuple((i, j) for j in range(4) for i in range(6))
 
 
 @dataclass(frozen=True)
 class Polynomial:
-    """Current into one side's CH1 from a transconductor, in its input and CH1."""
+    """Current into one side's CH1 from a transconductor given by its terms."""
     coefficients: tuple
 
     def current(self, drive, ch1):
@@ -54,40 +53,96 @@ def linear(transconductance, conductance=0.0):
     return Polynomial(tuple(coefficients))
 
 
-def central_slopes(drive, ch1, current):
-    """Slopes at the operating point from the sweep points next to it."""
-    def slope(along, across):
-        on_axis = np.isclose(across, 0.0)
-        levels = np.unique(np.round(along[on_axis], 9))
-        step = np.min(np.abs(levels[levels != 0]))
-        above = on_axis & np.isclose(along, step)
-        below = on_axis & np.isclose(along, -step)
-        if not (above.any() and below.any()):
-            raise ValueError("the sweep has no points either side of the operating point")
-        return float((current[above].mean() - current[below].mean()) / (2 * step))
-    return slope(drive, ch1), slope(ch1, drive)
+def catmull_rom(position):
+    """Weights of the four levels around a position, in steps from the level below it."""
+    t = np.asarray(position, dtype=float)
+    return ((-t**3 + 2 * t**2 - t) / 2, (3 * t**3 - 5 * t**2 + 2) / 2,
+            (-3 * t**3 + 4 * t**2 + t) / 2, (t**3 - t**2) / 2)
 
 
-def fit(drive, ch1, current):
-    """Polynomial of a transconductor.
+@dataclass(frozen=True, eq=False)
+class Characteristic:
+    """Current into one side's CH1 from a transconductor, its DC sweep interpolated.
 
-    The linear terms are the slopes at the operating point, so the small-signal
-    response is exact there; the other terms are fitted by least squares to
-    what is left over the sweep.
+    The sweep is a grid, evenly spaced in the input and in CH1, through the
+    operating point. Between levels the current is a Catmull-Rom cubic in each
+    direction, whose slope at a level is the central difference across it, so
+    the slopes at the operating point are those of the points either side.
     """
-    drive, ch1, current = (np.asarray(a, dtype=float) for a in (drive, ch1, current))
-    transconductance, conductance = central_slopes(drive, ch1, current)
-    rest = [term for term in TERMS if term not in ((1, 0), (0, 1))]
-    columns = np.column_stack([drive**i * ch1**j for i, j in rest])
-    if np.linalg.matrix_rank(columns) < len(rest):
-        raise ValueError("the sweep does not span the polynomial's terms")
-    remainder = current - transconductance * drive - conductance * ch1
-    solution, *_ = np.linalg.lstsq(columns, remainder, rcond=None)
-    fitted = dict(zip(rest, solution))
-    fitted[(1, 0)], fitted[(0, 1)] = transconductance, conductance
-    coefficients = tuple(float(fitted[term]) for term in TERMS)
-    residual = current - sum(c * drive**i * ch1**j for (i, j), c in zip(TERMS, coefficients))
-    return Polynomial(coefficients), float(np.sqrt(np.mean(residual**2)))
+    drive: np.ndarray       # input levels, rising
+    ch1: np.ndarray         # CH1 levels, rising
+    currents: np.ndarray    # by input level, then CH1 level
+    padded: np.ndarray = field(init=False, repr=False)
+
+    def __post_init__(self):
+        # The grid with one more level each side, for the cells at its edges
+        object.__setattr__(self, "padded", extended(extended(self.currents, 0), 1))
+
+    def current(self, drive, ch1):
+        positions = [(np.asarray(value, dtype=float) - levels[0]) / (levels[1] - levels[0])
+                     for value, levels in ((drive, self.drive), (ch1, self.ch1))]
+        for position, levels, name in zip(positions, (self.drive, self.ch1), ("input", "CH1")):
+            if np.any(position < -1e-9) or np.any(position > len(levels) - 1 + 1e-9):
+                raise ValueError(f"the {name} left the swept range, {levels[0]:.3g} to {levels[-1]:.3g} V")
+        cells = [np.clip(np.floor(position).astype(int), 0, len(levels) - 2)
+                 for position, levels in zip(positions, (self.drive, self.ch1))]
+        weights = [catmull_rom(position - cell) for position, cell in zip(positions, cells)]
+        total = 0.0
+        for row, row_weight in enumerate(weights[0]):
+            for column, column_weight in enumerate(weights[1]):
+                total = total + row_weight * column_weight * self.padded[cells[0] + row, cells[1] + column]
+        return total
+
+    def slope(self, variable):
+        """First derivative at the operating point, 0 for the input and 1 for CH1."""
+        row = int(np.argmin(np.abs(self.drive)))
+        column = int(np.argmin(np.abs(self.ch1)))
+        if variable == 0:
+            return float((self.currents[row + 1, column] - self.currents[row - 1, column]) /
+                         (self.drive[row + 1] - self.drive[row - 1]))
+        return float((self.currents[row, column + 1] - self.currents[row, column - 1]) /
+                     (self.ch1[column + 1] - self.ch1[column - 1]))
+
+
+def extended(currents, axis):
+    """The grid with a level added at each end along one axis, on the parabola through the last three.
+
+    A straight line there would leave the edge cells only first-order exact.
+    """
+    def level(index):
+        return np.take(currents, [index], axis=axis)
+    first = 3 * level(0) - 3 * level(1) + level(2)
+    last = 3 * level(-1) - 3 * level(-2) + level(-3)
+    return np.concatenate([first, currents, last], axis=axis)
+
+
+def grid_levels(values, name):
+    """Evenly spaced levels of a swept variable, one of them the operating point."""
+    levels = np.unique(np.round(np.asarray(values, dtype=float), 9))
+    if len(levels) < 4:
+        raise ValueError(f"the sweep has {len(levels)} {name} levels; the interpolation needs at least 4")
+    steps = np.diff(levels)
+    if not np.allclose(steps, steps[0], rtol=1e-6, atol=1e-9):
+        raise ValueError(f"the {name} levels of the sweep are not evenly spaced")
+    inside = np.abs(levels) < 1e-9
+    if not inside.any() or inside[0] or inside[-1]:
+        raise ValueError(f"the sweep has no {name} levels either side of the operating point")
+    return levels
+
+
+def characteristic(drive, ch1, current):
+    """A transconductor's characteristic from the points of its DC sweep."""
+    drive, ch1, current = (np.asarray(a, dtype=float).ravel() for a in (drive, ch1, current))
+    drive_levels, ch1_levels = grid_levels(drive, "input"), grid_levels(ch1, "CH1")
+    rows = np.searchsorted(drive_levels, np.round(drive, 9))
+    columns = np.searchsorted(ch1_levels, np.round(ch1, 9))
+    currents = np.full((len(drive_levels), len(ch1_levels)), np.nan)
+    counts = np.zeros(currents.shape, dtype=int)
+    np.add.at(counts, (rows, columns), 1)
+    currents[rows, columns] = current
+    if np.any(counts != 1):
+        raise ValueError("the sweep does not hold every point of its grid exactly once")
+    return Characteristic(drive_levels, ch1_levels, currents)
 
 
 @dataclass(frozen=True)

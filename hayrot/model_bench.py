@@ -97,18 +97,19 @@ def run_transconductors(folder, header, netlist, operating, code):
 
     gin = read_table(folder / "gin_sweep.dat", ("i(vginp)", "i(vginn)", "v(x)", "v(y)"))
     gfb = read_table(folder / "gfb_sweep.dat", ("i(vgfbp)", "i(vgfbn)", "v(z)", "v(y)"))
-    fits = {}
+    characteristics = {}
     for name, table, drive, meters in (("gin", gin, "v(x)", ("i(vginp)", "i(vginn)")),
                                        ("gfb", gfb, "v(z)", ("i(vgfbp)", "i(vgfbn)"))):
         sides = []
         for side, meter in zip((1.0, -1.0), meters):
             try:
-                polynomial, residual = model.fit(table[drive], side * table["v(y)"], table[meter])
+                sides.append(model.characteristic(table[drive], side * table["v(y)"], table[meter]))
             except ValueError as error:
-                raise BenchError(f"{name} fit: {error}") from None
-            print(f"model: {name} side {'PN'[side < 0]} fit residual {residual * 1e9:.3g} nA", flush=True)
-            sides.append(polynomial)
-        fits[name] = tuple(sides)
+                raise BenchError(f"{name} sweep: {error}") from None
+        print(f"model: {name} swept at {sides[0].currents.size} points a side, "
+              f"{sides[0].drive[1] - sides[0].drive[0]:.3g} V steps of its input and "
+              f"{sides[0].ch1[1] - sides[0].ch1[0]:.3g} V of CH1", flush=True)
+        characteristics[name] = tuple(sides)
 
     loads = {name: printed(output, f"ch1_load_{name}") for name in ("gin", "gfb", "cm", "cm_joined")}
     for name, value in loads.items():
@@ -132,7 +133,7 @@ def run_transconductors(folder, header, netlist, operating, code):
         table = read_table(folder / f"{name}_noise.dat", ("onoise_spectrum",))
         densities[name] = table["onoise_spectrum"]**2
         densities["frequency"] = table["scale"]
-    return fits, loads, densities, ratio
+    return characteristics, loads, densities, ratio
 
 
 def capacitance(output, source, phase):
@@ -178,13 +179,13 @@ def run_array(folder, header, netlist):
             "switch": float(np.median(resistance)), "adc": loads["vadc"], "gin_shifter": loads["vgin"]}
 
 
-def parameters(operating, fits, loads, densities, array, temperature):
+def parameters(operating, characteristics, loads, densities, array, temperature):
     """The model of the corner from its block runs."""
     return model.Parameters(
         history=array["history"], sampling=array["sampling"], adc=array["adc"],
         ch1_load=loads["gin"] + loads["gfb"] + loads["cm"], ch1_refresh=loads["cm_refresh"],
         ch4_load=operating["ch4_load"],
-        switch=array["switch"], gin=fits["gin"], gfb=fits["gfb"], temperature=temperature,
+        switch=array["switch"], gin=characteristics["gin"], gfb=characteristics["gfb"], temperature=temperature,
         gin_shifter=array["gin_shifter"], gfb_shifter=array["adc"],
         noise_frequencies=tuple(densities["frequency"]), gin_noise=tuple(densities["gin"]),
         gfb_noise=tuple(densities["gfb"]))
@@ -193,9 +194,9 @@ def parameters(operating, fits, loads, densities, array, temperature):
 def corner_parameters(folder, header, netlist, temperature, code):
     """Block runs at the header's corner and a code: the model, and the resistor check's ratio."""
     operating = run_operating(folder, header, netlist, code)
-    fits, loads, densities, resistor_ratio = run_transconductors(folder, header, netlist, operating, code)
+    characteristics, loads, densities, resistor_ratio = run_transconductors(folder, header, netlist, operating, code)
     array = run_array(folder, header, netlist)
-    return parameters(operating, fits, loads, densities, array, temperature), resistor_ratio
+    return parameters(operating, characteristics, loads, densities, array, temperature), resistor_ratio
 
 
 def run(environment):

@@ -118,19 +118,87 @@ def test_sampled_noise_follows_kt():
         assert hot[name] == pytest.approx(np.sqrt(2) * cold[name], rel=1e-9)
 
 
-def test_fit_recovers_a_polynomial():
-    drive, ch1 = np.meshgrid(np.linspace(-0.2, 0.2, 9), np.linspace(-0.4, 0.4, 5))
-    current = 1e-4 * drive + 3e-5 * drive**3 - 2e-6 * ch1 + 1e-6 * drive * ch1
-    polynomial, residual = model.fit(drive.ravel(), ch1.ravel(), current.ravel())
-    # the linear terms are central differences, exact to the cubic's share over one step
-    assert residual < 1e-8
-    assert polynomial.slope(0) == pytest.approx(1e-4, rel=1e-3)
-    assert polynomial.slope(1) == pytest.approx(-2e-6, rel=1e-6)
+def swept(function, drive_levels, ch1_levels):
+    drive, ch1 = np.meshgrid(drive_levels, ch1_levels, indexing="ij")
+    return model.characteristic(drive, ch1, function(drive, ch1))
 
 
-def test_fit_refuses_a_sweep_that_misses_terms():
+def cubic_side(drive, ch1):
+    return 6e-7 + 1.27e-4 * drive - 3e-5 * drive**2 + 5.3e-5 * drive**3 - 1.5e-6 * ch1 - 4e-6 * drive**2 * ch1
+
+
+def test_characteristic_passes_through_its_sweep():
+    drive, ch1 = np.linspace(-0.2, 0.2, 9), np.linspace(-0.45, 0.45, 7)
+    found = swept(cubic_side, drive, ch1)
+    grid_drive, grid_ch1 = np.meshgrid(drive, ch1, indexing="ij")
+    assert np.allclose(found.current(grid_drive, grid_ch1), cubic_side(grid_drive, grid_ch1), rtol=0, atol=1e-15)
+
+
+def test_characteristic_follows_a_cubic_between_its_points():
+    found = swept(cubic_side, np.linspace(-0.2, 0.2, 21), np.linspace(-0.45, 0.45, 37))
+    drive, ch1 = np.random.default_rng(1).uniform(-0.2, 0.2, 200), np.random.default_rng(2).uniform(-0.45, 0.45, 200)
+    # Catmull-Rom is exact to second order, so a cubic misses by a fraction of its term over one step
+    assert np.max(np.abs(found.current(drive, ch1) - cubic_side(drive, ch1))) < 5.3e-5 * 0.02**3
+
+
+def test_characteristic_slopes_are_the_central_differences():
+    step = 0.02
+    found = swept(cubic_side, np.linspace(-0.2, 0.2, 21), np.linspace(-0.45, 0.45, 37))
+    assert found.slope(0) == pytest.approx(1.27e-4 + 5.3e-5 * step**2, rel=1e-9)
+    assert found.slope(1) == pytest.approx(-1.5e-6, rel=1e-9)
+
+
+def test_linear_characteristics_give_the_linear_filter():
+    def side(transconductance, conductance):
+        return swept(lambda d, c: transconductance * d + conductance * c, np.linspace(-0.5, 0.5, 11),
+                     np.linspace(-0.45, 0.45, 7))
+    swept_params = model.Parameters(gin=(side(122.5e-6, -1e-6), side(-122.5e-6, -1e-6)),
+                                    gfb=(side(-10.5e-6, 0.0), side(10.5e-6, 0.0)))
+    plain = model.Parameters(gin=(model.linear(122.5e-6, -1e-6), model.linear(-122.5e-6, -1e-6)))
+    for frequency in (0.0, 200e3, 1e6):
+        assert linear_db(swept_params, frequency) == pytest.approx(linear_db(plain, frequency), abs=1e-9)
+    assert model.gain_at(swept_params, 200e3, 0.005, 4e-6, 9e-6) == pytest.approx(linear_db(plain, 200e3), abs=0.05)
+
+
+def test_swept_cubic_gives_the_textbook_im3():
+    first, third, amplitude = 124e-6, 8e-5, 0.05
+    def side(sign):
+        return swept(lambda d, c: sign * (first * d + third * d**3), np.linspace(-0.2, 0.2, 21),
+                     np.linspace(-0.45, 0.45, 7))
+    params = model.Parameters(gin=(side(1), side(-1)))
+    expected = 20 * np.log10(0.75 * third * amplitude**2 / first)
+    assert model.im3_dbc(params, amplitude=amplitude) == pytest.approx(expected, abs=0.5)
+
+
+def test_bench_reads_a_sweep_into_characteristics():
+    table = model_bench.read_table(CASES / "model_sweep_grid.txt", ("i(vginp)", "i(vginn)", "v(x)", "v(y)"))
+    positive = model.characteristic(table["v(x)"], table["v(y)"], table["i(vginp)"])
+    negative = model.characteristic(table["v(x)"], -table["v(y)"], table["i(vginn)"])
+    assert positive.currents.shape == negative.currents.shape == (9, 7)
+    assert positive.slope(0) == pytest.approx(1.27e-4 + 5.3e-5 * 0.05**2, rel=1e-6)
+    assert negative.slope(0) == pytest.approx(-positive.slope(0), rel=1e-6)
+    assert positive.slope(1) == negative.slope(1) == pytest.approx(-1.5e-6, rel=1e-6)
+    assert negative.current(0.1, -0.3) == pytest.approx(6e-7 - 1.27e-4 * 0.1 - 3e-5 * 0.01 - 5.3e-5 * 0.001
+                                                        + 1.5e-6 * 0.3 + 4e-6 * 0.01 * 0.3, abs=1e-15)
+
+
+@pytest.mark.parametrize("drive, ch1", [
+    (np.linspace(-0.2, 0.2, 9), np.zeros(9)),                                         # no CH1 levels
+    (np.concatenate([np.linspace(-0.2, 0.2, 9)] * 2), np.repeat([0.0, 0.1], 9)),    # no CH1 level below rest
+    (np.tile([-0.2, -0.1, 0.0, 0.05, 0.2], 5), np.repeat(np.linspace(-0.4, 0.4, 5), 5)),  # uneven input levels
+    (np.tile(np.linspace(-0.2, 0.2, 5), 5)[:-1], np.repeat(np.linspace(-0.4, 0.4, 5), 5)[:-1]),  # a missing point
+])
+def test_characteristic_refuses_a_sweep_off_its_grid(drive, ch1):
     with pytest.raises(ValueError):
-        model.fit(np.linspace(-0.2, 0.2, 9), np.zeros(9), np.zeros(9))
+        model.characteristic(drive, ch1, np.zeros(len(drive)))
+
+
+def test_characteristic_refuses_a_point_beyond_its_sweep():
+    found = swept(cubic_side, np.linspace(-0.2, 0.2, 9), np.linspace(-0.45, 0.45, 7))
+    with pytest.raises(ValueError, match="input"):
+        found.current(0.25, 0.0)
+    with pytest.raises(ValueError, match="CH1"):
+        found.current(0.0, -0.5)
 
 
 def test_missing_sweep_output_fails(tmp_path):

@@ -110,9 +110,12 @@ let rcheck_ohm = v(rcheck)/1u
 print rcheck_ohm
 
 * GIN over the input and CH1, GFB over CH4 and CH1
-dc vx -0.2 0.2 0.025 vy -0.45 0.45 0.15
+* The model interpolates these grids. GFB's pairs near triode from about 0.15 V
+* either side of RST at tt, and that knee sets GFB's share of IM3, so CH1 steps
+* by 25 mV; steps of 0.15 V put that share 1.2 dB high.
+dc vx -0.2 0.2 0.02 vy -0.45 0.45 0.025
 wrdata gin_sweep.dat i(vginp) i(vginn) v(x) v(y)
-dc vz -0.5 0.5 0.05 vy -0.45 0.45 0.15
+dc vz -0.5 0.5 0.02 vy -0.45 0.45 0.025
 wrdata gfb_sweep.dat i(vgfbp) i(vgfbn) v(z) v(y)
 
 * Capacitance on CH1 from GIN, GFB and the loop, driven differentially

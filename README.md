@@ -387,7 +387,7 @@ array for its node capacitances (benches/model/array.sp). The same
 transconductor deck reads the common-mode detector's load on CH1 twice, with
 its refresh pair joined and parted, and the model takes the difference,
 emptied once every five periods, as a conductance on CH1 with its kT/C. hayrot/model.py then
-steps the charge equations period by period with those polynomials and
+steps the charge equations period by period with those sweeps, interpolated, and
 capacitances for IM3, and runs the same equations, linearised, for the noise
 estimate. The bench runs no whole filter, so the GIN fault, which reruns it at
 every corner, stays short. It writes no cache and stops on any failed

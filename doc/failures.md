@@ -516,3 +516,51 @@ the detector tied to RST until CLAMP fell (0.99 us at ss and 1.62 us at ff,
 since the kick's first part stayed on the detector as an offset), and the
 design, with the detector free from the end of the all-on state. The held
 output is within 1 % after 1.58, 1.58 and 1.95 us, inside the 2.4 us budget.
+
+## IM3 on transistors at ss: the ADC model's reset
+
+The first two-tone run on transistors (make im3, 2026-12-22, ss at code 12)
+read -46.4 dBc on the held samples against -60, where the model read -57.2 at
+the same corner and code. GFB's NMOS input devices came down to 0.07 V of
+drain-source at the low extremes, so GFB's headroom was taken for the cause.
+
+Attempts on GFB, each judged by the same run at ss:
+
+1. A res_high_po head on the NMOS gate-bias stack in place of the diode
+   (the pair's sources from 0.62 to 0.48 V), and a low-threshold PMOS pair and
+   replica with a longer head. Every input device and tail kept at least
+   0.17 V over saturation, and GFB's slope moved by 3.2 % over a full-scale
+   in-phase swing against 14.9 % before (benches/blocks/gm_fb_headroom.sp).
+   The run read -49.9 dBc.
+2. The same run with GFB replaced by an ideal transconductor read -51.1 dBc,
+   and with GIN replaced by one -47.7 dBc. The third-order product grew from
+   -62 dBc of the tone at CH1 to -50 dBc at CH4, so the array's output side
+   made it, not either transconductor.
+3. The cause: the bench's ADC model reset its 1 pF through a standard gate
+   (nfet W=2, pfet W=4). At ss, -20 C and 1.62 V that gate is below threshold
+   near VDD/2, and the reset left up to 160 mV of the last sample (7 mV at
+   tt). That memory, through a conduction that depends on the held level,
+   entered CH4 at every tracking. The reset gate is now the sampling switch's
+   low-threshold pair, so the load resets as the specification describes.
+
+With the ADC reset working, today's GFB reads -66.6 dBc at ss (code 12),
+-83.8 dBc at tt (code 9) and -59.7 dBc at ff (code 4). Attempt 1 read -56.6
+dBc at ss, and its NMOS head alone -59.9 dBc, so neither was kept. GFB is
+unchanged, and its NMOS input devices still come to 0.06 V of drain-source at
+ss. The DC gain at ss fell by about 0.8 dB with the working reset, since the
+ADC now takes its full charge from CH4 every frame.
+
+## Model IM3 from polynomials over a knee
+
+The model's IM3 at tt, code 9 read -67.5 dBc, with its GIN term dominant,
+against -80 dBc on transistors. GFB's current has a sharp knee in CH1: its
+pairs near triode from about 0.15 V of swing, and its output conductance rises
+from 0.35 to about 9 uA/V by 0.45 V. A polynomial of third order in CH1,
+fitted over the whole sweep, could not follow it, and refits over other ranges
+scattered by 10 dB. In block two-tone runs (benches/blocks/gm_two_tone.sp, tt,
+code 9, CH1 and CH4 driven as in the filter) GFB's product read 4.93 nA on
+transistors and 1.57 nA from the polynomial. The model now interpolates the
+DC sweeps, taken in 20 and 25 mV steps, with a bicubic curve (5.29 nA there),
+and reads -72.9 dBc at tt. It still does not follow the whole filter: -77.4
+against -66.6 dBc at ss, code 12, where GIN's and GFB's terms nearly cancel in
+the model.

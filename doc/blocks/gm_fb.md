@@ -75,6 +75,28 @@ and the step size between neighbouring codes are not measured yet. In the same
 bench the NMOS pair's sources sit at 0.575 V and the PMOS pair's at
 1.383 V (VDD - 0.42 V).
 
+## Headroom at ss
+
+`benches/blocks/gm_fb_headroom.sp` holds CH1 and CH4 at differential offsets
+about RST, steps CH4 by 20 mV at each to read GFB's slope, and reads every
+input device's and tail's margin over its saturation voltage (the smaller
+side of each). The table is its run at ss, -20 C, 1.62 V and code 15 on
+2026-12-22 (schematic, under `benches/blocks/blocks.toml`).
+
+| CH1, CH4 offset (V differential) | GFB per side (uA/V) | NMOS input | PMOS input | NMOS tail | PMOS tail |
+|---|---|---|---|---|---|
+| 0, 0 | 26.41 | 0.079 | 0.353 | 0.504 | 0.197 |
+| +0.3, 0 | 23.92 | -0.056 | 0.213 | 0.480 | 0.195 |
+| 0, +0.36 | 27.45 | -0.059 | 0.184 | 0.366 | 0.040 |
+| -0.3, +0.36 (as at 0.8 MHz) | 24.45 | -0.179 | 0.035 | 0.366 | 0.041 |
+| +0.4, +0.36 (as at 200 kHz) | 29.56 | 0.034 | 0.330 | 0.362 | 0.038 |
+
+The NMOS input devices enter triode with CH1 low, and the PMOS tails come
+within 0.04 V of saturation with CH4 at full scale. A version with a
+res_high_po NMOS head and a low-threshold PMOS pair kept every margin above
+0.17 V and GFB's slope within 3.2 %, but it read worse IM3 in the whole
+filter at ss (doc/failures.md, IM3 on transistors at ss), so it was not kept.
+
 ## Power-down and wake-up
 
 In power-down CLAMP clamps the pairs' gates to the rails and shorts every
