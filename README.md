@@ -328,6 +328,18 @@ land too, and the figure at its -60 dB level moves with them.
 `make signoff` runs every check at every corner, as CI does (`.ci/run`). The
 open items are listed in signoff/pending.
 
+`make im3 CORNER=ss` runs the two-tone run on transistors at one corner:
+the response bench's trim at 27 C and 1.8 V, then two 50 mV peak tones at 200
+and 220 kHz from power-up for 56 us at the corner with that code, read over
+one 50 us period of the tones' difference. It prints IM3 of the held samples
+(judged against -60 dBc by the row im3_transistor of benches/review/im3.toml)
+and of CH4 read 1 ns before each clock rise, GFB's drain-source voltages over
+the window, and the model's IM3 at the same corner and code. `INCM=0.81` sets
+another input common mode (0.9 V by default). A run takes about 35 CPU
+minutes, so CI does not run it. Its runs of 2026-12-22 on the netlists of
+commit 903e55c read -66.6 dBc at ss (code 12), -83.8 dBc at tt (code 9) and
+-59.7 dBc at ff (code 4), a listed miss.
+
 After `make signoff`, `make datasheet LABEL="..."` draws the datasheet's plots
 from build/signoff/hayrot into doc/, with LABEL naming the run in their titles.
 It stops and names the file that is missing when a run is absent.
