@@ -79,11 +79,24 @@ class Characteristic:
         object.__setattr__(self, "padded", extended(extended(self.currents, 0), 1))
 
     def current(self, drive, ch1):
+        # Beyond the sweep the current goes on along the edge's slope. Only a
+        # faulty part gets there (a planted GIN fault drove CH4 past 0.5 V).
+        drive, ch1 = np.asarray(drive, dtype=float), np.asarray(ch1, dtype=float)
+        held = [np.clip(value, levels[0], levels[-1]) for value, levels in ((drive, self.drive), (ch1, self.ch1))]
+        edge = self.interpolated(*held)
+        total = edge
+        for axis, (value, inside, levels) in enumerate(zip((drive, ch1), held, (self.drive, self.ch1))):
+            excess = value - inside
+            if np.any(excess != 0):
+                step = (levels[1] - levels[0]) / 2
+                inward = inside - np.sign(excess) * step
+                nearer = self.interpolated(inward, held[1]) if axis == 0 else self.interpolated(held[0], inward)
+                total = total + (edge - nearer) / step * np.abs(excess)
+        return total
+
+    def interpolated(self, drive, ch1):
         positions = [(np.asarray(value, dtype=float) - levels[0]) / (levels[1] - levels[0])
                      for value, levels in ((drive, self.drive), (ch1, self.ch1))]
-        for position, levels, name in zip(positions, (self.drive, self.ch1), ("input", "CH1")):
-            if np.any(position < -1e-9) or np.any(position > len(levels) - 1 + 1e-9):
-                raise ValueError(f"the {name} left the swept range, {levels[0]:.3g} to {levels[-1]:.3g} V")
         cells = [np.clip(np.floor(position).astype(int), 0, len(levels) - 2)
                  for position, levels in zip(positions, (self.drive, self.ch1))]
         weights = [catmull_rom(position - cell) for position, cell in zip(positions, cells)]

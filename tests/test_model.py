@@ -193,12 +193,13 @@ def test_characteristic_refuses_a_sweep_off_its_grid(drive, ch1):
         model.characteristic(drive, ch1, np.zeros(len(drive)))
 
 
-def test_characteristic_refuses_a_point_beyond_its_sweep():
+def test_characteristic_goes_on_along_the_edge_beyond_its_sweep():
     found = swept(cubic_side, np.linspace(-0.2, 0.2, 9), np.linspace(-0.45, 0.45, 7))
-    with pytest.raises(ValueError, match="input"):
-        found.current(0.25, 0.0)
-    with pytest.raises(ValueError, match="CH1"):
-        found.current(0.0, -0.5)
+    edge, inward = found.current(0.2, 0.0), found.current(0.175, 0.0)
+    assert found.current(0.3, 0.0) == pytest.approx(edge + (edge - inward) / 0.025 * 0.1)
+    edge, inward = found.current(0.0, -0.45), found.current(0.0, -0.375)
+    assert found.current(0.0, -0.6) == pytest.approx(edge + (edge - inward) / 0.075 * 0.15)
+    assert np.isfinite(found.current(np.array([0.5, -0.5]), np.array([0.9, -0.9]))).all()
 
 
 def test_missing_sweep_output_fails(tmp_path):
