@@ -114,6 +114,19 @@ array's LVS. The capacitor array's own configuration ended with SIGNOFF PASS.
 The run took 23.4 min and 127.8 CPU minutes, within CI's budget of 180; the
 CPU table under Simulation time is from a later CI run with the same figures.
 
+Since that run the bench's ADC model resets through a low-threshold gate
+(doc/failures.md, IM3 on transistors at ss), and the model interpolates the
+transconductors' DC sweeps. Both change figures of the table above. The CI run
+of commit 7b0fb93 (2026-12-22, clean clone, empty HOME) passed 21 of 22 spec
+rows, with only the noise estimate open at 40.29 nV/rtHz; the model's IM3 read
+-73.17 dBc at tt and -64.87 dBc at ff, inside -60 dBc at all three corners.
+In a response run at ss (2026-12-22, schematic) the DC gain after trim read
+10.21 dB, peaking 0.08 dB, bandwidth 0.992 MHz, rejection 62.2 dB and the
+model's agreement 0.185 dB. The IM3 row is judged on the model. The two-tone
+run on transistors (make im3, Running it) meets -60 dBc at ss (-66.6 dBc) and
+tt (-83.8 dBc) but fails it at ff (-59.7 dBc), and the model does not follow
+those runs (signoff/pending, transistor_im3).
+
 The model's agreement is read at each corner's trimmed code against the
 judged run's 1 MHz tone. The transistors read 8.24, 7.69 and 8.72 dB there at
 tt, ss and ff, and the model 7.87, 6.76 and 8.37 dB.

@@ -95,6 +95,12 @@ Two rows are not met: the noise estimate, by 15 nV/rtHz, and the model's
 agreement with the transistors at ss. The README's Status section and the
 sign-off configuration's pending list give the reasons and the attempts.
 
+The table predates two changes: the bench's ADC model now resets through a
+low-threshold gate, and the model interpolates the transconductors' DC
+sweeps. In the CI run of commit 7b0fb93 every row but the noise estimate was
+met, the model's agreement at ss included, and a response run at ss read a DC
+gain of 10.21 dB after trim (README, Results).
+
 Every whole-filter figure of this datasheet is taken with a source of 1 kOhm
 per side and the ADC model as the load, as in every bench. The gain with
 another source is in the Input section.
@@ -362,8 +368,12 @@ the charge its reset leaves is counted here.
 
 IM3 is read from a two-tone run of the model's charge equations, 50 mV peak
 differential at 200 and 220 kHz, on the held samples over one 50 us period of
-the tones' difference. It meets -60 dBc at every corner, but not the -70 dBc
-stretch limit.
+the tones' difference. In the CI run of commit 7b0fb93 it met -60 dBc at every
+corner (-73.17 dBc at tt, -64.87 dBc at ff), but not the -70 dBc stretch limit.
+The same two tones on the transistors (make im3, runs of 2026-12-22 with the
+extracted array) read -66.6 dBc at ss, code 12, and -83.8 dBc at tt, code 9,
+and fail the row at ff with -59.7 dBc at code 4. The model does not follow
+these runs yet, so treat its IM3 as an estimate, not a bound.
 
 ## Trim
 
