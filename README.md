@@ -118,7 +118,9 @@ Since that run the bench's ADC model resets through a low-threshold gate
 (doc/failures.md, IM3 on transistors at ss), and the model interpolates the
 transconductors' DC sweeps. Both change figures of the table above. The CI run
 of commit 7b0fb93 (2026-12-22, clean clone, empty HOME) passed 21 of 22 spec
-rows, with only the noise estimate open at 40.29 nV/rtHz; the model's IM3 read
+rows, with only the noise estimate open at 40.29 nV/rtHz, but ended SIGNOFF
+FAIL, since the model stopped on the planted GIN fault instead of reading it
+(mended in commit 482b9f8); the model's IM3 read
 -73.17 dBc at tt and -64.87 dBc at ff, inside -60 dBc at all three corners.
 In a response run at ss (2026-12-22, schematic) the DC gain after trim read
 10.21 dB, peaking 0.08 dB, bandwidth 0.992 MHz, rejection 62.2 dB and the
