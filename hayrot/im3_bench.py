@@ -5,7 +5,6 @@ and SIGNOFF_VDD set, and SIGNOFF_INCM for another input common mode:
     python3 -m hayrot.im3_bench
 """
 
-import os
 import pathlib
 import re
 import sys
@@ -14,7 +13,7 @@ import numpy as np
 
 from . import model, model_bench, plan
 from .response_bench import tester_trim
-from .runner import SPICEINIT, BenchError, check_conditions, deck_text, simulate
+from .runner import SPICEINIT, BenchError, check_conditions, command_main, deck_text, print_groups, simulate
 from .tones import fit_tones
 from .waves import held, vector
 
@@ -113,35 +112,17 @@ def run(environment):
     waves, output = simulate(folder, "im3_run", text, "im3.dat", bench="im3")
     check_conditions(output, waves, temp, vdd, "im3_run.sp")
 
-    # Each group on its own, so one failure does not hide the rest
+    # Model at the same corner and code
     def modelled():
         params, _ = model_bench.corner_parameters(folder, header, netlist, temp, code)
         return {"model_im3_dbc": model.im3_dbc(params)}
 
-    failed = False
-    for group in (lambda: distortion(waves), lambda: headroom(waves), modelled):
-        try:
-            values = group()
-        except (ValueError, BenchError, np.linalg.LinAlgError) as error:
-            print(f"im3: {error}", file=sys.stderr, flush=True)
-            failed = True
-            continue
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}", flush=True)
-    return 1 if failed else 0
+    groups = (lambda: distortion(waves), lambda: headroom(waves), modelled)
+    return 1 if print_groups("im3", groups, (ValueError, BenchError, np.linalg.LinAlgError)) else 0
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"im3: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    try:
-        return run(os.environ)
-    except BenchError as error:
-        print(f"im3: {error}", file=sys.stderr, flush=True)
-        return 1
+    return command_main("im3", run, ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"))
 
 
 if __name__ == "__main__":

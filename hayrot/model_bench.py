@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from . import charge, model
-from .runner import SPICEINIT, BenchError, printed, run_ngspice, with_code
+from .runner import SPICEINIT, BenchError, command_main, printed, run_ngspice, with_code
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -231,16 +231,8 @@ def run(environment):
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"model: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    try:
-        return run(os.environ)
-    except (BenchError, ValueError, np.linalg.LinAlgError) as error:
-        print(f"model: {error}", file=sys.stderr, flush=True)
-        return 1
+    return command_main("model", run, ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"),
+                        (BenchError, ValueError, np.linalg.LinAlgError))
 
 
 if __name__ == "__main__":

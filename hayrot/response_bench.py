@@ -5,7 +5,6 @@ and SIGNOFF_VDD set:
     python3 -m hayrot.response_bench
 """
 
-import os
 import pathlib
 import sys
 
@@ -13,7 +12,7 @@ import numpy as np
 
 from . import charge, figures, model, model_bench, plan, trim
 from .response import response, shaped_figures
-from .runner import SPICEINIT, BenchError, check_conditions, deck_text, printed, simulate
+from .runner import SPICEINIT, BenchError, check_conditions, command_main, deck_text, print_groups, printed, simulate
 from .tones import fit_tones, gains, to_db
 from .waves import at, held
 
@@ -126,8 +125,6 @@ def run(environment):
     waves, output = simulate(folder, "response_run", text, "response.dat")
     check_conditions(output, waves, temp, vdd, "response_run.sp")
 
-    # Each group on its own, so one failure does not hide the rest
-    failed = False
     groups = [
         lambda: response(waves, plan.RESPONSE_PLUS_WINDOW, plan.RESPONSE_MINUS_WINDOW, plan.RESPONSE_TONE_WINDOW),
         lambda: {"wakeup_us": figures.wakeup_us(waves, plan.RESPONSE_PD[1], plan.RESPONSE_FINAL_WINDOW)},
@@ -135,29 +132,11 @@ def run(environment):
         lambda: {"power_mw": printed(output, "power_mw")},
         lambda: agreement(folder, header, netlist, temp, code, waves),
     ]
-    for group in groups:
-        try:
-            values = group()
-        except (ValueError, BenchError, np.linalg.LinAlgError) as error:
-            print(f"response: {error}", file=sys.stderr, flush=True)
-            failed = True
-            continue
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}", flush=True)
-    return 1 if failed else 0
+    return 1 if print_groups("response", groups, (ValueError, BenchError, np.linalg.LinAlgError)) else 0
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"response: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    try:
-        return run(os.environ)
-    except BenchError as error:
-        print(f"response: {error}", file=sys.stderr, flush=True)
-        return 1
+    return command_main("response", run, ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,11 @@
 """ngspice runs of the command benches."""
 
 import math
+import os
 import pathlib
 import re
 import subprocess
+import sys
 
 from .waves import read_waves
 
@@ -137,3 +139,31 @@ def check_conditions(output, waves, temp, vdd, deck):
     supply = waves["v(vdd)"][-1]
     if abs(supply - vdd) > 1e-3:
         raise BenchError(f"{deck} ran at {supply:.4g} V, not {vdd:g} V")
+
+
+def print_groups(bench, groups, errors=(ValueError, BenchError)):
+    """Print each group's figures on its own, so one failure does not hide the rest; True if any failed."""
+    failed = False
+    for group in groups:
+        try:
+            values = group()
+        except errors as error:
+            print(f"{bench}: {error}", file=sys.stderr, flush=True)
+            failed = True
+            continue
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}", flush=True)
+    return failed
+
+
+def command_main(bench, run, names, errors=(BenchError,)):
+    """Entry of a command bench: signoff's variables checked, then run(environment)."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"{bench}: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
+        return 2
+    try:
+        return run(os.environ)
+    except errors as error:
+        print(f"{bench}: {error}", file=sys.stderr, flush=True)
+        return 1

@@ -543,7 +543,8 @@ Attempts on GFB, each judged by the same run at ss:
    entered CH4 at every tracking. The reset gate is now the sampling switch's
    low-threshold pair, so the load resets as the specification describes.
 
-With the ADC reset working, today's GFB reads -66.6 dBc at ss (code 12),
+With the ADC reset working, today's GFB reads (make im3 runs of 2026-12-22,
+schematic with the extracted array) -66.6 dBc at ss (code 12),
 -83.8 dBc at tt (code 9) and -59.7 dBc at ff (code 4). Attempt 1 read -56.6
 dBc at ss, and its NMOS head alone -59.9 dBc, so neither was kept. GFB is
 unchanged, and its NMOS input devices still come to 0.06 V of drain-source at
@@ -561,6 +562,7 @@ scattered by 10 dB. In block two-tone runs (benches/blocks/gm_two_tone.sp, tt,
 code 9, CH1 and CH4 driven as in the filter) GFB's product read 4.93 nA on
 transistors and 1.57 nA from the polynomial. The model now interpolates the
 DC sweeps, taken in 20 and 25 mV steps, with a bicubic curve (5.29 nA there),
-and reads -72.9 dBc at tt. It still does not follow the whole filter: -77.4
-against -66.6 dBc at ss, code 12, where GIN's and GFB's terms nearly cancel in
+and reads -72.9 dBc at tt (model on block runs, 2026-12-22). It still does not
+follow the whole filter: -77.4 on the model against -66.6 dBc on transistors
+at ss, code 12, where GIN's and GFB's terms nearly cancel in
 the model.
