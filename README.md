@@ -63,7 +63,7 @@ near a rail and power-down switches stay standard or high-threshold.
 
 ## Results
 
-All figures below come from the CI run of a clean clone of commit 0600d66 on
+All figures below come from the CI run of a clean clone of commit 9bb066c on
 2026-12-22 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
 else running). The transistor rows are simulated on the schematic with the drawn
 capacitor array extracted (capacitance only) and the sequencer's routed netlist
@@ -77,23 +77,23 @@ response bench's judged run.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Gain at 200 kHz, half full scale (function) | 9 to 15 dB | 11.12 | 11.61 | 10.98 | schematic |
-| CH1's common mode less RST over the function bench's tone (ch1_common_mode, project row) | -30 to +30 mV | 7.1 | 3.1 | 10.4 | schematic |
+| Gain at 200 kHz, half full scale (function) | 9 to 15 dB | 11.09 | 10.66 | 10.97 | schematic |
+| CH1's common mode less RST over the function bench's tone (ch1_common_mode, project row) | -30 to +30 mV | 7.1 | 3.1 | 10.3 | schematic |
 | Start-up, end of supply ramp to reference within 2 % (startup) | at most 3 us | 0.11 | 0.33 | 0.05 | schematic |
-| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.035 | 0.019 | 0.040 | schematic |
+| Stability, code 15, residual 4 to 5 us after a step | at most 1 % | 0.035 | 0.031 | 0.047 | schematic |
 | Trim code chosen at 27 C and 1.8 V | 0 to 15 | 9 | 12 | 4 | schematic |
-| DC gain after trim (gain_dc) | 9 to 15 dB | 10.96 | 11.08 | 11.31 | schematic |
-| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.19 | 0.05 | 0.17 | schematic |
-| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.024 | 0.970 | 1.035 | schematic |
-| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 59.8 | 58.4 | 61.1 | schematic |
+| DC gain after trim (gain_dc) | 9 to 15 dB | 10.93 | 10.21 | 11.31 | schematic |
+| Peaking after trim, DC to 0.8 MHz (peaking) | 0 to 1 dB | 0.18 | 0.08 | 0.16 | schematic |
+| -3 dB bandwidth after trim (bandwidth) | 0.85 to 1.2 MHz | 1.024 | 0.992 | 1.034 | schematic |
+| Rejection at 10 MHz after trim (rejection) | at least 50 dB | 59.7 | 62.2 | 64.2 | schematic |
 | Wake-up from the power-down state (wakeup) | at most 3 us | 1.58 | 1.58 | 1.58 | schematic |
 | Active power (power, tt only) | at most 0.8 mW | 0.601 | 0.475 | 0.720 | schematic |
-| IM3, 2 x 50 mV at 200 and 220 kHz (im3) | at most -60 dBc | -68.4 | -60.7 | -65.4 | model |
+| IM3, 2 x 50 mV at 200 and 220 kHz (im3) | at most -60 dBc | -73.2 | -69.1 | -64.9 | model |
 | Input-referred noise, 100 kHz to 1 MHz (noise, ss at 85 C) | at most 25 nV/rtHz | | 40.3 | | model |
-| Model against transistors at 1 MHz, trimmed code (model_agreement) | at most 0.5 dB | 0.37 | 0.93 | 0.35 | model and schematic |
+| Model against transistors at 1 MHz, trimmed code (model_agreement) | at most 0.5 dB | 0.32 | 0.18 | 0.36 | model and schematic |
 | Peaking before trim, default code (stretch, reported) | none | 0.14 | 0.03 | 0.45 | schematic |
-| Power-down current (stretch, ff only) | at most 1 uA | | | 0.55 | schematic |
-| IM3 (stretch) | at most -70 dBc | -68.4 | -60.7 | -65.4 | model |
+| Power-down current (stretch, ff only) | at most 1 uA | | | 0.53 | schematic |
+| IM3 (stretch) | at most -70 dBc | -73.2 | -69.1 | -64.9 | model |
 
 | Logic and flow row | Limit | Figure |
 |---|---|---|
@@ -104,42 +104,34 @@ response bench's judged run.
 | Routing, DRC and antenna violations (flow_violations) | 0 | 0 |
 
 Every binding transistor row is met at tt, ss and ff; power binds at tt only.
-The run ended with SIGNOFF OPEN: its only failing items are the noise estimate
-at ss and 85 C and the model's agreement at ss, both listed in signoff/pending
-with their attempts. All four planted faults were caught: GFB crossed by the
-function row (16.50 dB at tt), GIN at minimum length by IM3 on the model
-(-41.2 to -36.1 dBc over tt, ss and ff), the ring reset to two hot states by
-the logic bench (333 failed checks), and one CH1 unit wired to CH2 by the
-array's LVS. The capacitor array's own configuration ended with SIGNOFF PASS.
-The run took 23.4 min and 127.8 CPU minutes, within CI's budget of 180; the
-CPU table under Simulation time is from a later CI run with the same figures.
+The run ended with SIGNOFF OPEN: its only failing item is the noise estimate
+at ss and 85 C, listed in signoff/pending with its attempts. All four planted
+faults were caught: GFB crossed by the function row (16.44 dB at tt), GIN at
+minimum length by IM3 on the model (-42.1 to -37.8 dBc over tt, ss and ff),
+the ring reset to two hot states by the logic bench (333 failed checks), and
+one CH1 unit wired to CH2 by the array's LVS. The capacitor array's own
+configuration ended with SIGNOFF PASS. The run took 36.1 min and 142.8 CPU
+minutes, within CI's budget of 180.
 
-Since that run the bench's ADC model resets through a low-threshold gate
-(doc/failures.md, IM3 on transistors at ss), and the model interpolates the
-transconductors' DC sweeps. Both change figures of the table above. The CI run
-of commit 7b0fb93 (2026-12-22, clean clone, empty HOME) passed 21 of 22 spec
-rows, with only the noise estimate open at 40.29 nV/rtHz, but ended SIGNOFF
-FAIL, since the model stopped on the planted GIN fault instead of reading it
-(mended in commit 482b9f8); the model's IM3 read
--73.17 dBc at tt and -64.87 dBc at ff, inside -60 dBc at all three corners.
-In a response run at ss (2026-12-22, schematic) the DC gain after trim read
-10.21 dB, peaking 0.08 dB, bandwidth 0.992 MHz, rejection 62.2 dB and the
-model's agreement 0.185 dB. The IM3 row is judged on the model. The two-tone
-run on transistors (make im3, Running it) meets -60 dBc at ss (-66.6 dBc) and
-tt (-83.8 dBc) but fails it at ff (-59.7 dBc), and the model does not follow
-those runs (signoff/pending, transistor_im3).
+The IM3 row is judged on the model. The same two tones on the transistors
+(make im3, Running it; runs of 2026-12-22, schematic with the extracted array)
+meet -60 dBc at ss (-66.6 dBc) and tt (-83.8 dBc) but fail it at ff
+(-59.7 dBc), and the model does not follow those runs (signoff/pending,
+transistor_im3). Treat the model's IM3 as an estimate, not a bound.
+
+The bench's ADC model resets its capacitor through a low-threshold gate since
+this version (doc/failures.md, IM3 on transistors at ss). With the standard
+gate it kept part of each sample at ss, which had raised the DC gain at ss to
+11.08 dB and put the model's agreement there at 0.93 dB in the CI run of
+commit 0600d66.
 
 The model's agreement is read at each corner's trimmed code against the
-judged run's 1 MHz tone. The transistors read 8.24, 7.69 and 8.72 dB there at
-tt, ss and ff, and the model 7.87, 6.76 and 8.37 dB.
+judged run's 1 MHz tone. The transistors read 8.21, 7.12 and 8.71 dB there at
+tt, ss and ff, and the model 7.89, 6.93 and 8.34 dB.
 
-Active power rose from 0.394 to 0.601 mW at tt with this version: GIN's
-references run at 12 uA with local phase drivers for its wider level-shifter
-switches (GIN draws about 0.19 mW at tt in its wake-up block bench), and GFB's
-gate-bias lines at 32 uA. The common-mode detector's load on CH1 and its sense
-capacitors lower the gain at 200 kHz by about 0.15 dB, and IM3 at ss reads
--60.7 dBc, 0.7 dB inside its limit (doc/failures.md, Detector load that cost
-IM3 at ss).
+Active power is 0.601 mW at tt: GIN's references run at 12 uA with local
+phase drivers for its wider level-shifter switches (GIN draws about 0.19 mW at
+tt in its wake-up block bench), and GFB's gate-bias lines at 32 uA.
 
 The rejection figure depends on small things at its -60 dB level: the 10 MHz
 tone folds to 2 MHz, where sums of the grid tones also land, and the mismatch
@@ -283,8 +275,9 @@ switched-capacitor common-mode detector and a power-on detector for slow
 ramps; these are built. It also asks for GFB's tails rebuilt for noise with
 GIN raised to 12 dB, and the model's missing noise sources and ADC read gain,
 which are not built yet. signoff/pending lists each of them, and every figure
-not met with its reason: the noise estimate and, at ss, the model's agreement
-with the transistors (both after three recorded attempts), the matching of the
+not met with its reason: the noise estimate (after three recorded attempts),
+the two-tone run on transistors at ff and the model's IM3 against those runs,
+the matching of the
 transconductors' currents, GFB's linear range, the wake-up stages that still
 miss the plan's per-stage budget, the power-on bench's dip at ff, and the
 drift budget's output-conductance share.
@@ -322,20 +315,19 @@ runs its own quick deck, benches/sim.sp: a power-up with a tone set on a
 250 kHz grid (0.25 to 1.5 MHz and 10 MHz, 5 mV peak each) riding on +50 mV DC,
 fitted over one 4 us period of the grid from 3 to 7 us. It prints
 `sim: N of 7 us simulated` every microsecond while it runs. In a new user's
-run on a fresh clone of commit 0600d66 with an empty HOME and nothing else
-running (2026-12-22), after `make test` had built the flow (1.7 minutes, 155
-tests passed), `make sim` took 191 CPU s (3.2 minutes) and printed a DC gain of
-11.06 dB, peaking of 0.15 dB, a -3 dB bandwidth of 1.011 MHz, rejection of
-68.9 dB and 0.601 mW. doc/response_tt.png is its plot. The same on a fresh
-clone of commit eb18b80 gave the same figures, with 158 tests in 1.8 minutes
-and `make sim` in 231 CPU s (3.9 minutes).
+run on a fresh clone of commit 9bb066c with an empty HOME and nothing else
+running (2026-12-22), `make test` built the flow and passed 170 tests in 1.9
+minutes, and `make sim` then took 162 CPU s (2.7 minutes) and printed a DC gain
+of 11.03 dB, peaking of 0.15 dB, a -3 dB bandwidth of 1.011 MHz, rejection of
+66.5 dB and 0.601 mW (schematic with the extracted array). doc/response_tt.png
+is its plot.
 
 Its figures are a quick look, not the sign-off's. The sign-off's response
 bench trims the part first, fits its tones on a 200 kHz grid over 5 us, and
 takes the DC gain from +50 mV and -50 mV windows so that the offset cancels.
 make sim takes the DC gain from the one +DC window, offset included, and reads
-no wake-up. Its rejection also differs: 68.9 dB in the run above, against
-59.8 dB for the response bench at tt at code 9, and 51.7 dB in an earlier
+no wake-up. Its rejection also differs: 66.5 dB in the run above, against
+59.7 dB for the response bench at tt at code 9, and 51.7 dB in an earlier
 version's run. The 10 MHz tone
 folds to 2 MHz at the ADC's 8 MS/s, where products of the grid tones on +DC
 land too, and the figure at its -60 dB level moves with them.
@@ -433,72 +425,67 @@ example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --sample
 
 ## Simulation time
 
-The CI run of a fresh clone of commit eb18b80 (2026-12-22, empty HOME, nothing
-else running) took 26.8 minutes and 146.9 CPU minutes on 8 cores, as .ci/run
+The CI run of a fresh clone of commit 9bb066c (2026-12-22, empty HOME, nothing
+else running) took 36.1 minutes and 142.8 CPU minutes on 8 cores, as .ci/run
 printed it (`ci_cpu_minutes`, the user and system time of the run and every
 child), against the budget of 3 CPU hours. On a 2-core machine that is about
-73 minutes of simulation, within CI's 120. The simulations ran at 31.8 CPU s
-per microsecond on average, and the longest, the trim run at tt (16 us), took
-613 s, against 15 CPU minutes. Its figures are those of the CI run of commit
-0600d66 (Results) to the last digit; the commits between change documents,
-tests, pending reasons, the names of GFB's power-down switches and the code
-that prints the shifters' voltages. That run of 0600d66 took 23.4 minutes and
-127.8 CPU minutes, and one of 7a9bb85 took 24.6 minutes and 131.7 CPU minutes.
-The response bench's judged run grew from 12.5 to 15.5 us with this version,
-since its wake-up is now read 5 to 6 us after a release from the power-down
-state. doc/cpu.md tells what was cut earlier: the model's whole-filter run, a
-second run of the flow, and a third of the cost per microsecond from the
-solver's charge and truncation tolerances. The CPU cost of the same work has
-varied by up to 1.6 times between CI runs on this machine (71.7 and 113.8 CPU
-minutes for identical figures in the runs of commits f26c0fd and d296f8a), so a
-slower or busier machine may cost more than these figures.
+71 minutes, within CI's 120. The simulations ran at 24.1 CPU s per
+microsecond on average, and the longest, the trim run at ss (16 us), took
+483 s, against 15 CPU minutes. doc/cpu.md tells what was cut earlier:
+the model's whole-filter run, a second run of the flow, and a third of the
+cost per microsecond from the solver's charge and truncation tolerances. The
+CPU cost of the same work has varied by up to 1.6 times between CI runs on
+this machine (71.7 and 113.8 CPU minutes for identical figures in the runs of
+commits f26c0fd and d296f8a), so a slower or busier machine may cost more than
+these figures. The two-tone run on transistors (make im3) takes about 35 CPU
+minutes and is not part of CI.
 
-The table below is the analysis time of each simulation in the run of eb18b80,
-as CI printed it. The model bench's DC, AC and noise runs print no analysis
-time and are not in it; each takes seconds.
+The table below is the analysis time of each simulation in that run, as CI
+printed it. The model bench's DC, AC and noise runs print no analysis time and
+are not in it; each takes seconds.
 
 | Run | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|
-| caparray/faults/caparray_ch1_unit | none (no analysis time in its log) | | |
-| caparray/spec/caparray/ff | 15 | 2.0 | 7.7 |
-| caparray/spec/caparray/ss | 15 | 2.0 | 7.7 |
-| caparray/spec/caparray/tt | 16 | 2.0 | 7.8 |
-| hayrot/faults/gfb_crossed/run/spec/function/tt | 243 | 8.0 | 30.4 |
-| hayrot/faults/gfb_crossed | none (no analysis time in its log) | | |
-| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 37 | 3.5 | 10.6 |
-| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 33 | 3.5 | 9.4 |
-| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 37 | 3.5 | 10.6 |
-| hayrot/faults/gin_min_length | none (no analysis time in its log) | | |
-| hayrot/faults/ring_two_hot | none (no analysis time in its log) | | |
-| hayrot/spec/function/ff | 279 | 8.0 | 34.9 |
-| hayrot/spec/function/ss | 290 | 8.0 | 36.2 |
-| hayrot/spec/function/tt | 284 | 8.0 | 35.5 |
-| hayrot/spec/model/ff/operating | 42 | 3.5 | 12.0 |
-| hayrot/spec/model/ss/operating | 43 | 3.5 | 12.3 |
-| hayrot/spec/model/ss_temp_85/operating | 38 | 3.5 | 11.0 |
-| hayrot/spec/model/tt/operating | 37 | 3.5 | 10.7 |
-| hayrot/spec/powerdown/ff | 120 | 4.5 | 26.7 |
-| hayrot/spec/response/ff/operating | 40 | 3.5 | 11.6 |
-| hayrot/spec/response/ff/response_run | 504 | 15.5 | 32.5 |
-| hayrot/spec/response/ff/trim_run | 611 | 16.0 | 38.2 |
-| hayrot/spec/response/ss/operating | 34 | 3.5 | 9.8 |
-| hayrot/spec/response/ss/response_run | 539 | 15.5 | 34.8 |
-| hayrot/spec/response/ss/trim_run | 599 | 16.0 | 37.5 |
-| hayrot/spec/response/tt/operating | 35 | 3.5 | 10.1 |
-| hayrot/spec/response/tt/response_run | 503 | 15.5 | 32.5 |
-| hayrot/spec/response/tt/trim_run | 613 | 16.0 | 38.3 |
-| hayrot/spec/stability/ff | 278 | 8.0 | 34.8 |
-| hayrot/spec/stability/ss | 293 | 8.0 | 36.7 |
-| hayrot/spec/stability/tt | 272 | 8.0 | 34.0 |
-| hayrot/spec/untrimmed/tt_sample_1 | 420 | 11.0 | 38.2 |
-| hayrot/spec/untrimmed/tt_sample_2 | 428 | 11.0 | 39.0 |
-| hayrot/spec/untrimmed/tt_sample_3 | 438 | 11.0 | 39.8 |
-| hayrot/spec/untrimmed/tt_sample_4 | 421 | 11.0 | 38.3 |
-| hayrot/spec/untrimmed/tt_sample_5 | 417 | 11.0 | 37.9 |
-| hayrot/spec/untrimmed/tt_sample_6 | 364 | 11.0 | 33.1 |
-| total | 8343 | 262.0 | 31.8 |
+| caparray/faults/caparray_ch1_unit | none (no analysis time in its log) |  |  |
+| caparray/spec/caparray/ff | 12 | 2.0 | 6.2 |
+| caparray/spec/caparray/ss | 13 | 2.0 | 6.4 |
+| caparray/spec/caparray/tt | 12 | 2.0 | 6.1 |
+| hayrot/faults/gfb_crossed/run/spec/function/tt | 208 | 8.0 | 26.1 |
+| hayrot/faults/gfb_crossed | none (no analysis time in its log) |  |  |
+| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 32 | 3.5 | 9.2 |
+| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 30 | 3.5 | 8.7 |
+| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 30 | 3.5 | 8.5 |
+| hayrot/faults/gin_min_length | none (no analysis time in its log) |  |  |
+| hayrot/faults/ring_two_hot | none (no analysis time in its log) |  |  |
+| hayrot/spec/function/ff | 231 | 8.0 | 28.8 |
+| hayrot/spec/function/ss | 215 | 8.0 | 26.9 |
+| hayrot/spec/function/tt | 240 | 8.0 | 30.0 |
+| hayrot/spec/model/ff/operating | 34 | 3.5 | 9.8 |
+| hayrot/spec/model/ss/operating | 29 | 3.5 | 8.3 |
+| hayrot/spec/model/ss_temp_85/operating | 28 | 3.5 | 8.1 |
+| hayrot/spec/model/tt/operating | 27 | 3.5 | 7.8 |
+| hayrot/spec/powerdown/ff | 76 | 4.5 | 16.9 |
+| hayrot/spec/response/ff/operating | 29 | 3.5 | 8.2 |
+| hayrot/spec/response/ff/response_run | 399 | 15.5 | 25.7 |
+| hayrot/spec/response/ff/trim_run | 435 | 16.0 | 27.2 |
+| hayrot/spec/response/ss/operating | 30 | 3.5 | 8.6 |
+| hayrot/spec/response/ss/response_run | 403 | 15.5 | 26.0 |
+| hayrot/spec/response/ss/trim_run | 483 | 16.0 | 30.2 |
+| hayrot/spec/response/tt/operating | 27 | 3.5 | 7.6 |
+| hayrot/spec/response/tt/response_run | 376 | 15.5 | 24.3 |
+| hayrot/spec/response/tt/trim_run | 429 | 16.0 | 26.8 |
+| hayrot/spec/stability/ff | 196 | 8.0 | 24.5 |
+| hayrot/spec/stability/ss | 267 | 8.0 | 33.4 |
+| hayrot/spec/stability/tt | 219 | 8.0 | 27.4 |
+| hayrot/spec/untrimmed/tt_sample_1 | 320 | 11.0 | 29.1 |
+| hayrot/spec/untrimmed/tt_sample_2 | 272 | 11.0 | 24.7 |
+| hayrot/spec/untrimmed/tt_sample_3 | 362 | 11.0 | 32.9 |
+| hayrot/spec/untrimmed/tt_sample_4 | 295 | 11.0 | 26.8 |
+| hayrot/spec/untrimmed/tt_sample_5 | 276 | 11.0 | 25.1 |
+| hayrot/spec/untrimmed/tt_sample_6 | 285 | 11.0 | 25.9 |
+| total | 6322 | 262.0 | 24.1 |
 
-The whole filter runs at 16.9 to 19.3 CPU s per microsecond in this table, and
+The whole filter runs at 24.3 to 33.4 CPU s per microsecond in this table, and
 the flow runs once, in `make rtl`.
 
 ## Files

@@ -3,9 +3,9 @@
 HAYROT is a SKY130 hard macro for the channel-select filter of a receive
 baseband. It is a differential fourth-order passive charge-rotating
 switched-capacitor low-pass filter, 1 MHz wide at 64 MS/s, and it drives the
-1 pF sampling capacitor of an 8 MS/s ADC directly. Its gain at 200 kHz is 11.0
-to 11.6 dB over the process corners at the default code, in the CI run of commit
-0600d66 (schematic with the extracted array). A 4-bit code on pins trims its
+1 pF sampling capacitor of an 8 MS/s ADC directly. Its gain at 200 kHz is 10.7
+to 11.1 dB over the process corners at the default code, in the CI run of commit
+9bb066c (schematic with the extracted array). A 4-bit code on pins trims its
 feedback after production test, so that the response keeps its shape over
 process.
 
@@ -64,7 +64,7 @@ capacitance). The noise estimate is taken at ss and 85 C.
 
 ## Results
 
-Every figure below comes from the CI run of commit 0600d66 on 2026-12-22. The
+Every figure below comes from the CI run of commit 9bb066c on 2026-12-22. The
 transistor rows are simulated on the schematic of each block with the drawn
 capacitor array extracted and the sequencer's routed netlist. No other block is
 drawn. Each corner is trimmed at 27 C and 1.8 V and then judged at its own
@@ -76,30 +76,25 @@ The noise and IM3 rows are estimates from the model.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Gain at 200 kHz, half full scale, default code | 9 to 15 dB | 11.12 | 11.61 | 10.98 | schematic |
+| Gain at 200 kHz, half full scale, default code | 9 to 15 dB | 11.09 | 10.66 | 10.97 | schematic |
 | Trim code | 0 to 15 | 9 | 12 | 4 | schematic |
-| DC gain after trim | 9 to 15 dB | 10.96 | 11.08 | 11.31 | schematic |
-| Peaking after trim, DC to 0.8 MHz | 0 to 1 dB | 0.19 | 0.05 | 0.17 | schematic |
-| -3 dB bandwidth after trim | 0.85 to 1.2 MHz | 1.024 | 0.970 | 1.035 | schematic |
-| Rejection at 10 MHz after trim | at least 50 dB | 59.8 | 58.4 | 61.1 | schematic |
+| DC gain after trim | 9 to 15 dB | 10.93 | 10.21 | 11.31 | schematic |
+| Peaking after trim, DC to 0.8 MHz | 0 to 1 dB | 0.18 | 0.08 | 0.16 | schematic |
+| -3 dB bandwidth after trim | 0.85 to 1.2 MHz | 1.024 | 0.992 | 1.034 | schematic |
+| Rejection at 10 MHz after trim | at least 50 dB | 59.7 | 62.2 | 64.2 | schematic |
 | Start-up after the supply ramp | at most 3 us | 0.11 | 0.33 | 0.05 | schematic |
 | Wake-up from power-down | at most 3 us | 1.58 | 1.58 | 1.58 | schematic |
-| Residual 4 to 5 us after a step at code 15 | at most 1 % | 0.035 | 0.019 | 0.040 | schematic |
+| Residual 4 to 5 us after a step at code 15 | at most 1 % | 0.035 | 0.031 | 0.047 | schematic |
 | Active power | at most 0.8 mW at tt | 0.601 | 0.475 | 0.720 | schematic |
-| Power-down current (stretch) | at most 1 uA at ff | | | 0.55 | schematic |
-| IM3, 2 x 50 mV peak at 200 and 220 kHz | at most -60 dBc | -68.4 | -60.7 | -65.4 | model |
+| Power-down current (stretch) | at most 1 uA at ff | | | 0.53 | schematic |
+| IM3, 2 x 50 mV peak at 200 and 220 kHz | at most -60 dBc | -73.2 | -69.1 | -64.9 | model |
 | Input-referred noise, 100 kHz to 1 MHz, ss at 85 C | at most 25 nV/rtHz | | 40.3 | | model |
-| Model against transistors at 1 MHz, trimmed code | at most 0.5 dB | 0.37 | 0.93 | 0.35 | model and schematic |
+| Model against transistors at 1 MHz, trimmed code | at most 0.5 dB | 0.32 | 0.18 | 0.36 | model and schematic |
 
-Two rows are not met: the noise estimate, by 15 nV/rtHz, and the model's
-agreement with the transistors at ss. The README's Status section and the
-sign-off configuration's pending list give the reasons and the attempts.
-
-The table predates two changes: the bench's ADC model now resets through a
-low-threshold gate, and the model interpolates the transconductors' DC
-sweeps. In the CI run of commit 7b0fb93 every row but the noise estimate was
-met, the model's agreement at ss included, and a response run at ss read a DC
-gain of 10.21 dB after trim (README, Results).
+One row is not met: the noise estimate, by 15 nV/rtHz. The README's Status
+section and the sign-off configuration's pending list give the reasons and the
+attempts. The IM3 row is judged on the model, and the same two tones on the
+transistors fail it at ff (Noise and IM3).
 
 Every whole-filter figure of this datasheet is taken with a source of 1 kOhm
 per side and the ADC model as the load, as in every bench. The gain with
@@ -342,14 +337,14 @@ equations, linearised, with the transconductors' output current densities from
 .noise and the kT/C of every reset, transfer and level-shifter refresh, and
 divides by the signal's gain. The kit's res_high_po makes thermal noise in
 .noise (within 0.01 % of 4kTR), so GFB's degeneration is counted. The table
-comes from the model bench of the CI run of commit 0600d66.
+comes from the model bench of the CI run of commit 9bb066c.
 
 | Source (nV/rtHz, 100 kHz to 1 MHz) | tt, 27 C | ss, -20 C | ss, 85 C | ff, 85 C |
 |---|---|---|---|---|
 | GFB and its tails | 30.3 | 29.5 | 32.8 | 31.6 |
 | GIN, white | 16.8 | 15.0 | 17.8 | 18.8 |
 | GIN, flicker | 11.6 | 11.0 | 11.7 | 11.6 |
-| Resets, transfers and the common-mode detector's refreshes (kT/C) | 6.9 | 6.7 | 7.6 | 7.6 |
+| Resets, transfers and the common-mode detector's refreshes (kT/C) | 6.9 | 6.6 | 7.5 | 7.6 |
 | Level-shifter refreshes (kT/C) | 5.8 | 5.0 | 6.0 | 6.8 |
 | Total | 37.6 | 35.8 | 40.3 | 39.9 |
 
@@ -368,8 +363,8 @@ the charge its reset leaves is counted here.
 
 IM3 is read from a two-tone run of the model's charge equations, 50 mV peak
 differential at 200 and 220 kHz, on the held samples over one 50 us period of
-the tones' difference. In the CI run of commit 7b0fb93 it met -60 dBc at every
-corner (-73.17 dBc at tt, -64.87 dBc at ff), but not the -70 dBc stretch limit.
+the tones' difference. In the CI run of commit 9bb066c it met -60 dBc at every
+corner (-73.2, -69.1 and -64.9 dBc at tt, ss and ff), but not the -70 dBc stretch limit.
 The same two tones on the transistors (make im3, runs of 2026-12-22 with the
 extracted array) read -66.6 dBc at ss, code 12, and -83.8 dBc at tt, code 9,
 and fail the row at ff with -59.7 dBc at code 4. The model does not follow
@@ -427,7 +422,7 @@ on the response bench from that state: the filter runs from the supply ramp,
 PD is held for 1 us, which empties the shifters and leaves the array at RST,
 and the final value is read 5 to 6 us after the release. The held output is
 within 1 % of it 1.58 us after PD falls at tt, ss and ff in the CI run of
-commit 0600d66, against 3 us. The wake-up block bench below, with the array's
+commit 9bb066c, against 3 us. The wake-up block bench below, with the array's
 schematic and a positive input, reads up to 1.95 us at ff.
 
 The wake-up block bench reads each stage from the same state (schematic,
@@ -441,8 +436,8 @@ half full scale DC input, default code, runs of 2026-12-22).
 | CH1's common mode within 1 % of VDD/2 of its final offset | 0.76 us | 0.29 us | 0.60 us |
 | Held output within 1 % | 1.58 us | 1.58 us | 1.95 us |
 
-The supply current in power-down is 0.55 uA at ff in the CI run of commit
-0600d66 (power-down bench, schematic with the extracted array), against the
+The supply current in power-down is 0.53 uA at ff in the CI run of commit
+9bb066c (power-down bench, schematic with the extracted array), against the
 stretch limit of 1 uA. The bench runs the filter with its clock for 2.5 us,
 raises PD and keeps the clock running, and averages the supply current from
 1 to 2 us after that. Only ff was run, where leakage is highest. The current
