@@ -566,3 +566,12 @@ and reads -72.9 dBc at tt (model on block runs, 2026-12-22). It still does not
 follow the whole filter: -77.4 on the model against -66.6 dBc on transistors
 at ss, code 12, where GIN's and GFB's terms nearly cancel in
 the model.
+
+## Model stopped beyond its sweep
+
+The first interpolated model refused any point outside its DC sweep. The
+planted GIN fault at minimum length drives CH4 past the 0.5 V of GFB's sweep,
+so the model bench stopped with an error at every corner and the fault was
+not caught (CI run of commit 7b0fb93, SIGNOFF FAIL). Beyond the sweep the
+current now goes on along the edge's slope, and the CI run of commit 9bb066c
+reads the fault's IM3 at -42.1 to -37.8 dBc, which the row catches.
