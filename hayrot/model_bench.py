@@ -33,6 +33,15 @@ RESISTOR_NOISE_TOLERANCE = 0.1
 # The loop's refresh pair joins CH1 in P1 and is emptied in P3 (spice/hayrot.spice)
 CM_REFRESH_PERIODS = 5
 
+# Clocked GFB grid: CH4 and CH1 levels, each held for three level-shifter
+# periods after the shifters' start-up, its current read over the last one
+CLOCKED_CH4 = tuple(round(-0.5 + 0.1 * step, 6) for step in range(11))
+CLOCKED_CH1 = tuple(round(-0.45 + 0.075 * step, 6) for step in range(13))
+CLOCKED_START = 3e-6
+SHIFTER_PERIOD = 31.25e-9
+CLOCKED_HOLD = 3 * SHIFTER_PERIOD
+CLOCKED_EDGE = 1e-9
+
 
 def block_deck(name, header, netlist, code=None):
     """One of the model's block decks behind signoff's header and cells, at a trim code if it has one."""
@@ -136,6 +145,74 @@ def run_transconductors(folder, header, netlist, operating, code):
     return characteristics, loads, densities, ratio
 
 
+def staircase(ch4_levels=CLOCKED_CH4, ch1_levels=CLOCKED_CH1, start=CLOCKED_START, hold=CLOCKED_HOLD):
+    """PWL sources that visit every (CH4, CH1) level pair in turn, and the run's end.
+
+    CH4 runs back and forth along each CH1 level, so no step is wider than
+    one grid step; a full-range step stopped the run at ff.
+    """
+    times, drive, ch1 = [0.0], [0.0], [0.0]
+    moment = start
+    for row, ch1_level in enumerate(ch1_levels):
+        for ch4_level in (ch4_levels if row % 2 == 0 else ch4_levels[::-1]):
+            times += [moment, moment + CLOCKED_EDGE]
+            drive += [drive[-1], ch4_level]
+            ch1 += [ch1[-1], ch1_level]
+            moment += hold
+    def pwl(values):
+        return " ".join(f"{time:.9g} {value:.9g}" for time, value in zip(times, values))
+    return [f".param staircase_stop={moment:.9g}", f"vz z 0 pwl({pwl(drive)})", f"vy y 0 pwl({pwl(ch1)})"]
+
+
+def level_averages(table, count, start=CLOCKED_START, hold=CLOCKED_HOLD, read=SHIFTER_PERIOD):
+    """Mean of every column over the last shifter period of each held level, by level."""
+    time = table["scale"]
+    if time[-1] < start + count * hold - 1e-12:
+        raise BenchError(f"the clocked run ends at {time[-1]:.4g} s, before its {count} levels")
+    rows = []
+    for level in range(count):
+        first, last = start + (level + 1) * hold - read, start + (level + 1) * hold
+        inside = (time > first) & (time < last)
+        times = np.concatenate([[first], time[inside], [last]])
+        rows.append({name: float(np.trapezoid(np.interp(times, time, values), times) / read)
+                     for name, values in table.items() if name != "scale"})
+    return rows
+
+
+def clocked_gfb(gfb, rows):
+    """GFB's swept characteristics with the difference that the clocked run finds, interpolated over its grid.
+
+    Each level-shifter swap kicks GFB's gates, and the kick's current depends
+    on the levels, which a DC sweep with its gates forced cannot show.
+    """
+    drive = np.array([row["v(z)"] for row in rows])
+    ch1 = np.array([row["v(y)"] for row in rows])
+    sides = []
+    for side, sign, meter in ((gfb[0], 1.0, "i(vgfbp)"), (gfb[1], -1.0, "i(vgfbn)")):
+        measured = np.array([row[meter] for row in rows])
+        try:
+            difference = model.characteristic(np.round(drive, 4), np.round(sign * ch1, 4),
+                                              measured - side.current(drive, sign * ch1))
+        except ValueError as error:
+            raise BenchError(f"clocked GFB run: {error}") from None
+        grid_drive, grid_ch1 = np.meshgrid(side.drive, side.ch1, indexing="ij")
+        sides.append(model.Characteristic(side.drive, side.ch1,
+                                          side.currents + difference.current(grid_drive, grid_ch1)))
+    return tuple(sides)
+
+
+def run_gfb_clocked(folder, header, netlist, gfb, code):
+    """GFB's characteristics with the level shifters' swaps, from the clocked block run."""
+    (folder / "staircase.spice").write_text("\n".join(staircase()) + "\n")
+    run_ngspice(folder, "gfb_clocked", block_deck("gfb_clocked.sp", header, netlist, code), "model")
+    table = read_table(folder / "gfb_clocked.dat", ("i(vgfbp)", "i(vgfbn)", "v(z)", "v(y)"))
+    rows = level_averages(table, len(CLOCKED_CH4) * len(CLOCKED_CH1))
+    corrected = clocked_gfb(gfb, rows)
+    change = corrected[0].slope(0) / gfb[0].slope(0) - 1
+    print(f"model: gfb clocked at {len(rows)} levels, slope {100 * change:+.2f} % against the DC sweep", flush=True)
+    return corrected
+
+
 def capacitance(output, source, phase):
     """Capacitance and real part printed for one node of the array deck."""
     block = re.search(rf"node {source} phase {phase}\s*\n(.*?)(?=\nnode |\Z)", output, re.DOTALL)
@@ -195,6 +272,7 @@ def corner_parameters(folder, header, netlist, temperature, code):
     """Block runs at the header's corner and a code: the model, and the resistor check's ratio."""
     operating = run_operating(folder, header, netlist, code)
     characteristics, loads, densities, resistor_ratio = run_transconductors(folder, header, netlist, operating, code)
+    characteristics["gfb"] = run_gfb_clocked(folder, header, netlist, characteristics["gfb"], code)
     array = run_array(folder, header, netlist)
     return parameters(operating, characteristics, loads, densities, array, temperature), resistor_ratio
 

@@ -202,6 +202,75 @@ def test_characteristic_goes_on_along_the_edge_beyond_its_sweep():
     assert np.isfinite(found.current(np.array([0.5, -0.5]), np.array([0.9, -0.9]))).all()
 
 
+def clocked_table(side_p, side_n, ch4_levels, ch1_levels, ripple=0.0):
+    """A clocked run's table: each level held, a swap kick of its own size at every shifter half period."""
+    start, hold, period = model_bench.CLOCKED_START, model_bench.CLOCKED_HOLD, model_bench.SHIFTER_PERIOD
+    levels = [(ch4, ch1) for row, ch1 in enumerate(ch1_levels)
+              for ch4 in (ch4_levels if row % 2 == 0 else ch4_levels[::-1])]
+    time = np.arange(0, start + len(levels) * hold + 1e-9, 0.05e-9)
+    # each level taken halfway through the staircase's 1 ns edge
+    moved = time - start - model_bench.CLOCKED_EDGE / 2
+    index = np.clip(np.floor(moved / hold).astype(int), 0, len(levels) - 1)
+    drive = np.where(moved < 0, 0.0, np.array([levels[i][0] for i in index]))
+    ch1 = np.where(moved < 0, 0.0, np.array([levels[i][1] for i in index]))
+    # a kick in the first 2 ns of every half period, averaging to zero over a period
+    phase = np.mod(time, period / 2)
+    kick = ripple * np.where(phase < 1e-9, 1.0, np.where(phase < 2e-9, -1.0, 0.0))
+    return {"scale": time, "i(vgfbp)": side_p(drive, ch1) + kick, "i(vgfbn)": side_n(drive, -ch1) - kick,
+            "v(z)": drive, "v(y)": ch1}
+
+
+def test_staircase_visits_every_level_pair_once_back_and_forth():
+    lines = model_bench.staircase((-0.1, 0.0, 0.1), (-0.2, 0.0, 0.2), start=1e-6, hold=1e-7)
+    assert lines[0] == ".param staircase_stop=1.9e-06"
+    drive = [float(v) for v in lines[1].split("pwl(")[1].rstrip(")").split()[1::2]]
+    ch1 = [float(v) for v in lines[2].split("pwl(")[1].rstrip(")").split()[1::2]]
+    held = list(zip(drive[2::2], ch1[2::2]))
+    assert held == [(-0.1, -0.2), (0.0, -0.2), (0.1, -0.2), (0.1, 0.0), (0.0, 0.0), (-0.1, 0.0),
+                    (-0.1, 0.2), (0.0, 0.2), (0.1, 0.2)]
+
+
+def test_level_averages_read_each_level_over_its_last_period():
+    table = clocked_table(lambda d, c: 1e-6 * d + 2e-6 * c, lambda d, c: -1e-6 * d + 2e-6 * c,
+                          (-0.1, 0.0, 0.1), (-0.2, 0.0, 0.2), ripple=5e-6)
+    rows = model_bench.level_averages(table, 9)
+    assert [round(row["v(z)"], 6) for row in rows[:6]] == [-0.1, 0.0, 0.1, 0.1, 0.0, -0.1]
+    assert rows[7]["i(vgfbp)"] == pytest.approx(1e-6 * 0.0 + 2e-6 * 0.2, abs=1e-12)
+    assert rows[2]["i(vgfbn)"] == pytest.approx(-1e-6 * 0.1 + 2e-6 * 0.2, abs=1e-12)
+    assert rows[5]["i(vgfbp)"] == pytest.approx(-1e-6 * 0.1, abs=1e-12)
+
+
+def test_level_averages_refuse_a_short_run():
+    table = clocked_table(lambda d, c: d, lambda d, c: d, (-0.1, 0.0, 0.1), (-0.2, 0.0, 0.2))
+    short = {name: values[:len(values) // 2] for name, values in table.items()}
+    with pytest.raises(BenchError):
+        model_bench.level_averages(short, 9)
+
+
+def test_clocked_run_adds_its_difference_to_the_sweep():
+    ch4, ch1 = np.linspace(-0.5, 0.5, 11), np.linspace(-0.45, 0.45, 13)
+    fine_ch4, fine_ch1 = np.linspace(-0.5, 0.5, 51), np.linspace(-0.45, 0.45, 37)
+    sweep = (swept(lambda d, c: -1.1e-5 * d - 6e-7 * c, fine_ch4, fine_ch1),
+             swept(lambda d, c: 1.1e-5 * d - 6e-7 * c, fine_ch4, fine_ch1))
+    # the clocked run finds a cubic in CH4 and a cross term that the sweep lacks
+    def extra(d, c):
+        return 3e-6 * d**3 + 2e-6 * d * c**2
+    table = clocked_table(lambda d, c: -1.1e-5 * d - 6e-7 * c + extra(d, c),
+                          lambda d, c: 1.1e-5 * d - 6e-7 * c - extra(d, c), ch4, ch1, ripple=4e-6)
+    found = model_bench.clocked_gfb(sweep, model_bench.level_averages(table, len(ch4) * len(ch1)))
+    for d, c in ((0.3, 0.2), (-0.25, -0.1), (0.35, -0.3)):
+        assert found[0].current(d, c) == pytest.approx(-1.1e-5 * d - 6e-7 * c + extra(d, c), abs=1e-9)
+        assert found[1].current(d, -c) == pytest.approx(1.1e-5 * d + 6e-7 * c - extra(d, c), abs=1e-9)
+
+
+def test_clocked_run_off_its_grid_fails():
+    fine = (np.linspace(-0.5, 0.5, 51), np.linspace(-0.45, 0.45, 37))
+    sweep = (swept(lambda d, c: d, *fine), swept(lambda d, c: -d, *fine))
+    rows = [{"v(z)": d, "v(y)": 0.0, "i(vgfbp)": 0.0, "i(vgfbn)": 0.0} for d in (-0.1, 0.0, 0.1)]
+    with pytest.raises(BenchError):
+        model_bench.clocked_gfb(sweep, rows)
+
+
 def test_missing_sweep_output_fails(tmp_path):
     with pytest.raises(BenchError):
         model_bench.read_table(tmp_path / "gin_sweep.dat", ("i(vginp)",))
