@@ -371,11 +371,11 @@ Findings
      - At ss and code 15 GFB's NMOS input devices are in triode at full
        scale, and the only transistor distortion figure is HD3 of -51.5 dBc.
      - Risks im3 at ss
-     - Margins recorded; the -46 dBc two-tone miss at ss came from the ADC
-       model's reset, now low-threshold. A GFB with every margin above 0.17 V
-       read worse IM3 (doc/failures.md) and was not kept.
-     - make im3 (ss -66.6 dBc); benches/blocks/gm_fb_headroom.sp; ff listed
-       in signoff/pending (transistor_im3)
+     - Margins recorded; the -46 dBc miss at ss came from the ADC model's
+       reset, now low-threshold. The model adds GFB's level-shifter swap from a
+       clocked block run. Wider GFB margins read worse IM3 (doc/failures.md).
+     - make im3 (ss -66.6 dBc); benches/model/gfb_clocked.sp;
+       benches/blocks/gm_fb_headroom.sp; ff in signoff/pending
    * - V1
      - The NMOS stack at ss and full scale has 0.20 V too little headroom
        for a 0.13 V tail resistor, so every GFB device cannot stay saturated.

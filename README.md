@@ -401,8 +401,10 @@ corner. hayrot/model_bench.py simulates the blocks at that corner: a 3.5 us
 transient of the bias, GIN, GFB and the common-mode loop for the operating
 point and each level shifter's gain (benches/model/operating.sp), DC sweeps,
 CH1 loads and .noise of GIN and GFB with their gates forced to that operating
-point (benches/model/transconductors.sp, with KLU off), and AC runs of the
-array for its node capacitances (benches/model/array.sp). The same
+point (benches/model/transconductors.sp, with KLU off), a clocked run of GFB
+over a coarse grid of CH4 and CH1 levels whose difference from the sweep, the
+current of each level-shifter swap, is added to it (benches/model/gfb_clocked.sp),
+and AC runs of the array for its node capacitances (benches/model/array.sp). The same
 transconductor deck reads the common-mode detector's load on CH1 twice, with
 its refresh pair joined and parted, and the model takes the difference,
 emptied once every five periods, as a conductance on CH1 with its kT/C. hayrot/model.py then

@@ -331,7 +331,8 @@ and code 15 gives the most feedback.
 
 Both figures are estimates from the model, hayrot/model.py. The model steps the
 charge equations period by period with GIN and GFB as their DC sweeps at the
-corner, interpolated, the array's node capacitances from AC runs
+corner, interpolated, GFB's level-shifter swaps from a clocked block run, the
+array's node capacitances from AC runs
 of its extraction, and the loads on CH1 and CH4. For the noise it runs the same
 equations, linearised, with the transconductors' output current densities from
 .noise and the kT/C of every reset, transfer and level-shifter refresh, and

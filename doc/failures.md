@@ -575,3 +575,34 @@ so the model bench stopped with an error at every corner and the fault was
 not caught (CI run of commit 7b0fb93, SIGNOFF FAIL). Beyond the sweep the
 current now goes on along the edge's slope, and the CI run of commit 9bb066c
 reads the fault's IM3 at -42.1 to -37.8 dBc, which the row catches.
+
+## Model IM3 without GFB's level-shifter swap
+
+At ss the model's GIN and GFB terms of IM3 nearly cancel (-58.2 and -58.4 dBc
+alone, in opposite phase, at code 12), so each must be right to a fraction of
+a dB. The model read -77.4 dBc there against -66.6 dBc on transistors (make
+im3). A block two-tone run (benches/blocks/gm_two_tone.sp at ss, code 12, CH1
+and CH4 driven with the swings of that transistor run, 2026-12-23) read GIN's
+third-order product at 14.97 nA against 15.35 nA from its sweep, but GFB's at
+27.6 nA against 18.6 nA. Read at one instant of each level-shifter half period,
+GFB's product followed the sweep from 3.5 ns after each swap (17.4 to 19.7 nA).
+The difference is the swap itself. The opening use switch leaves about 0.1 V
+on GFB's floating gate, and the next shifter's input plate takes about 2 ns to
+follow CH4.
+
+The model bench now runs GFB with its shifters clocked over a coarse grid of
+CH4 and CH1 (benches/model/gfb_clocked.sp) and adds the difference from the
+sweep. The model then reads GFB's block product at 28.0 nA and the filter's
+IM3 at -62.0 dBc at ss, code 12 (model bench, 2026-12-23). A transistor run at
+tight tolerances (reltol 1e-4, trtol 1, 0.5 ns steps) read -64.9 dBc there,
+against -66.6 dBc with the sign-off tolerances. The clocked run first stopped
+at ff with a time step too small at a swap. 10 ohm in series with its sources
+and a CH4 staircase that runs back and forth mended that.
+
+Attempt, not kept: GFB's gate-side use switches at the smallest size (0.42 um,
+a standard pfet in place of the low-threshold one) and its input-side use
+switches four times wider. The model read -67.1 dBc at ss, code 8 (against
+-60.3) and -74.3 dBc at code 12, but the transistor run at ss, code 12 read
+-66.1 dBc against -66.6 dBc. The model would have overstated the circuit by
+8 dB, so something else in the whole filter holds IM3 near -66 dBc at ss, and
+the change was not kept.

@@ -97,6 +97,18 @@ res_high_po NMOS head and a low-threshold PMOS pair kept every margin above
 0.17 V and GFB's slope within 3.2 %, but it read worse IM3 in the whole
 filter at ss (doc/failures.md, IM3 on transistors at ss), so it was not kept.
 
+## Level-shifter swap
+
+Each half period the shifter in use hands GFB's gates to the other one. The
+opening use switch leaves about 0.1 V on the floating gate, and the next
+shifter's input plate takes about 2 ns to follow CH4, so GFB's current departs
+from its DC characteristic for the first 3 ns of each half period. That part
+carries much of GFB's distortion at ss. A block two-tone run
+(`benches/blocks/gm_two_tone.sp`, ss, code 12, CH1 and CH4 driven with the
+whole filter's swings, schematic, 2026-12-23) read GFB's third-order product
+at 27.6 nA, where a DC sweep with forced gates gives 18.6 nA. The model bench
+measures the swap with `benches/model/gfb_clocked.sp` and adds it to the sweep.
+
 ## Power-down and wake-up
 
 In power-down CLAMP clamps the pairs' gates to the rails and shorts every
