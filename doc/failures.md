@@ -601,8 +601,10 @@ and a CH4 staircase that runs back and forth mended that.
 
 Attempt, not kept: GFB's gate-side use switches at the smallest size (0.42 um,
 a standard pfet in place of the low-threshold one) and its input-side use
-switches four times wider. The model read -67.1 dBc at ss, code 8 (against
--60.3) and -74.3 dBc at code 12, but the transistor run at ss, code 12 read
--66.1 dBc against -66.6 dBc. The model would have overstated the circuit by
+switches four times wider. GFB's block product at ss fell from 27.6 to
+20.3 nA on transistors (the block two-tone run above), and the model read
+-67.1 dBc at ss, code 8 (against -60.3) and -74.3 dBc at code 12, but the
+transistor run of the whole filter at ss, code 12 read -66.1 dBc against
+-66.6 dBc. The model would have overstated the circuit by
 8 dB, so something else in the whole filter holds IM3 near -66 dBc at ss, and
 the change was not kept.
