@@ -36,13 +36,23 @@ def runs(root):
         deck = log.with_suffix(".sp")
         stop = STOP.findall(deck.read_text(errors="replace")) if deck.exists() else []
         name = log.parent if log.name == "run.log" else log.parent / log.stem
-        yield name, (float(analysis[-1]) if analysis else None), (stop_us(stop[0]) if stop else None)
+        yield name, (float(analysis[-1]) if analysis else None), (stop_us(stop[0], deck.parent) if stop else None)
 
 
-def stop_us(text):
-    """Stop time of a .tran line in us, plain or a timing parameter in braces."""
+def stop_us(text, folder):
+    """Stop time of a .tran line in us: plain, a timing parameter, or a parameter of the run folder's includes."""
+    if not text.startswith("{"):
+        return 1e6 * spice_number(text)
     name = text.strip("{}").lower()
-    return 1e6 * (TIMING[name] if text.startswith("{") else spice_number(text))
+    if name in TIMING:
+        return 1e6 * TIMING[name]
+    # the model bench writes the clocked run's stop beside its deck
+    pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
+    for include in sorted(pathlib.Path(folder).glob("*.spice")):
+        found = pattern.findall(include.read_text(errors="replace"))
+        if found:
+            return 1e6 * spice_number(found[-1])
+    raise ValueError(f"the stop time {text} of a deck in {folder} is neither a timing parameter nor set beside it")
 
 
 def total_minutes(text):

@@ -263,13 +263,27 @@ def test_cpu_table_reads_deck_and_command_bench_logs(tmp_path, capsys):
     model.mkdir(parents=True)
     (model / "transconductors.sp").write_text(".dc vx -0.2 0.2 0.05\n")
     (model / "transconductors.log").write_text("Total analysis time (seconds) = 40\n")
+    (model / "gfb_clocked.sp").write_text(".include staircase.spice\n.tran 0.1n {staircase_stop} 0 0.5n\n")
+    (model / "staircase.spice").write_text(".param staircase_stop=1.5e-05\nvz z 0 pwl(0 0)\n")
+    (model / "gfb_clocked.log").write_text("Total analysis time (seconds) = 90\n")
     assert cputime.main([str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
+    assert any(line.split()[:4] == ["spec/model/tt/gfb_clocked", "90", "15.0", "6.0"] for line in lines)
     assert any(line.split()[:2] == ["spec/function/tt", "400"] for line in lines)
     trim_us = 1e6 * plan.TIMING["trim_stop"]
     assert any(line.split()[0] == "spec/response/tt/trim_run" and float(line.split()[2]) == trim_us for line in lines)
     assert any(line.split()[:4] == ["spec/model/tt/transconductors", "40", "-", "-"] for line in lines)
-    assert lines[-1].split()[:4] == ["total", "600", f"{8 + trim_us:.1f}", f"{560 / (8 + trim_us):.1f}"]
+    assert lines[-1].split()[:4] == ["total", "690", f"{23 + trim_us:.1f}", f"{650 / (23 + trim_us):.1f}"]
+
+
+def test_cpu_table_fails_on_a_stop_time_set_nowhere(tmp_path):
+    from hayrot import cputime
+    model = tmp_path / "spec" / "model" / "tt"
+    model.mkdir(parents=True)
+    (model / "gfb_clocked.sp").write_text(".tran 0.1n {staircase_stop} 0 0.5n\n")
+    (model / "gfb_clocked.log").write_text("Total analysis time (seconds) = 90\n")
+    with pytest.raises(ValueError):
+        cputime.main([str(tmp_path)])
 
 
 def test_the_run_total_adds_the_shell_and_its_children():
