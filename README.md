@@ -63,8 +63,8 @@ near a rail and power-down switches stay standard or high-threshold.
 
 ## Results
 
-All figures below come from the CI run of a clean clone of commit 9bb066c on
-2026-12-22 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
+All figures below come from the CI run of a clean clone of commit 4724c7b on
+2026-12-23 (`bash .ci/run` with an empty HOME on an 8-core machine with nothing
 else running). The transistor rows are simulated on the schematic with the drawn
 capacitor array extracted (capacitance only) and the sequencer's routed netlist
 in d_cosim; no other block is drawn. The response rows come from the response
@@ -88,12 +88,12 @@ response bench's judged run.
 | Rejection at 10 MHz after trim (rejection) | at least 50 dB | 59.7 | 62.2 | 64.2 | schematic |
 | Wake-up from the power-down state (wakeup) | at most 3 us | 1.58 | 1.58 | 1.58 | schematic |
 | Active power (power, tt only) | at most 0.8 mW | 0.601 | 0.475 | 0.720 | schematic |
-| IM3, 2 x 50 mV at 200 and 220 kHz (im3) | at most -60 dBc | -73.2 | -69.1 | -64.9 | model |
+| IM3, 2 x 50 mV at 200 and 220 kHz (im3) | at most -60 dBc | -73.2 | -60.3 | -65.1 | model |
 | Input-referred noise, 100 kHz to 1 MHz (noise, ss at 85 C) | at most 25 nV/rtHz | | 40.3 | | model |
-| Model against transistors at 1 MHz, trimmed code (model_agreement) | at most 0.5 dB | 0.32 | 0.18 | 0.36 | model and schematic |
+| Model against transistors at 1 MHz, trimmed code (model_agreement) | at most 0.5 dB | 0.33 | 0.20 | 0.36 | model and schematic |
 | Peaking before trim, default code (stretch, reported) | none | 0.14 | 0.03 | 0.45 | schematic |
 | Power-down current (stretch, ff only) | at most 1 uA | | | 0.53 | schematic |
-| IM3 (stretch) | at most -70 dBc | -73.2 | -69.1 | -64.9 | model |
+| IM3 (stretch) | at most -70 dBc | -73.2 | -60.3 | -65.1 | model |
 
 | Logic and flow row | Limit | Figure |
 |---|---|---|
@@ -113,11 +113,20 @@ one CH1 unit wired to CH2 by the array's LVS. The capacitor array's own
 configuration ended with SIGNOFF PASS. The run took 36.1 min and 142.8 CPU
 minutes, within CI's budget of 180.
 
-The IM3 row is judged on the model. The same two tones on the transistors
-(make im3, Running it; runs of 2026-12-22, schematic with the extracted array)
-meet -60 dBc at ss (-66.6 dBc) and tt (-83.8 dBc) but fail it at ff
-(-59.7 dBc), and the model does not follow those runs (signoff/pending,
-transistor_im3). Treat the model's IM3 as an estimate, not a bound.
+The IM3 row is judged on the model. Since this version the model adds
+GFB's level-shifter swaps from a clocked block run, which brings its GFB
+product within 0.2 dB of a block two-tone run on transistors at ss
+(doc/failures.md, Model IM3 without GFB's level-shifter swap). That costs the
+row most of its margin at ss: -60.3 dBc at the default code, against -69.1
+dBc before. At each corner's trimmed code the model reads -62.0, -76.8 and
+-61.8 dBc at ss, tt and ff (block runs of 2026-12-23, with the clocked run's
+first staircase, which ran one way and had no series resistors; the committed
+one moved the tt figure at the default code by 0.5 dB and left ss unchanged).
+The same two tones on the transistors (make im3, runs of 2026-12-22,
+schematic with the extracted array) read -66.6, -83.8 and -59.7 dBc, so the
+transistors fail the row at ff by 0.3 dB (signoff/pending, transistor_im3),
+where the model is 2.1 dB better. At tt both lie far below the row, where
+GIN's and GFB's terms cancel.
 
 The bench's ADC model resets its capacitor through a low-threshold gate since
 this version (doc/failures.md, IM3 on transistors at ss). With the standard
@@ -127,7 +136,7 @@ commit 0600d66.
 
 The model's agreement is read at each corner's trimmed code against the
 judged run's 1 MHz tone. The transistors read 8.21, 7.12 and 8.71 dB there at
-tt, ss and ff, and the model 7.89, 6.93 and 8.34 dB.
+tt, ss and ff, and the model 7.89, 6.92 and 8.34 dB.
 
 Active power is 0.601 mW at tt: GIN's references run at 12 uA with local
 phase drivers for its wider level-shifter switches (GIN draws about 0.19 mW at
@@ -276,7 +285,7 @@ ramps; these are built. It also asks for GFB's tails rebuilt for noise with
 GIN raised to 12 dB, and the model's missing noise sources and ADC read gain,
 which are not built yet. signoff/pending lists each of them, and every figure
 not met with its reason: the noise estimate (after three recorded attempts),
-the two-tone run on transistors at ff and the model's IM3 against those runs,
+the two-tone run on transistors at ff,
 the matching of the
 transconductors' currents, GFB's linear range, the wake-up stages that still
 miss the plan's per-stage budget, the power-on bench's dip at ff, and the
@@ -345,7 +354,9 @@ the window, and the model's IM3 at the same corner and code. `INCM=0.81` sets
 another input common mode (0.9 V by default). A run takes about 35 CPU
 minutes, so CI does not run it. Its runs of 2026-12-22 on the netlists of
 commit 903e55c read -66.6 dBc at ss (code 12), -83.8 dBc at tt (code 9) and
--59.7 dBc at ff (code 4), a listed miss.
+-59.7 dBc at ff (code 4), a listed miss. The run uses the sign-off solver
+tolerances. The same deck at ss with reltol 1e-4, trtol 1 and 0.5 ns steps read
+-64.9 dBc (2026-12-23) and took about 136 CPU minutes.
 
 After `make signoff`, `make datasheet LABEL="..."` draws the datasheet's plots
 from build/signoff/hayrot into doc/, with LABEL naming the run in their titles.

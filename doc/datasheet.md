@@ -5,7 +5,7 @@ baseband. It is a differential fourth-order passive charge-rotating
 switched-capacitor low-pass filter, 1 MHz wide at 64 MS/s, and it drives the
 1 pF sampling capacitor of an 8 MS/s ADC directly. Its gain at 200 kHz is 10.7
 to 11.1 dB over the process corners at the default code, in the CI run of commit
-9bb066c (schematic with the extracted array). A 4-bit code on pins trims its
+4724c7b (schematic with the extracted array). A 4-bit code on pins trims its
 feedback after production test, so that the response keeps its shape over
 process.
 
@@ -64,7 +64,7 @@ capacitance). The noise estimate is taken at ss and 85 C.
 
 ## Results
 
-Every figure below comes from the CI run of commit 9bb066c on 2026-12-22. The
+Every figure below comes from the CI run of commit 4724c7b on 2026-12-23. The
 transistor rows are simulated on the schematic of each block with the drawn
 capacitor array extracted and the sequencer's routed netlist. No other block is
 drawn. Each corner is trimmed at 27 C and 1.8 V and then judged at its own
@@ -87,9 +87,9 @@ The noise and IM3 rows are estimates from the model.
 | Residual 4 to 5 us after a step at code 15 | at most 1 % | 0.035 | 0.031 | 0.047 | schematic |
 | Active power | at most 0.8 mW at tt | 0.601 | 0.475 | 0.720 | schematic |
 | Power-down current (stretch) | at most 1 uA at ff | | | 0.53 | schematic |
-| IM3, 2 x 50 mV peak at 200 and 220 kHz | at most -60 dBc | -73.2 | -69.1 | -64.9 | model |
+| IM3, 2 x 50 mV peak at 200 and 220 kHz | at most -60 dBc | -73.2 | -60.3 | -65.1 | model |
 | Input-referred noise, 100 kHz to 1 MHz, ss at 85 C | at most 25 nV/rtHz | | 40.3 | | model |
-| Model against transistors at 1 MHz, trimmed code | at most 0.5 dB | 0.32 | 0.18 | 0.36 | model and schematic |
+| Model against transistors at 1 MHz, trimmed code | at most 0.5 dB | 0.33 | 0.20 | 0.36 | model and schematic |
 
 One row is not met: the noise estimate, by 15 nV/rtHz. The README's Status
 section and the sign-off configuration's pending list give the reasons and the
@@ -338,7 +338,7 @@ equations, linearised, with the transconductors' output current densities from
 .noise and the kT/C of every reset, transfer and level-shifter refresh, and
 divides by the signal's gain. The kit's res_high_po makes thermal noise in
 .noise (within 0.01 % of 4kTR), so GFB's degeneration is counted. The table
-comes from the model bench of the CI run of commit 9bb066c.
+comes from the model bench of the CI run of commit 4724c7b.
 
 | Source (nV/rtHz, 100 kHz to 1 MHz) | tt, 27 C | ss, -20 C | ss, 85 C | ff, 85 C |
 |---|---|---|---|---|
@@ -364,12 +364,15 @@ the charge its reset leaves is counted here.
 
 IM3 is read from a two-tone run of the model's charge equations, 50 mV peak
 differential at 200 and 220 kHz, on the held samples over one 50 us period of
-the tones' difference. In the CI run of commit 9bb066c it met -60 dBc at every
-corner (-73.2, -69.1 and -64.9 dBc at tt, ss and ff), but not the -70 dBc stretch limit.
-The same two tones on the transistors (make im3, runs of 2026-12-22 with the
-extracted array) read -66.6 dBc at ss, code 12, and -83.8 dBc at tt, code 9,
-and fail the row at ff with -59.7 dBc at code 4. The model does not follow
-these runs yet, so treat its IM3 as an estimate, not a bound.
+the tones' difference. The model adds GFB's level-shifter swaps, measured in a
+clocked block run, to its DC sweep. In the CI run of commit 4724c7b it met
+-60 dBc at every corner (-73.2, -60.3 and -65.1 dBc at tt, ss and ff), with
+0.3 dB to spare at ss, but not the -70 dBc stretch limit. The same two tones
+on the transistors (make im3, runs of 2026-12-22 with the extracted array)
+read -66.6 dBc at ss, code 12, and -83.8 dBc at tt, code 9, and fail the row
+at ff with -59.7 dBc at code 4. At those codes the model reads -62.0, -76.8
+and -61.8 dBc (block runs of 2026-12-23), so it is 2.1 dB better than the
+transistors at ff.
 
 ## Trim
 
@@ -423,7 +426,7 @@ on the response bench from that state: the filter runs from the supply ramp,
 PD is held for 1 us, which empties the shifters and leaves the array at RST,
 and the final value is read 5 to 6 us after the release. The held output is
 within 1 % of it 1.58 us after PD falls at tt, ss and ff in the CI run of
-commit 9bb066c, against 3 us. The wake-up block bench below, with the array's
+commit 4724c7b, against 3 us. The wake-up block bench below, with the array's
 schematic and a positive input, reads up to 1.95 us at ff.
 
 The wake-up block bench reads each stage from the same state (schematic,
@@ -438,7 +441,7 @@ half full scale DC input, default code, runs of 2026-12-22).
 | Held output within 1 % | 1.58 us | 1.58 us | 1.95 us |
 
 The supply current in power-down is 0.53 uA at ff in the CI run of commit
-9bb066c (power-down bench, schematic with the extracted array), against the
+4724c7b (power-down bench, schematic with the extracted array), against the
 stretch limit of 1 uA. The bench runs the filter with its clock for 2.5 us,
 raises PD and keeps the clock running, and averages the supply current from
 1 to 2 us after that. Only ff was run, where leakage is highest. The current
