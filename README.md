@@ -110,8 +110,10 @@ faults were caught: GFB crossed by the function row (16.44 dB at tt), GIN at
 minimum length by IM3 on the model (-42.1 to -37.8 dBc over tt, ss and ff),
 the ring reset to two hot states by the logic bench (333 failed checks), and
 one CH1 unit wired to CH2 by the array's LVS. The capacitor array's own
-configuration ended with SIGNOFF PASS. The run took 36.1 min and 142.8 CPU
-minutes, within CI's budget of 180.
+configuration ended with SIGNOFF PASS. The faults' figures in this paragraph
+are from the CI run of commit 9bb066c; this run's faults check passed, and its
+figures were not copied here. The run took 180.8 CPU minutes, 0.8 over CI's
+budget of 180 (Simulation time).
 
 The IM3 row is judged on the model. Since this version the model adds
 GFB's level-shifter swaps from a clocked block run, which brings its GFB
@@ -438,13 +440,13 @@ example `signoff sim benches/blocks/blocks.toml balance --corner ss_hot --sample
 
 ## Simulation time
 
-The CI run of a fresh clone of commit 9bb066c (2026-12-22, empty HOME, nothing
-else running) took 36.1 minutes and 142.8 CPU minutes on 8 cores, as .ci/run
-printed it (`ci_cpu_minutes`, the user and system time of the run and every
-child), against the budget of 3 CPU hours. On a 2-core machine that is about
-71 minutes, within CI's 120. The simulations ran at 24.1 CPU s per
-microsecond on average, and the longest, the trim run at ss (16 us), took
-483 s, against 15 CPU minutes. doc/cpu.md tells what was cut earlier:
+The CI run of a fresh clone of commit 4724c7b (2026-12-23, empty HOME, nothing
+else running) took 180.8 CPU minutes on 8 cores, as .ci/run printed it
+(`ci_cpu_minutes`, the user and system time of the run and every child), 0.8
+minutes over the budget of 3 CPU hours. The CI run of commit 988a79a, with the
+same benches, took 159.9 CPU minutes. The model's clocked GFB runs, new in this
+version, cost 85 to 156 CPU s each, ten of them in a CI run. The simulations
+ran at 19.7 CPU s per microsecond on average. doc/cpu.md tells what was cut earlier:
 the model's whole-filter run, a second run of the flow, and a third of the
 cost per microsecond from the solver's charge and truncation tolerances. The
 CPU cost of the same work has varied by up to 1.6 times between CI runs on
@@ -460,46 +462,55 @@ are not in it; each takes seconds.
 | Run | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|
 | caparray/faults/caparray_ch1_unit | none (no analysis time in its log) |  |  |
-| caparray/spec/caparray/ff | 12 | 2.0 | 6.2 |
-| caparray/spec/caparray/ss | 13 | 2.0 | 6.4 |
+| caparray/spec/caparray/ff | 12 | 2.0 | 6.0 |
+| caparray/spec/caparray/ss | 12 | 2.0 | 5.8 |
 | caparray/spec/caparray/tt | 12 | 2.0 | 6.1 |
-| hayrot/faults/gfb_crossed/run/spec/function/tt | 208 | 8.0 | 26.1 |
+| hayrot/faults/gfb_crossed/run/spec/function/tt | 226 | 8.0 | 28.3 |
 | hayrot/faults/gfb_crossed | none (no analysis time in its log) |  |  |
-| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 32 | 3.5 | 9.2 |
-| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 30 | 3.5 | 8.7 |
-| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 30 | 3.5 | 8.5 |
+| hayrot/faults/gin_min_length/run/spec/model/ff/gfb_clocked | 114 | 16.4 | 7.0 |
+| hayrot/faults/gin_min_length/run/spec/model/ff/operating | 37 | 3.5 | 10.7 |
+| hayrot/faults/gin_min_length/run/spec/model/ss/gfb_clocked | 110 | 16.4 | 6.7 |
+| hayrot/faults/gin_min_length/run/spec/model/ss/operating | 31 | 3.5 | 8.8 |
+| hayrot/faults/gin_min_length/run/spec/model/tt/gfb_clocked | 184 | 16.4 | 11.2 |
+| hayrot/faults/gin_min_length/run/spec/model/tt/operating | 29 | 3.5 | 8.2 |
 | hayrot/faults/gin_min_length | none (no analysis time in its log) |  |  |
 | hayrot/faults/ring_two_hot | none (no analysis time in its log) |  |  |
-| hayrot/spec/function/ff | 231 | 8.0 | 28.8 |
-| hayrot/spec/function/ss | 215 | 8.0 | 26.9 |
-| hayrot/spec/function/tt | 240 | 8.0 | 30.0 |
-| hayrot/spec/model/ff/operating | 34 | 3.5 | 9.8 |
-| hayrot/spec/model/ss/operating | 29 | 3.5 | 8.3 |
-| hayrot/spec/model/ss_temp_85/operating | 28 | 3.5 | 8.1 |
-| hayrot/spec/model/tt/operating | 27 | 3.5 | 7.8 |
-| hayrot/spec/powerdown/ff | 76 | 4.5 | 16.9 |
-| hayrot/spec/response/ff/operating | 29 | 3.5 | 8.2 |
-| hayrot/spec/response/ff/response_run | 399 | 15.5 | 25.7 |
-| hayrot/spec/response/ff/trim_run | 435 | 16.0 | 27.2 |
-| hayrot/spec/response/ss/operating | 30 | 3.5 | 8.6 |
-| hayrot/spec/response/ss/response_run | 403 | 15.5 | 26.0 |
-| hayrot/spec/response/ss/trim_run | 483 | 16.0 | 30.2 |
-| hayrot/spec/response/tt/operating | 27 | 3.5 | 7.6 |
-| hayrot/spec/response/tt/response_run | 376 | 15.5 | 24.3 |
-| hayrot/spec/response/tt/trim_run | 429 | 16.0 | 26.8 |
-| hayrot/spec/stability/ff | 196 | 8.0 | 24.5 |
-| hayrot/spec/stability/ss | 267 | 8.0 | 33.4 |
-| hayrot/spec/stability/tt | 219 | 8.0 | 27.4 |
-| hayrot/spec/untrimmed/tt_sample_1 | 320 | 11.0 | 29.1 |
-| hayrot/spec/untrimmed/tt_sample_2 | 272 | 11.0 | 24.7 |
-| hayrot/spec/untrimmed/tt_sample_3 | 362 | 11.0 | 32.9 |
-| hayrot/spec/untrimmed/tt_sample_4 | 295 | 11.0 | 26.8 |
-| hayrot/spec/untrimmed/tt_sample_5 | 276 | 11.0 | 25.1 |
-| hayrot/spec/untrimmed/tt_sample_6 | 285 | 11.0 | 25.9 |
-| total | 6322 | 262.0 | 24.1 |
+| hayrot/spec/function/ff | 207 | 8.0 | 25.8 |
+| hayrot/spec/function/ss | 211 | 8.0 | 26.4 |
+| hayrot/spec/function/tt | 216 | 8.0 | 26.9 |
+| hayrot/spec/model/ff/gfb_clocked | 141 | 16.4 | 8.6 |
+| hayrot/spec/model/ff/operating | 34 | 3.5 | 9.7 |
+| hayrot/spec/model/ss/gfb_clocked | 100 | 16.4 | 6.1 |
+| hayrot/spec/model/ss/operating | 29 | 3.5 | 8.4 |
+| hayrot/spec/model/ss_temp_85/gfb_clocked | 103 | 16.4 | 6.2 |
+| hayrot/spec/model/ss_temp_85/operating | 36 | 3.5 | 10.4 |
+| hayrot/spec/model/tt/gfb_clocked | 167 | 16.4 | 10.2 |
+| hayrot/spec/model/tt/operating | 31 | 3.5 | 8.9 |
+| hayrot/spec/powerdown/ff | 111 | 4.5 | 24.8 |
+| hayrot/spec/response/ff/gfb_clocked | 109 | 16.4 | 6.7 |
+| hayrot/spec/response/ff/operating | 42 | 3.5 | 12.0 |
+| hayrot/spec/response/ff/response_run | 540 | 15.5 | 34.8 |
+| hayrot/spec/response/ff/trim_run | 469 | 16.0 | 29.3 |
+| hayrot/spec/response/ss/gfb_clocked | 101 | 16.4 | 6.2 |
+| hayrot/spec/response/ss/operating | 45 | 3.5 | 12.9 |
+| hayrot/spec/response/ss/response_run | 495 | 15.5 | 32.0 |
+| hayrot/spec/response/ss/trim_run | 439 | 16.0 | 27.4 |
+| hayrot/spec/response/tt/gfb_clocked | 164 | 16.4 | 10.0 |
+| hayrot/spec/response/tt/operating | 37 | 3.5 | 10.7 |
+| hayrot/spec/response/tt/response_run | 499 | 15.5 | 32.2 |
+| hayrot/spec/response/tt/trim_run | 434 | 16.0 | 27.1 |
+| hayrot/spec/stability/ff | 239 | 8.0 | 29.9 |
+| hayrot/spec/stability/ss | 251 | 8.0 | 31.4 |
+| hayrot/spec/stability/tt | 229 | 8.0 | 28.7 |
+| hayrot/spec/untrimmed/tt_sample_1 | 362 | 11.0 | 32.9 |
+| hayrot/spec/untrimmed/tt_sample_2 | 360 | 11.0 | 32.7 |
+| hayrot/spec/untrimmed/tt_sample_3 | 334 | 11.0 | 30.4 |
+| hayrot/spec/untrimmed/tt_sample_4 | 360 | 11.0 | 32.7 |
+| hayrot/spec/untrimmed/tt_sample_5 | 350 | 11.0 | 31.8 |
+| hayrot/spec/untrimmed/tt_sample_6 | 359 | 11.0 | 32.6 |
+| total | 8372 | 426.1 | 19.7 |
 
-The whole filter runs at 24.3 to 33.4 CPU s per microsecond in this table, and
-the flow runs once, in `make rtl`.
+The flow runs once, in `make rtl`.
 
 ## Files
 
